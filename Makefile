@@ -1,0 +1,54 @@
+# hydrant-lna: build, simulate and sign off.
+#
+#   make            netlists of the leaf cells and the controller's d_cosim library
+#   make sim        the calibration bench (whole circuit) at typical; prints its figures
+#   make test       Python packages, everything from source, pytest, signoff run on each
+#                   configuration in signoff/, then the pending list
+#
+# Tools: xschem, ngspice 45 (with vlnggen and Verilator), Icarus, python3, and the
+# sign-off command `signoff`, which this project uses as it is installed.
+
+ROOT  := $(abspath .)
+BUILD := $(ROOT)/build
+CELLS := lna_core lna_input bias_mirror trim_dac pkdet strongarm
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all netlists sim test pytest signoff pending clean
+all: netlists cosim
+
+include rtl/Makefile.inc
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder; 'undo_type memory' lets parallel runs coexist.
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(BUILD)/netlist -N $*.spice $< > $(BUILD)/netlist/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/netlist/$*.log; echo "no .subckt $* in $@"; exit 1; }
+
+sim: all
+	signoff sim signoff/hydrant_lna.toml cal --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+test:
+	$(PYTHON) -m pip install -q -e '.[test]'
+	$(MAKE) all
+	$(MAKE) pytest
+	$(MAKE) signoff
+	$(MAKE) pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,385 @@
+// tb_cal_ctrl: self-checking bench of cal_ctrl (Icarus, iverilog -g2012).
+//
+// Analog side, behavioural (mV): the latched comparator answers on cmp_clk's rising
+// edge, T_DEC later,
+//   cmp = (A_p - A_n(code)) * (gates released) + OFF - TRIM(os) > 0
+//   A_n(code) = AN0 + ANSTEP*code   (CS gain rises with the trim code)
+//   TRIM(os)  = OSLSB*(os - 8)      (+-8 mV, os = 1000 is zero)
+// and decides at random (fixed seed) if strobed with the detectors off or in reset.
+// Scenarios set OFF and a target code T through A_p = A_n(T) + ANSTEP/2 - residual,
+// residual = OFF - TRIM(os_ideal), T from below 0 to above 31.
+//
+// Checks (each failed check adds one to failures):
+//  - every output after every clk rising edge against the sequence table of the
+//    architecture (hydrant-lna architecture and budgets, Calibration), with k the
+//    count of clk rising edges since en rose: sync k=1..2, start 3..6, zero 7..14,
+//    trim 15..39, done from k=40 on (the 40th edge);
+//  - trial and kept bits against the ideal SAR answer of the model, and the final
+//    code and os;
+//  - outputs change only at a clk rising edge or an en falling edge (registered);
+//  - no gated clock edge while done is high (nothing toggles in reception);
+//  - en low (pulses from 0.3 ns to 45 ns, at many phases, across clock edges, and
+//    with the clock stopped high or low) clears every output at once, and the next
+//    en rise recalibrates from the start (design review, DR7).
+// Prints `failures = N`.
+
+`timescale 1ns / 1ps
+
+module tb_cal_ctrl;
+
+    localparam real TCLK   = 50.0;   // 20 MHz
+    localparam real T_DEC  = 2.0;    // comparator decision after cmp_clk rises
+    localparam real AN0    = 72.0;   // outn detector amplitude at code 0, mV
+    localparam real ANSTEP = 1.1;    // per code LSB (1.2 % of gm_CS at ~90 mV)
+    localparam real OSLSB  = 1.0;    // os trim LSB at the comparator input, mV
+
+    localparam logic [13:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 4'b1000, 5'b10000};
+
+    // ------------------------------------------------------------------ DUT
+    logic       clk = 1'b0;
+    logic       en  = 1'b1;
+    logic       cmp = 1'b0;
+    logic [4:0] code;
+    logic [3:0] os;
+    logic       det_en, det_clamp, det_rst, cmp_clk, done;
+
+    cal_ctrl dut (
+        .clk(clk), .en(en), .cmp(cmp), .code(code), .os(os), .det_en(det_en),
+        .det_clamp(det_clamp), .det_rst(det_rst), .cmp_clk(cmp_clk), .done(done)
+    );
+
+    wire [13:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
+
+    // ---------------------------------------------------------------- clock
+    // Edges every TCLK/2 on a fixed grid (rising at 25 + 50*n ns) while clk_run.
+    bit clk_run = 1'b1;
+    initial begin
+        forever begin
+            #(TCLK / 2);
+            if (clk_run) clk = ~clk;
+        end
+    end
+
+    // ------------------------------------------------------ bookkeeping
+    int failures = 0;
+    int checks   = 0;
+    int printed  = 0;
+    int seed     = 20240611;   // fixed
+    string scen  = "start";
+
+    task automatic fail(input string what);
+        failures++;
+        if (printed < 40) begin
+            printed++;
+            $display("FAIL [%s] t=%0.3f ns: %s", scen, $realtime, what);
+        end
+    endtask
+
+    // k: clk rising edges since en last rose (0 while en is low)
+    int k = 0;
+    always @(posedge clk or negedge en) begin
+        if (!en) k <= 0;
+        else     k <= k + 1;
+    end
+
+    // ------------------------------------------------------------ model
+    real off_mv = 0.0;
+    real ap_mv  = 0.0;
+    int  os_i   = 8;
+    int  code_i = 16;
+
+    function automatic real an(input int c);
+        return AN0 + ANSTEP * c;
+    endfunction
+
+    function automatic real trim(input int o);
+        return OSLSB * (o - 8);
+    endfunction
+
+    function automatic real diff(input bit released, input int c, input int o);
+        return (released ? ap_mv - an(c) : 0.0) + off_mv - trim(o);
+    endfunction
+
+    // Ideal SAR answers: the largest code whose decision is 1, or 0 if none.
+    function automatic int ideal_os();
+        for (int o = 15; o >= 0; o--) if (diff(1'b0, 0, o) > 0.0) return o;
+        return 0;
+    endfunction
+
+    function automatic int ideal_code(input int o);
+        for (int c = 31; c >= 0; c--) if (diff(1'b1, c, o) > 0.0) return c;
+        return 0;
+    endfunction
+
+    // Set the model for an offset and a target code; only while en is low.
+    task automatic set_model(input real off, input int target);
+        off_mv = off;
+        os_i   = ideal_os();
+        ap_mv  = an(target) + ANSTEP / 2.0 - (off - trim(os_i));
+        code_i = ideal_code(os_i);
+    endtask
+
+    always @(posedge cmp_clk) begin : comparator
+        bit d;
+        if (det_en !== 1'b1 || det_rst !== 1'b0) d = $random(seed) & 1;
+        else d = diff(det_clamp === 1'b0, int'(code), int'(os)) > 0.0;
+        #(T_DEC) cmp = d;
+    end
+
+    // ---------------------------------------------------------- checks
+    // Expected outputs in the cycle started by the k-th clk rising edge after en rose.
+    function automatic logic [13:0] expect_out(input int kk);
+        logic [4:0] c;
+        logic [3:0] o;
+        logic de, cl, rs, ck, dn;
+        int b, sub;
+        c = 5'b10000; o = 4'b1000;
+        de = 1'b0; cl = 1'b1; rs = 1'b1; ck = 1'b0; dn = 1'b0;
+        if (kk <= 2) begin
+            // sync: reset values
+        end else if (kk <= 6) begin                 // start
+            de = 1'b1;
+            rs = (kk - 3) < 3;
+        end else if (kk <= 14) begin                // zero, os bits 3..0
+            b   = 3 - (kk - 7) / 2;
+            sub = (kk - 7) % 2;
+            o   = 4'((os_i & ~((1 << (b + 1)) - 1)) | (1 << b));
+            de  = 1'b1; rs = 1'b0;
+            ck  = (sub == 1);
+        end else if (kk <= 39) begin                // trim, code bits 4..0
+            b   = 4 - (kk - 15) / 5;
+            sub = (kk - 15) % 5;
+            o   = 4'(os_i);
+            c   = 5'((code_i & ~((1 << (b + 1)) - 1)) | (1 << b));
+            de  = 1'b1;
+            rs  = (sub < 2);
+            cl  = (sub < 3);
+            ck  = (sub == 4);
+        end else begin                              // finish
+            o = 4'(os_i); c = 5'(code_i);
+            cl = 1'b0; rs = 1'b0; dn = 1'b1;
+        end
+        return {dn, ck, rs, cl, de, o, c};
+    endfunction
+
+    task automatic check_outs(input string where);
+        logic [13:0] e;
+        e = (en === 1'b1) ? expect_out(k) : OUT_RST;
+        checks++;
+        if (outs !== e)
+            fail($sformatf("%s k=%0d: outputs %b, expected %b", where, k, outs, e));
+    endtask
+
+    bit checking = 1'b0;
+
+    // After every rising edge, once the outputs have settled.
+    always @(posedge clk) begin
+        #1;
+        if (checking) check_outs("edge");
+    end
+
+    // At once when en falls (asynchronous clear).
+    always @(negedge en) begin
+        #0.001;
+        if (checking) check_outs("en fall");
+    end
+
+    // Registered outputs: a change only at a clk rising edge or an en falling edge.
+    realtime t_clk = -1.0, t_enf = -1.0;
+    always @(posedge clk) t_clk = $realtime;
+    always @(negedge en)  t_enf = $realtime;
+    always @(outs) begin
+        if (checking && $realtime != t_clk && $realtime != t_enf)
+            fail($sformatf("output change off a clock edge: %b", outs));
+    end
+
+    // Nothing clocked after done.
+    always @(posedge dut.gclk) begin
+        if (checking && done === 1'b1) fail("gated clock edge while done");
+    end
+
+    // done rises at exactly the 40th edge; time from en's rise recorded.
+    realtime t_en_rise = 0.0;
+    real dt_min = 1.0e9, dt_max = 0.0;
+    int n_done = 0;
+    always @(posedge en) t_en_rise = $realtime;
+    bit stats_on = 1'b0;   // only where en rises with the clock running
+    always @(posedge done) begin : done_edge
+        real dt;
+        #0.001;
+        n_done++;
+        dt = $realtime - t_en_rise;
+        if (stats_on && dt < dt_min) dt_min = dt;
+        if (stats_on && dt > dt_max) dt_max = dt;
+        if (k != 40) fail($sformatf("done at edge %0d, not 40", k));
+    end
+
+    // ------------------------------------------------------------ stimulus
+    // en changes at phase p (ns) after a clk rising edge, away from the checks.
+    task automatic at_phase(input real p);
+        @(posedge clk);
+        #(p);
+    endtask
+
+    // 3 .. 47 ns; the 3.7 ps keeps en's edges off the 25 ns clock grid.
+    function automatic real rand_phase();
+        return 3.0037 + (($random(seed) & 32'h7fffffff) % 4400) / 100.0;
+    endfunction
+
+    // Calibrate from en low to done, then check the result.
+    task automatic calibrate(input real off, input int target, input real p);
+        set_model(off, target);
+        at_phase(p);
+        en = 1'b1;
+        wait_done(60);
+        repeat (5) @(posedge clk);
+        #2;
+        if (code !== 5'(code_i) || os !== 4'(os_i))
+            fail($sformatf("final code %0d os %0d, ideal code %0d os %0d",
+                           code, os, code_i, os_i));
+    endtask
+
+    task automatic wait_done(input int edges);
+        int n;
+        n = 0;
+        while (done !== 1'b1 && n < edges) begin
+            @(posedge clk);
+            #2;
+            n++;
+        end
+        if (done !== 1'b1) fail("done did not rise");
+    endtask
+
+    task automatic en_low(input real p, input real width);
+        at_phase(p);
+        en = 1'b0;
+        #(width);
+    endtask
+
+    real offs[7]   = '{-9.3, -7.6, -0.4, 0.3, 3.3, 7.2, 9.1};
+    int  targets[10] = '{-3, 0, 1, 15, 16, 17, 30, 31, 35, 9};
+    real widths[5] = '{0.3, 10.0, 30.0, 45.0, 49.0};
+    int  pulse_k[14] = '{0, 1, 2, 3, 5, 7, 8, 13, 14, 15, 20, 38, 39, 40};
+
+    initial begin
+        // Power-up: en falls once with the clock running, then stays low a while.
+        #1 en = 1'b0;
+        #0.001 checking = 1'b1;
+        check_outs("power-up");
+        repeat (3) @(posedge clk);
+
+        stats_on = 1'b1;
+
+        // 1. Offsets by targets, including codes 0 and 31 and beyond both edges.
+        foreach (offs[i]) begin
+            foreach (targets[j]) begin
+                scen = $sformatf("off %0.1f target %0d", offs[i], targets[j]);
+                calibrate(offs[i], targets[j], rand_phase());
+                en_low(rand_phase(), 60.0 + ($random(seed) & 255));
+            end
+        end
+
+        // 2. Random offsets and targets (fixed seed).
+        for (int n = 0; n < 40; n++) begin
+            real off;
+            int  t;
+            off = (($random(seed) & 32'h7fffffff) % 2000) / 100.0 - 10.0;
+            t   = (($random(seed) & 32'h7fffffff) % 38) - 3;
+            scen = $sformatf("random %0d: off %0.2f target %0d", n, off, t);
+            calibrate(off, t, rand_phase());
+            en_low(rand_phase(), 60.0);
+        end
+
+        stats_on = 1'b0;
+
+        // 3. Short en pulses mid-calibration, each followed by a full calibration.
+        foreach (pulse_k[i]) begin
+            foreach (widths[j]) begin
+                real p;
+                scen = $sformatf("pulse %0.1f ns at k=%0d", widths[j], pulse_k[i]);
+                set_model(1.7, 12 + i);
+                at_phase(rand_phase());
+                en = 1'b1;
+                while (k < pulse_k[i]) begin
+                    @(posedge clk);
+                    #0.5;
+                end
+                // late in the cycle so that wide pulses cross the next edge
+                p = (j % 2) ? 40.0037 : rand_phase();
+                #(p);
+                en = 1'b0;
+                #(widths[j]);
+                en = 1'b1;
+                if (k != 0) fail("k not cleared");
+                wait_done(60);
+                repeat (3) @(posedge clk);
+                #2;
+                if (code !== 5'(code_i) || os !== 4'(os_i))
+                    fail($sformatf("after pulse: code %0d os %0d, ideal %0d %0d",
+                                   code, os, code_i, os_i));
+                en_low(rand_phase(), 60.0);
+            end
+        end
+
+        // 4. Clock stopped after done (high, then low): en toggles, then restart.
+        for (int lvl = 1; lvl >= 0; lvl--) begin
+            scen = $sformatf("clock stopped %0d after done", lvl);
+            calibrate(-2.2, 22, rand_phase());
+            // stop the clock at level lvl
+            if (lvl) @(posedge clk); else @(negedge clk);
+            #1 clk_run = 1'b0;
+            #200;
+            if (clk !== 1'(lvl)) fail("clock not stopped");
+            if (done !== 1'b1) fail("done lost with clock stopped");
+            for (int n = 0; n < 4; n++) begin
+                #(37.0 + 11 * n) en = 1'b0;           // checked at the fall
+                #(5.0 + 20 * n);
+                check_outs("en low, clock stopped");
+                en = 1'b1;
+                #100;
+                check_outs("en high, clock stopped");
+            end
+            // new model while en is low, then restart the clock with en already high
+            en = 1'b0;
+            #10;
+            set_model(4.4, 7 + 10 * lvl);
+            en = 1'b1;
+            #300;
+            check_outs("en high, clock stopped");
+            clk_run = 1'b1;
+            wait_done(60);
+            repeat (100) @(posedge clk);            // nothing may toggle
+            #2;
+            if (code !== 5'(code_i) || os !== 4'(os_i))
+                fail($sformatf("after restart: code %0d os %0d, ideal %0d %0d",
+                               code, os, code_i, os_i));
+            en_low(rand_phase(), 60.0);
+        end
+
+        // 5. Clock stopped mid-calibration, en low, clock restarted.
+        scen = "clock stopped mid-calibration";
+        set_model(0.9, 5);
+        at_phase(rand_phase());
+        en = 1'b1;
+        while (k < 23) begin
+            @(posedge clk);
+            #0.5;
+        end
+        #1 clk_run = 1'b0;
+        #137 en = 1'b0;
+        #20 check_outs("en low, clock stopped");
+        en = 1'b1;
+        #80 clk_run = 1'b1;
+        wait_done(60);
+        repeat (3) @(posedge clk);
+        #2;
+        if (code !== 5'(code_i) || os !== 4'(os_i))
+            fail("after mid-calibration stop: wrong result");
+
+        $display("checks: %0d output checks, %0d calibrations completed", checks, n_done);
+        $display("done after en rise: %0.3f to %0.3f ns (edge 40 after en)", dt_min, dt_max);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,40 @@
+# cal_ctrl: timing constraints (one clock, 20 MHz).
+# Ports are budgeted from the clock's mean arrival at the registers (0 before the tree):
+# read with ::clock_tree_built set to 1, the delays below take a reference pin.
+source /opt/signoff/sdc.tcl
+
+current_design cal_ctrl
+
+create_clock -name clk -period 50 [get_ports clk]
+
+# 5% on-chip variation on every cell and net, early and late.
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# Kit buffers drive the inputs (clock included) and load the outputs.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en cmp}]
+set_load 0.01 [all_outputs]
+
+set outside [at_mean_arrival clk]
+
+# cmp: the comparator decides after cmp_clk rises, which this block launches from the
+# edge that starts the strobe cycle; it has half the period to arrive and changes
+# no earlier than that edge.
+set_input_delay {*}$outside -max 25.0 [get_ports cmp]
+set_input_delay {*}$outside -min 0.0 [get_ports cmp]
+
+# Outputs set the analog's switches, DAC and strobe: settled within 10 ns of the edge
+# that launches them, and changing no earlier than that edge.
+set_output_delay {*}$outside -max 40.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# en is asynchronous to clk: it clears the two-flop synchroniser at once and is
+# released through it, so it has no window against clk. The input delay only names
+# its clock; the bound replaces the recovery check, and removal is not checked.
+set_input_delay -clock clk 0.0 [get_ports en]
+# en to the synchroniser's clear pins: bounded, clock latency aside.
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
+# No removal (hold) window for an asynchronous input.
+set_false_path -hold -from [get_ports en]

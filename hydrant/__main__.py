@@ -1,0 +1,189 @@
+"""Figures of the hydrant-lna benches from what their decks wrote.
+
+    python3 -m hydrant cal DIR    calibration transient: cal_time_us, gain_db, imbalance_db,
+                                  imbalance_before_db, power_mw, code
+    python3 -m hydrant s11 DIR    input match at codes 0, 16, 31: s11_max_db, its code, the
+                                  capacitance at X; a Touchstone file of S11 and S21 at code 16
+    python3 -m hydrant rf DIR     after calibration: gain_min_db, nf_db, nf_0p4_db, and the
+                                  noise-factor budget beside the .noise result
+
+DIR is the run folder ($SIGNOFF_DIR). Each command prints `name = number` lines and exits
+non-zero, saying why, when an input is missing or garbled or a figure can't be made (a
+done that never rises among them): a figure that can't be made is never printed as 0.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import noise, rf, tone, wave
+
+F_TONE = 400e6          # calibration tone, Hz
+AFTER_DONE = 200e-9     # after-done figures start this long after done rises (design review DR6)
+BEFORE_START = 350e-9   # the reset-code window starts this long after en (start and zero phases: code 10000)
+BEFORE_PERIODS = 100    # 250 ns at 400 MHz, inside the zero phase
+MIN_PERIODS = 100       # least after-done window
+
+
+class Failed(Exception):
+    """A figure that can't be made."""
+
+
+def _vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise Failed("SIGNOFF_VDD is not set: the supply of the corner is unknown")
+    return float(text)
+
+
+def _mean(t, v, t0, t1):
+    """Time-weighted mean of v over [t0, t1] (trapezoid rule on the simulator's points)."""
+    keep = (t >= t0) & (t <= t1)
+    if keep.sum() < 2:
+        raise Failed(f"no points between {t0:g} s and {t1:g} s")
+    return np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+
+def cal(folder):
+    """Figures of the calibration transient (benches/cal.sp writes cal.txt)."""
+    vdd = _vdd()
+    names = ["time", "v(rfin)", "v(outp)", "v(outn)", "v(en)", "v(done)", "i(vdd)"] + [f"v(code{k})" for k in range(5)]
+    w = wave.read(os.path.join(folder, "cal.txt"), names=names, complex=False)
+    t = w["time"]
+    t_en = tone.crossing(t, w["v(en)"], vdd / 2, rising=True)
+    if t_en is None:
+        raise Failed("en never rises")
+    t_done = tone.crossing(t, w["v(done)"], vdd / 2, rising=True, after=t_en)
+    if t_done is None:
+        raise Failed("done never rises: the calibration did not finish, so no after-done figure exists")
+    start = t_done + AFTER_DONE
+    periods = int((t[-1] - start) * F_TONE) - 1
+    if periods < MIN_PERIODS:
+        raise Failed(f"only {periods} tone periods after done + 200 ns; the run must last longer")
+    p = tone.phasor(t, w["v(outp)"], F_TONE, start, periods)
+    n = tone.phasor(t, w["v(outn)"], F_TONE, start, periods)
+    d = tone.phasor(t, w["v(outp)"] - w["v(outn)"], F_TONE, start, periods)
+    a_in = tone.phasor(t, w["v(rfin)"], F_TONE, start, periods)
+    before = t_en + BEFORE_START
+    pb = tone.phasor(t, w["v(outp)"], F_TONE, before, BEFORE_PERIODS)
+    nb = tone.phasor(t, w["v(outn)"], F_TONE, before, BEFORE_PERIODS)
+    end = start + periods / F_TONE
+    power = -_mean(t, w["i(vdd)"], start, end) * vdd
+    code = 0
+    for k in range(5):
+        level = np.interp(start, t, w[f"v(code{k})"])
+        code |= int(level > vdd / 2) << k
+    return {
+        "cal_time_us": (t_done - t_en) * 1e6,
+        "gain_db": tone.gain_db(abs(d), abs(a_in)),
+        "imbalance_db": tone.imbalance_db(abs(p), abs(n)),
+        "imbalance_before_db": tone.imbalance_db(abs(pb), abs(nb)),
+        "amp_outp_mv": abs(p) * 1e3,
+        "amp_outn_mv": abs(n) * 1e3,
+        "power_mw": power * 1e3,
+        "code": code,
+    }
+
+
+S11_CODES = (0, 16, 31)
+
+
+def s11(folder):
+    """S11 over 0.4-2.45 GHz at codes 0, 16, 31 (benches/s11.sp writes s11_cN)."""
+    cases, cx = {}, {}
+    names = ["frequency", "v(rfin)", "v(xdut.x)", "v(outp)", "v(outn)"]
+    for code in S11_CODES:
+        w = wave.read(os.path.join(folder, f"s11_c{code}"), names=names, complex=True)
+        f, v_in, v_x, v_p, v_n = rf.band(w["frequency"].real, w["v(rfin)"], w["v(xdut.x)"], w["v(outp)"], w["v(outn)"])
+        cases[f"code {code}"] = {"s11_db": rf.db(rf.s11(v_in))}
+        # Capacitance at X: the source current (EMF 1 through 50 ohm) flows through Cin into X,
+        # so Y_x = i / v_x; it counts Cin's bottom-plate estimate at rfin too (a few percent).
+        y_x = (1 - v_in) / 50.0 / v_x
+        cx[code] = float(y_x[-1].imag / (2 * math.pi * f[-1]))
+        if code == 16:
+            rf.touchstone(os.path.join(folder, "hydrant_lna_code16.s2p"), f, rf.s11(v_in), rf.s21(v_p, v_n))
+    name, worst = rf.worst(cases, "s11_db", pick=max)
+    return {"s11_max_db": worst, "s11_worst_code": int(name.split()[1]), "cx_max_ff": max(cx.values()) * 1e15}
+
+
+def _keyvalues(path):
+    """`name value` lines into a dict of floats; a missing file or a garbled line fails."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as err:
+        raise Failed(f"{path}: cannot read ({err.strerror})") from err
+    values = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            values[parts[0]] = float(parts[1])
+        except (IndexError, ValueError):
+            raise Failed(f"{path}: garbled line {line!r}") from None
+        if len(parts) != 2 or not math.isfinite(values[parts[0]]):
+            raise Failed(f"{path}: garbled line {line!r}")
+    return values
+
+
+RF_OP = ("gm_cg", "gmb_cg", "gm_cs", "r_cg", "r_cs", "r_x", "r_b", "rg_cs")
+
+
+def rf_figures(folder):
+    """Gain and NF at the code found by the calibration (benches/rf.sp writes rf_ac.txt,
+    rf_noise.txt and rf_op.txt)."""
+    w = wave.read(os.path.join(folder, "rf_ac.txt"), names=["frequency", "v(rfin2)", "v(outp2)", "v(outn2)"], complex=True)
+    f, v_in, v_p, v_n = rf.band(w["frequency"].real, w["v(rfin2)"], w["v(outp2)"], w["v(outn2)"])
+    gain = rf.gain_db(v_p, v_n, v_in)
+    nz = wave.read(os.path.join(folder, "rf_noise.txt"), names=["frequency", "inoise_spectrum"], complex=False)
+    fn, inoise = nz["frequency"], nz["inoise_spectrum"]
+    at = {round(x / 1e6): i for i, x in enumerate(fn)}
+    if 2450 not in at or 400 not in at:
+        raise Failed("rf_noise.txt has no point at 0.4 GHz or 2.45 GHz")
+    # The source resistor is noiseless in the deck (noisy=0), so inoise holds the circuit's
+    # noise alone; the source's own 4kT0Rs, at 290 K, is added here: F = 1 + inoise^2/(4kT0Rs).
+    source = 4 * noise.BOLTZMANN * noise.T0 * 50.0
+    nf = {mhz: 10 * math.log10(1 + inoise[at[mhz]] ** 2 / source) for mhz in (400, 2450)}
+    op = _keyvalues(os.path.join(folder, "rf_op.txt"))
+    missing = [name for name in RF_OP if name not in op]
+    if missing:
+        raise Failed(f"rf_op.txt lacks {', '.join(missing)}")
+    terms = noise.budget(gmt=op["gm_cg"] + op["gmb_cg"], gm_cg=op["gm_cg"], gm_cs=op["gm_cs"], r_cg=op["r_cg"],
+                         r_cs=op["r_cs"], r_x=op["r_x"], r_b=op["r_b"], rg=op["rg_cs"], gamma=GAMMA)
+    spec = noise.spec_formula(rg=op["rg_cs"], rs=50.0, gamma=GAMMA, gm_cs=op["gm_cs"], r=op["r_cg"])
+    figures = {"gain_min_db": float(gain.min()), "gain_2g45_db": float(gain[-1]), "nf_db": nf[2450],
+               "nf_0p4_db": nf[400], "nf_budget_db": terms["nf_db"], "nf_spec_formula_db": 10 * math.log10(spec)}
+    figures |= {f"budget_{name}": value for name, value in terms.items() if name not in ("F", "nf_db")}
+    return figures
+
+
+# Channel-noise factor used by the budget: the long-channel 2/3 is too low for L = 0.15 um;
+# 1 is the usual hand value. The budget is a low-frequency estimate beside .noise, which
+# uses the kit's own noise model.
+GAMMA = 1.0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hydrant", description="hydrant-lna measurements")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("cal", "calibration transient: time, gain, imbalance, power, code"),
+                       ("s11", "input match at codes 0, 16, 31"),
+                       ("rf", "gain and noise figure after calibration, noise budget")):
+        commands.add_parser(name, help=text).add_argument("folder", help="the run folder the deck wrote into")
+    args = parser.parse_args(argv)
+    work = {"cal": cal, "s11": s11, "rf": rf_figures}[args.command]
+    try:
+        figures = work(args.folder)
+    except (Failed, ValueError) as err:
+        print(f"hydrant {args.command}: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

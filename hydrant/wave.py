@@ -1,0 +1,97 @@
+"""Read an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
+
+Layout (ngspice 45): one header line of names, then one row per point. The first column
+is the scale (`time`, `frequency`, ...), then one column per real vector; a complex
+vector (every vector of an .ac plot) takes two columns, real then imaginary, and its
+name is written twice in the header:
+
+     frequency       v(in)           v(in)           mag(v(out))
+     1.00000000e+05  1.00000000e+00  0.00000000e+00  9.95037187e-01
+"""
+
+import math
+
+import numpy as np
+
+
+def read(path, names=None, complex=None):
+    """Return {name: numpy array} for the scale and every vector in `path`.
+
+    names:   vectors that must be present (lower case, as ngspice writes them);
+             a missing one raises ValueError.
+    complex: None: the header tells (a name written twice in a row is one complex
+             vector); True: every vector must be complex; False: every column is a
+             real vector.
+    Any fault (missing file, no header, no rows, a short or garbled row, NaN or inf,
+    a missing vector) raises ValueError naming the file.
+    """
+    path = str(path)
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as err:
+        raise ValueError(f"{path}: cannot read ({err.strerror})") from err
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header = lines[0].lower().split()
+    if len(header) < 2 or _is_number(header[0]):
+        raise ValueError(f"{path}: no header line of vector names (set wr_vecnames)")
+    scale = header[0]
+    if scale in header[1:]:
+        raise ValueError(f"{path}: scale '{scale}' repeated: written without wr_singlescale")
+    columns = _columns(path, header[1:], complex)
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise ValueError(f"{path}: line {number} has {len(fields)} columns, header has {len(header)}")
+        try:
+            row = [float(x) for x in fields]
+        except ValueError as err:
+            raise ValueError(f"{path}: line {number} is not numeric: {line.strip()!r}") from err
+        if not all(math.isfinite(x) for x in row):
+            raise ValueError(f"{path}: line {number} holds NaN or inf: {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: header but no data rows")
+    data = np.array(rows)
+
+    out = {scale: data[:, 0]}
+    for name, first, is_complex in columns:
+        if is_complex:
+            out[name] = data[:, first] + 1j * data[:, first + 1]
+        else:
+            out[name] = data[:, first]
+    for name in names or ():
+        if name.lower() not in out:
+            raise ValueError(f"{path}: vector '{name}' not in file (has {', '.join(out)})")
+    return out
+
+
+def _columns(path, names, complex):
+    """[(name, first data column, is_complex)] from the header names after the scale."""
+    columns = []
+    i = 0
+    while i < len(names):
+        pair = i + 1 < len(names) and names[i + 1] == names[i]
+        if complex is False:
+            pair = False
+        elif complex is True and not pair:
+            raise ValueError(f"{path}: vector '{names[i]}' has one column, complex expected")
+        if any(names[i] == name for name, _, _ in columns):
+            raise ValueError(f"{path}: vector '{names[i]}' appears twice")
+        columns.append((names[i], i + 1, pair))
+        i += 2 if pair else 1
+    return columns
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

@@ -1,0 +1,12 @@
+#!/bin/sh
+# Generates the ngspice test cases in this folder from the decks beside them:
+#   rc_tran.cir     -> rc_tran.txt
+#   ports_ac.cir    -> ports_ac.txt
+#   noise_match.cir -> noise_match.txt
+#   nc_ideal.cir    -> nc_ideal_1.txt nc_ideal_2.txt nc_ideal_3.txt
+# Run with ngspice 45 from anywhere: sh tests/cases/make_cases.sh
+set -e
+cd "$(dirname "$0")"
+for deck in rc_tran ports_ac noise_match nc_ideal; do
+    ngspice -b "$deck.cir" > /dev/null
+done

@@ -1,0 +1,115 @@
+"""The bench figures of `python3 -m hydrant` on written waveforms with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from hydrant import __main__ as bench
+
+VDD = 1.8
+F0 = 400e6
+
+
+def _cal_file(path, a_p=0.09, a_n=0.08, a_in=0.0178, t_done=2.1e-6, code=21, idd=8e-3, end=3.0e-6):
+    """A calibration transient with known amplitudes, done edge, code and supply current."""
+    t = np.arange(0.0, end, 2.5e-9 / 64)
+    s = np.sin(2 * np.pi * F0 * t)
+    en = np.where(t < 100e-9, 0.0, VDD)
+    done = np.where(t < t_done, 0.0, VDD) if t_done is not None else np.zeros_like(t)
+    cols = {"v(rfin)": a_in * s, "v(outp)": 1.3 + a_p * s, "v(outn)": 1.0 - a_n * s, "v(en)": en, "v(done)": done,
+            "i(vdd)": np.full_like(t, -idd)}
+    for k in range(5):
+        cols[f"v(code{k})"] = np.full_like(t, VDD * ((code >> k) & 1))
+    names = ["time", *cols]
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for row in zip(t, *cols.values()):
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+@pytest.fixture(autouse=True)
+def _supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_cal_known_answer(tmp_path):
+    _cal_file(tmp_path / "cal.txt")
+    got = bench.cal(str(tmp_path))
+    assert got["cal_time_us"] == pytest.approx(2.0, abs=1e-3)
+    assert got["imbalance_db"] == pytest.approx(20 * math.log10(0.09 / 0.08), abs=1e-3)
+    # outp and outn in antiphase: the differential amplitude is their sum
+    assert got["gain_db"] == pytest.approx(20 * math.log10(0.17 / 0.0178), abs=1e-3)
+    assert got["power_mw"] == pytest.approx(8e-3 * VDD * 1e3, rel=1e-6)
+    assert got["code"] == 21
+
+
+def test_cal_imbalance_is_symmetric(tmp_path):
+    _cal_file(tmp_path / "cal.txt", a_p=0.08, a_n=0.09)
+    assert bench.cal(str(tmp_path))["imbalance_db"] == pytest.approx(20 * math.log10(0.09 / 0.08), abs=1e-3)
+
+
+def test_cal_fails_when_done_never_rises(tmp_path):
+    _cal_file(tmp_path / "cal.txt", t_done=None)
+    with pytest.raises(bench.Failed, match="done never rises"):
+        bench.cal(str(tmp_path))
+
+
+def test_cal_fails_when_done_comes_too_late(tmp_path):
+    _cal_file(tmp_path / "cal.txt", t_done=2.95e-6)
+    with pytest.raises(bench.Failed, match="periods after done"):
+        bench.cal(str(tmp_path))
+
+
+def test_cal_fails_on_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        bench.cal(str(tmp_path))
+
+
+def test_cli_exit_code_and_lines(tmp_path, capsys):
+    _cal_file(tmp_path / "cal.txt")
+    assert bench.main(["cal", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "code = 21" in out and "cal_time_us = " in out
+    (tmp_path / "cal.txt").write_text("time v(outp)\n0 1\n1e-9 garbled\n")
+    assert bench.main(["cal", str(tmp_path)]) == 1
+
+
+def _s11_files(folder, r_in_by_code):
+    """A resistive input (no reactance but the 21.8 pF Cin) for each code."""
+    f = np.linspace(0.4e9, 2.45e9, 42)
+    c_in = 21.8e-12
+    for code, r_in in r_in_by_code.items():
+        z = r_in + 1 / (2j * np.pi * f * c_in)
+        v_in = z / (z + 50)
+        v_x = v_in * r_in / z
+        cols = [f, v_in, v_x, 3 * v_x, -3 * v_x]
+        with open(folder / f"s11_c{code}", "w") as fh:
+            fh.write("frequency v(rfin) v(rfin) v(xdut.x) v(xdut.x) v(outp) v(outp) v(outn) v(outn)\n")
+            for i in range(f.size):
+                parts = [f"{f[i]:.12e}"] + [f"{c[i].real:.12e} {c[i].imag:.12e}" for c in cols[1:]]
+                fh.write(" ".join(parts) + "\n")
+    return f
+
+
+@pytest.mark.parametrize("order", [(40, 50, 60), (60, 50, 40)])
+def test_s11_worst_code_in_both_orders(tmp_path, order):
+    _s11_files(tmp_path, dict(zip((0, 16, 31), order)))
+    got = bench.s11(str(tmp_path))
+    # with Cin's -j18 ohm in series at 0.4 GHz, |S11| of 40 ohm (0.224) is above that of 60 ohm (0.185)
+    assert got["s11_worst_code"] == (0, 16, 31)[order.index(40)]
+    z = 40 + 1 / (2j * np.pi * 0.4e9 * 21.8e-12)
+    assert got["s11_max_db"] == pytest.approx(20 * math.log10(abs((z - 50) / (z + 50))), abs=1e-6)
+    assert (tmp_path / "hydrant_lna_code16.s2p").exists()
+
+
+def test_s11_fails_on_missing_code(tmp_path):
+    _s11_files(tmp_path, {0: 50, 16: 50})
+    with pytest.raises(ValueError):
+        bench.s11(str(tmp_path))
+
+
+def test_keyvalues_rejects_garbled(tmp_path):
+    (tmp_path / "op.txt").write_text("gm_cs 0.07\nr_cg nan\n")
+    with pytest.raises(bench.Failed):
+        bench._keyvalues(str(tmp_path / "op.txt"))

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 200 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 18.5 -117.5 22.5 {name=vdd dir=inout}
+T {vdd} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 38.5 -117.5 42.5 {name=vss dir=inout}
+T {vss} -95 34 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 58.5 -117.5 62.5 {name=x dir=in}
+T {x} -95 54 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 78.5 -117.5 82.5 {name=gcs dir=in}
+T {gcs} -95 74 0 0 0.2 0.2 {}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 98.5 -117.5 102.5 {name=vbcg dir=in}
+T {vbcg} -95 94 0 0 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 118.5 -117.5 122.5 {name=vcascg dir=in}
+T {vcascg} -95 114 0 0 0.2 0.2 {}
+L 4 -120 140 -100 140 {}
+B 5 -122.5 138.5 -117.5 142.5 {name=vcascs dir=in}
+T {vcascs} -95 134 0 0 0.2 0.2 {}
+L 4 -120 160 -100 160 {}
+B 5 -122.5 158.5 -117.5 162.5 {name=outp dir=out}
+T {outp} -95 154 0 0 0.2 0.2 {}
+L 4 -120 180 -100 180 {}
+B 5 -122.5 178.5 -117.5 182.5 {name=outn dir=out}
+T {outn} -95 174 0 0 0.2 0.2 {}
+T {@symname} -60 -40 0 0 0.3 0.3 {}
+T {@name} -60 205 0 0 0.2 0.2 {}
