@@ -74,6 +74,7 @@ alter vk2 dc = k2v
 alter vk1 dc = k1v
 alter vk0 dc = k0v
 alter ven2 dc = hi
+save all
 op
 let gm_cg = @m.xamp.xcore.xmcg.msky130_fd_pr__nfet_01v8[gm]
 let gmb_cg = @m.xamp.xcore.xmcg.msky130_fd_pr__nfet_01v8[gmbs]

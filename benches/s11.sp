@@ -65,8 +65,6 @@ foreach code 0 16 31
   echo "headroom_cgc_c$code = $&hr_cgc"
   echo "headroom_cs_c$code = $&hr_cs"
   echo "headroom_csc_c$code = $&hr_csc"
-  let idd = -1000*i(vdd)
-  echo "idd_ma_c$code = $&idd"
   ac lin 42 0.4e9 2.45e9
   wrdata s11_c$code v(rfin) v(xdut.x) v(outp) v(outn)
 end

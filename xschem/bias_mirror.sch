@@ -90,11 +90,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CBCG model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1100 -130 0 0 {name=l48 sig_type=std_logic lab=vbcg}
 C {lab_pin.sym} 1100 -70 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {2 pF: AC ground for the CG gate; 1/gm ~3.5 kohm: tau ~7 ns} 1140 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RCASG W=0.35 L=9.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RCASG W=0.35 L=4.06 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -330 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 -270 0 0 {name=l51 sig_type=std_logic lab=vcascg}
 C {lab_pin.sym} 1380 -300 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {10 kohm x 20 uA: CG cascode gate at vdd-0.2 V, so its Vds tracks outp (both vdd - I*R)} 1440 -320 0 0 0.2 0.2 {}
+T {5 kohm x 20 uA: CG cascode gate at vdd-0.1 V, so its Vds tracks outp (both vdd - I*R) and the CG keeps Vds >= 0.25 V at ss_cold} 1440 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN2[1:0] L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l53 sig_type=std_logic lab=vcascg}
 C {lab_pin.sym} 1420 30 0 1 {name=l54 sig_type=std_logic lab=vss}
@@ -104,7 +104,7 @@ T {2 units: 20 uA sink} 1460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=CCASG model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -330 0 0 {name=l57 sig_type=std_logic lab=vcascg}
 C {lab_pin.sym} 1600 -270 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {2 pF to vdd: tau 20 ns} 1640 -320 0 0 0.2 0.2 {}
+T {2 pF to vdd: tau 10 ns} 1640 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPCS[27:0] L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -270 0 1 {name=l59 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1920 -330 0 1 {name=l60 sig_type=std_logic lab=vdd}

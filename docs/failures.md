@@ -1,0 +1,70 @@
+# Design failures met, with cause and fix
+
+One short note each, in the order met. Where a note gives a figure, it names the run.
+
+## Amplifier and bias
+
+- **A sizing run read the CS gate as 40 times the input.** Cause: in the ngspice control
+  language `v(g)` took the vector `g` (the gain just computed with `let g = ...`), not
+  the node g; `gt` is an operator, too. Fix: no vector named like a node or an operator
+  in any deck.
+- **Cin came out 3.6 pF, not 21.8 pF, in a hand-written sizing deck.** Cause: the kit's
+  MIM model takes `MF` for its own arithmetic but only `m` multiplies the device; the
+  xschem symbol writes both, the hand-written line had `MF` alone. S11 at 0.4 GHz was
+  -2.6 dB. Fix: capacitors come from the xschem symbol; this slip is the planted fault
+  `tests/faults/cin_multiplier.patch`.
+- **pfet_01v8 W=4 L=2 (nf=4 or nf=2) stops ngspice** ("Vsat at current temperature is not
+  positive", model bin 20), and at L=1-2 the current per 1 um finger differs by 13% between
+  devices of total W 1-2 um and 8 um or more (ss, Vsg 1.2 V). Cause: the kit's model bins
+  follow the total width. Fix: every PMOS mirror unit is one W=1 L=1 device, and a bit of
+  the trim DAC is an xschem instance array of units (`MB4[15:0]`), so all units sit in one
+  bin and each has its own mismatch.
+- **The first CS bias put outn at 0.44 V** (160 CS units, 9.2 mA at code 16, tt): the CS
+  cascode went into triode. Cause: the replica-to-CS ratio gives ~14% more current than
+  the unit count (the single-finger replica sits in another bin than the 160-finger CS),
+  and 5 load units made R_CS 147 ohm. Fix: R_CS of 6 units (N = 3), the PMOS unit cut to
+  10/14 uA and the DAC floor to 34 units: ~7 mA at code 16, outn ~0.95 V at tt.
+- **The CG had 10 mV of Vds - Vdsat at ss_cold** (s11 bench, schematic, first bias).
+  Cause: the CG cascode gate sat at vdd - 0.2 V; at 1.62 V and -20 C the cascode's Vgs
+  took the rest. Fix: vdd - 0.1 V (5 kohm x 20 uA); 112 mV at ss_cold after.
+
+## Benches
+
+- **The source resistor is not at 290 K with `temp=16.85` in ngspice 45**: it makes the
+  noise of 290 K plus tnom in C (317 K at tnom 27 C), overstating F by ~0.09. Fix: the rf
+  bench makes the source resistor noiseless (`noisy=0`) and adds 4kT0Rs at 290 K exactly,
+  F = 1 + inoise^2/(4 k T0 Rs).
+- **`alterparam` with several parameters on one line changes nothing, silently**, and
+  `alter V dc = $&var` did not take effect either. Fix: `alter V dc = vector` with a
+  vector of the current plot, one source a line.
+- **`save` in `.control` limits every later analysis**: the rf bench's `.op` and `.noise`
+  after the transient found no vectors. Fix: `save all` before them.
+- **`wrdata s11_c$code.txt` failed**: ngspice reads `$code.txt` as the variable `code.txt`.
+  Fix: file names without an extension (`s11_c$code`).
+
+## Controller and flow
+
+- **The Verilator model started outside reset**: Verilator starts every flop at 0 and sees
+  no en edge at time 0, so until the first clock edge the code was 00000 and the clamp and
+  reset open. Fix: the output flops store their difference from the reset value, so
+  all-zero is the reset state.
+- **A comment beginning with the tool's name broke the Verilator build** (read as a
+  pragma). Fix: reworded.
+- **The cosim build could fail unseen**: ngspice exits 0 when Verilator fails inside
+  `vlnggen`. Fix: the make rule checks that the library exists.
+- **The flow's derate stopped synthesis** (STA-0110, one of -early and -late a command).
+  Fix: four `set_timing_derate` commands.
+- **en was unconstrained** in the flow (an asynchronous input with a max-delay limit
+  only). Fix: an input delay naming the clock, a 5 ns limit, a false path for hold.
+- **The fast Liberty corner was first chosen by gate speed** (ff_100C_1v95); the cold view
+  leaves less hold slack. Fix: ff_n40C_1v95, nearest the product's cold fast corner.
+- **Hold on `cmp` was -0.78 ns after the clock tree** in the flow's own report: input
+  budgets counted from an ideal clock. Fix: the SDC is read again once the tree is built,
+  then repaired.
+
+## Measurement code
+
+- **The CS gate-resistance term of the noise budget was first written with a factor T^2**
+  (T = v_x/EMF). Cause: the gate draws no current, so the resistor's noise reaches the
+  gate directly. Fix: rg (gm_CS R_CS)^2/(Rs G^2); an ideal-element ngspice case agrees to
+  1e-5 (`tests/cases/nc_ideal.cir`).
