@@ -15,8 +15,8 @@ C {ipin.sym} -200 -460 0 0 {name=p8 lab=det_clamp}
 C {ipin.sym} -200 -440 0 0 {name=p9 lab=det_rst}
 T {pkdet: source-follower peak detector, one per LNA output. Follower in weak/moderate inversion averages exp(vg/nVt): the held level rises with the tone amplitude.} -200 -700 0 0 0.2 0.2 {}
 T {Equilibrium detector: bleed ~6 uA on ~1.2 pF settles in ~15 ns, so the zero (no tone) and trim (tone) reads are both steady states.} -200 -680 0 0 0.2 0.2 {}
-T {RF1-CA-RF2-CH filter the 400 MHz ripple (p and n ripple are in antiphase) before the comparator. hold CM ~0.45-0.75 V over corners.} -200 -660 0 0 0.2 0.2 {}
-T {det_clamp falling: the follower is taken off the hold (and parked) for ~12 ns (RD*CD) while the gate recovers from the clamp release.} -200 -640 0 0 0.2 0.2 {}
+T {RF1-CA-RF2-CH filter the 400 MHz ripple (p and n ripple are in antiphase) before the comparator. Held level 0.40-0.66 V over corners (vdb = 0.7 vdd).} -200 -660 0 0 0.2 0.2 {}
+T {det_clamp falling: the follower is taken off the hold (and parked), bleed off, for ~8 ns (RD*CD) while the gate recovers from the clamp release.} -200 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l11 lab=g}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 3220 870 0 1 {name=l84 lab=vdb}
 C {lab_pin.sym} 3180 900 0 0 {name=l85 lab=ad}
 C {lab_pin.sym} 3220 930 0 1 {name=l86 lab=g}
 C {lab_pin.sym} 3220 900 0 1 {name=l87 lab=vdd}
-T {MCL W=48 L=0.35: gate clamp to vdb: lvt, <=~200 ohm at vdb=0.7 vdd down to ss 1.62 V -20 C (tone at a clamped gate <=5%); drains (2 strips) on g} 3260 880 0 0 0.2 0.2 {}
+T {MCL W=48 L=0.35: gate clamp to vdb: lvt, ~80 ohm at tt and ~200 ohm at ss 1.62 V -20 C with vdb = 0.7 vdd (tone at a clamped gate 2-5%); drains (2 strips) on g} 3260 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MDP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 3180 1200 0 0 {name=l89 lab=ad}
@@ -174,7 +174,7 @@ C {sky130_fd_pr/res_high_po.sym} 4800 600 0 0 {name=RD W=0.69 L=45 model=res_hig
 C {lab_pin.sym} 4800 570 0 0 {name=l108 lab=u}
 C {lab_pin.sym} 4800 630 0 0 {name=l109 lab=m}
 C {lab_pin.sym} 4780 600 0 0 {name=l110 lab=vss}
-T {RD W=0.69 L=45: RD*CD ~6.5 ns: blanking ~8 ns at tt, ~13 ns at ss -20 C (gate recovery ~5 RB*C); poly and MIM so both cells' pulses match} 4840 580 0 0 0.2 0.2 {}
+T {RD W=0.69 L=45: RD*CD ~6.5 ns: blanking 7.5-13.4 ns over corners, >= ~4 RB*C of gate recovery; poly and MIM so the two cells' pulses match} 4840 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 900 0 0 {name=CD W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4800 870 0 0 {name=l111 lab=m}
 C {lab_pin.sym} 4800 930 0 0 {name=l112 lab=vss}

@@ -34,7 +34,40 @@ amplitudes at a 400 MHz test tone are equal, and powers the detectors down.
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/hydrant_lna.toml` at commit 14a5337 on 2026-12-21 (run R1 of
+docs/review.md), on the schematic netlists with estimated wire loads: the drawn core, the
+model and their rows are not built yet (see `signoff/pending`). Worst is over the corners
+tt, ss_cold, ss_hot, ff_cold (and the eight mismatch samples where a row has them).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, after calibration (extracted core) | at least 12 | 13.913 | dB | ss_hot | 13.913 | 16.236 | met on the schematic |
+| S11, greatest over 0.4-2.45 GHz and over trim codes (extracted core) | at most -8 | -10.574 | dB | ss_hot | -11.178 | -10.574 | met on the schematic |
+| Noise figure at 2.45 GHz from .noise, after calibration (extracted core) | at most 5 | 4.9346 | dB | ss_hot | 3.0292 | 4.9346 | met on the schematic |
+| Path imbalance \|CG/CS amplitude\| at the 400 MHz tone after calibration (transistors, whole circuit) | at most 1 | 0.33811 | dB | ss_hot | 0.056779 | 0.33811 | met on the schematic |
+| Path imbalance after calibration, eight fixed-seed mismatch samples at typical (transistors, whole circuit) | at most 1 | 0.463 | dB | tt sample 7 | 0.046193 | 0.463 | met on the schematic |
+| Calibration done, from enable to the done flag (transistors, whole circuit with its controller) | at most 2.5 | 1.9756 | us | ss_cold | 1.9755 | 1.9756 | met on the schematic |
+| IIP3, tones at 2.40 and 2.41 GHz, after calibration (model) | at least -10 |  | dBm |  |  |  | not measured |
+| Supply power with calibration finished and the detectors powered down (transistors) | at most 20 | 13.155 | mW | tt | 13.155 | 13.155 | met on the schematic |
+| Model gain against the extracted transistors at 2.45 GHz, absolute difference (model and extracted core) | at most 0.5 |  | dB |  |  |  | not measured |
+| Whole circuit calibrates and amplifies: differential gain at the 400 MHz tone after done (transistors) | at least 12 | 20.007 | dB | tt | 20.007 | 20.007 | met on the schematic |
+| Whole circuit calibrates and amplifies at every corner: gain at the 400 MHz tone after done (transistors) | at least 12 | 17.793 | dB | ss_hot | 17.793 | 21.628 | met on the schematic |
+| Controller self-checking bench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller through the stock OpenROAD flow: routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller setup slack at the slow corner, 5% derate | at least 0 | 4.9787 | ns | tt | 4.9787 | 4.9787 | met |
+| Controller hold slack at the slow corner, 5% derate | at least 0 | 0.2129 | ns | tt | 0.2129 | 0.2129 | met |
+| Controller setup slack at the fast corner, 5% derate | at least 0 | 4.9716 | ns | tt | 4.9716 | 4.9716 | met |
+| Controller hold slack at the fast corner, 5% derate | at least 0 | 0.143 | ns | tt | 0.143 | 0.143 | met |
+| Noise figure at 2.45 GHz, stretch (extracted core, typical) | at most 4 | 3.8926 | dB | tt | 3.8926 | 3.8926 | met on the schematic (stretch) |
+| IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 |  | dB |  |  |  | not measured (stretch) |
+| Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.046628 | dB | tt | 0.046628 | 0.73729 | measured on the schematic (stretch) |
+| Noise figure from the noise-factor budget in Python, beside the .noise result (printed) | no limit | 2.4554 | dB | tt | 2.2956 | 2.659 | measured on the schematic (stretch) |
+
+Weak points of this first cut: the noise figure at ss_hot is 4.93 dB against 5.0 dB on the
+schematic (the extracted core will add to it); the trim search reaches the top of the DAC
+(code 31) at ss_hot and in one mismatch sample; the capacitance at X is ~0.67-0.69 pF
+against a 0.65 pF budget. docs/review.md and docs/failures.md give the details.
 
 ## Commands
 

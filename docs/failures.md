@@ -68,3 +68,35 @@ One short note each, in the order met. Where a note gives a figure, it names the
   (T = v_x/EMF). Cause: the gate draws no current, so the resistor's noise reaches the
   gate directly. Fix: rg (gm_CS R_CS)^2/(Rs G^2); an ideal-element ngspice case agrees to
   1e-5 (`tests/cases/nc_ideal.cir`).
+
+## Detector and comparator
+
+- **A peak detector held to the architecture's droop bound (bleed/C_h <= 0.1 mV/ns) never
+  settles in one 50 ns track cycle**: its settling time C nVt/I is ~360 ns, so the hold
+  still crept at the strobe and the window edges gave tone-phase errors of +-1.0-1.4 mV
+  against ~3 mV per dB (block bench, tt). Fix: a detector that reaches equilibrium
+  (~6.5 uA bleed on ~1.2 pF, ~5 mV/ns) and a two-stage RC ripple filter to `hold`;
+  +-0.1 mV at tt, +-0.4 mV at ss 85 C (`benches/blocks/pkdet_tb.sp`). The bleed bound of
+  the architecture is not met; docs/review.md says so.
+- **Clamp release was read as signal**: opening the clamp froze the instantaneous tone on
+  Cc_d (opposite sign on the two detectors) plus 100-300 mV of clamp channel charge on the
+  gate. Fix: the follower is taken off the hold and the bleed stopped for an RC-timed
+  8-13 ns while the gate recovers, the clamp gate delayed ~0.5 ns, R_B lowered to 15 kohm.
+- **A blanking pulse timed by a W=0.42 mirror mismatched by ~1 ns** between the two
+  detectors, ~2 mV of error. Fix: a poly-resistor and MIM RC delay with a long-device
+  threshold inverter.
+- **A W=1 track switch dropped ~50 mV** at the follower's peak current pulses and the held
+  difference collapsed. Fix: W=8.
+- **The follower's source floated while off the hold**, peak-detected the gate transient and
+  dumped ~2 mV (p - n) on reconnect. Fix: it is parked on the replica level.
+- **An NMOS-input comparator can't work at the 0.40-0.66 V held level** (ss, 1.62 V, -20 C).
+  Fix: a PMOS input pair, W=96 L=1 (0.6 mV sigma per device by the kit's pfet figure).
+
+## Whole circuit
+
+- **The trim search ends at code 31 at ss_hot and in one of eight mismatch samples at tt**
+  (run R1 of docs/review.md: codes 12-31 over the corners, 13-31 over the samples). The
+  imbalance still meets its limit (0.34 dB and 0.46 dB), but the DAC has no range left
+  there. Cause: the CS path loses more gain hot than the 0.68x-1.30x span allows for, and
+  the single-unit CS replica's mismatch against 160 CS units spreads the code. Fix, not
+  yet made: a larger replica and a DAC span re-centred on the corner spread.
