@@ -6,7 +6,11 @@
 * and from done + 200 ns over whole tone periods to the end: gain_db (v(outp,outn) over
 * v(rfin) at 400 MHz), imbalance_db (outp against outn), power_mw, code; and
 * imbalance_before_db at the reset code (en + 350 ns, 100 periods). A done that never
-* rises stops the post script, which voids the run (design review DR6).
+* rises stops the post script, which voids the run (design review DR6). For design review
+* DR1 and DR2 it also prints the held difference v(holdp) - v(holdn) that the comparator
+* sees at each of its nine strobes (zero_diff_mv_1..4 with both gates clamped, no signal:
+* the detector pair's offset; trim_diff_mv_b4..b0 with the tone, at each trim bit) and the
+* offset trim code os found by the zeroing phase.
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/spice/hydrant_lna.spice
 
@@ -31,8 +35,8 @@ Cc0 code0 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
 tran 50p 4u 0 50p
-wrdata cal.txt v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata cal.txt v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
 .endc
 .end

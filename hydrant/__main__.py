@@ -1,7 +1,8 @@
 """Figures of the hydrant-lna benches from what their decks wrote.
 
     python3 -m hydrant cal DIR    calibration transient: cal_time_us, gain_db, imbalance_db,
-                                  imbalance_before_db, power_mw, code
+                                  imbalance_before_db, power_mw, code; the held difference at
+                                  each comparator strobe and the offset trim code
     python3 -m hydrant s11 DIR    input match at codes 0, 16, 31: s11_max_db, its code, the
                                   capacitance at X; a Touchstone file of S11 and S21 at code 16
     python3 -m hydrant rf DIR     after calibration: gain_min_db, nf_db, nf_0p4_db, and the
@@ -50,7 +51,8 @@ def _mean(t, v, t0, t1):
 def cal(folder):
     """Figures of the calibration transient (benches/cal.sp writes cal.txt)."""
     vdd = _vdd()
-    names = ["time", "v(rfin)", "v(outp)", "v(outn)", "v(en)", "v(done)", "i(vdd)"] + [f"v(code{k})" for k in range(5)]
+    names = ["time", "v(rfin)", "v(outp)", "v(outn)", "v(en)", "v(done)", "i(vdd)", "v(xdut.xa.holdp)", "v(xdut.xa.holdn)",
+             "v(xdut.cmp_clk)"] + [f"v(code{k})" for k in range(5)] + [f"v(xdut.os{k})" for k in range(4)]
     w = wave.read(os.path.join(folder, "cal.txt"), names=names, complex=False)
     t = w["time"]
     t_en = tone.crossing(t, w["v(en)"], vdd / 2, rising=True)
@@ -76,7 +78,7 @@ def cal(folder):
     for k in range(5):
         level = np.interp(start, t, w[f"v(code{k})"])
         code |= int(level > vdd / 2) << k
-    return {
+    figures = {
         "cal_time_us": (t_done - t_en) * 1e6,
         "gain_db": tone.gain_db(abs(d), abs(a_in)),
         "imbalance_db": tone.imbalance_db(abs(p), abs(n)),
@@ -86,6 +88,36 @@ def cal(folder):
         "power_mw": power * 1e3,
         "code": code,
     }
+    return figures | strobes(w, vdd, t_en, start)
+
+
+ZERO_STROBES, TRIM_STROBES = 4, 5
+
+
+def strobes(w, vdd, t_en, t_after):
+    """The held difference v(holdp) - v(holdn) that the comparator sees at each of its
+    strobes (rising edges of cmp_clk after en), and the offset trim code os after done.
+
+    The first four strobes are the zeroing phase (gates clamped, no signal): their
+    difference is the detector pair's offset. The last five are the trim bits 4 to 0,
+    with the tone. Fewer or more strobes than nine fail: the sequence is not the one
+    the controller is built for."""
+    t, clk = w["time"], w["v(xdut.cmp_clk)"]
+    diff = w["v(xdut.xa.holdp)"] - w["v(xdut.xa.holdn)"]
+    edges, after = [], t_en
+    while (edge := tone.crossing(t, clk, vdd / 2, rising=True, after=after)) is not None:
+        edges.append(edge)
+        after = edge + 1e-9
+    if len(edges) != ZERO_STROBES + TRIM_STROBES:
+        raise Failed(f"{len(edges)} comparator strobes after en, not {ZERO_STROBES + TRIM_STROBES}")
+    held = [float(np.interp(edge, t, diff)) * 1e3 for edge in edges]
+    figures = {f"zero_diff_mv_{k + 1}": held[k] for k in range(ZERO_STROBES)}
+    figures |= {f"trim_diff_mv_b{4 - k}": held[ZERO_STROBES + k] for k in range(TRIM_STROBES)}
+    os_code = 0
+    for k in range(4):
+        os_code |= int(np.interp(t_after, t, w[f"v(xdut.os{k})"]) > vdd / 2) << k
+    figures["os_code"] = os_code
+    return figures
 
 
 S11_CODES = (0, 16, 31)

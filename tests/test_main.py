@@ -11,16 +11,30 @@ VDD = 1.8
 F0 = 400e6
 
 
-def _cal_file(path, a_p=0.09, a_n=0.08, a_in=0.0178, t_done=2.1e-6, code=21, idd=8e-3, end=3.0e-6):
-    """A calibration transient with known amplitudes, done edge, code and supply current."""
+STROBES = [0.8e-6 + 0.1e-6 * k for k in range(9)]   # cmp_clk rising edges, 50 ns high
+HELD_MV = [3.0, 3.1, -2.9, 0.5, 7.0, -4.0, 2.0, -1.0, 0.25]  # holdp - holdn at each strobe
+
+
+def _cal_file(path, a_p=0.09, a_n=0.08, a_in=0.0178, t_done=2.1e-6, code=21, idd=8e-3, end=3.0e-6, os=11,
+              strobes=STROBES):
+    """A calibration transient with known amplitudes, done edge, code, supply current,
+    comparator strobes with a known held difference at each, and offset trim code."""
     t = np.arange(0.0, end, 2.5e-9 / 64)
     s = np.sin(2 * np.pi * F0 * t)
     en = np.where(t < 100e-9, 0.0, VDD)
     done = np.where(t < t_done, 0.0, VDD) if t_done is not None else np.zeros_like(t)
+    clk = np.zeros_like(t)
+    diff = np.zeros_like(t)
+    for edge, held in zip(strobes, HELD_MV):
+        clk[(t >= edge) & (t < edge + 50e-9)] = VDD
+        diff[t >= edge - 40e-9] = held * 1e-3   # the difference settles before the strobe
     cols = {"v(rfin)": a_in * s, "v(outp)": 1.3 + a_p * s, "v(outn)": 1.0 - a_n * s, "v(en)": en, "v(done)": done,
-            "i(vdd)": np.full_like(t, -idd)}
+            "i(vdd)": np.full_like(t, -idd), "v(xdut.xa.holdp)": 0.5 + diff / 2, "v(xdut.xa.holdn)": 0.5 - diff / 2,
+            "v(xdut.cmp_clk)": clk}
     for k in range(5):
         cols[f"v(code{k})"] = np.full_like(t, VDD * ((code >> k) & 1))
+    for k in range(4):
+        cols[f"v(xdut.os{k})"] = np.full_like(t, VDD * ((os >> k) & 1))
     names = ["time", *cols]
     with open(path, "w") as fh:
         fh.write(" ".join(names) + "\n")
@@ -42,6 +56,18 @@ def test_cal_known_answer(tmp_path):
     assert got["gain_db"] == pytest.approx(20 * math.log10(0.17 / 0.0178), abs=1e-3)
     assert got["power_mw"] == pytest.approx(8e-3 * VDD * 1e3, rel=1e-6)
     assert got["code"] == 21
+    assert got["os_code"] == 11
+    for k in range(4):
+        assert got[f"zero_diff_mv_{k + 1}"] == pytest.approx(HELD_MV[k], abs=1e-6)
+    for k in range(5):
+        # the trim strobes are bits 4 down to 0, in that order, and keep the sign of p - n
+        assert got[f"trim_diff_mv_b{4 - k}"] == pytest.approx(HELD_MV[4 + k], abs=1e-6)
+
+
+def test_cal_fails_on_a_missing_strobe(tmp_path):
+    _cal_file(tmp_path / "cal.txt", strobes=STROBES[:8])
+    with pytest.raises(bench.Failed, match="8 comparator strobes"):
+        bench.cal(str(tmp_path))
 
 
 def test_cal_imbalance_is_symmetric(tmp_path):
