@@ -9,7 +9,7 @@ Run "R1" below is `signoff run signoff/hydrant_lna.toml` on this machine at comm
 ff_cold, and eight fixed-seed mismatch samples at tt for the calibration bench). Block
 Run "R2" is `signoff sim signoff/hydrant_lna.toml cal --corner tt` (tt and the eight
 mismatch samples) with the cal bench that prints the held difference at each comparator
-strobe, on the sources of the commit that brought this table's DR1 and DR2 rows (the
+strobe, at commit 332c7c2 (the
 gating figures equal R1's). Block
 figures come from the block benches `benches/blocks/pkdet_tb.sp` and
 `benches/blocks/strongarm_tb.sp`, run at tt and at the three other corners' process,
