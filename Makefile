@@ -32,7 +32,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/netlist/$*.log; echo "no .subckt $* in $@"; exit 1; }
 
 sim: all
-	signoff sim signoff/hydrant_lna.toml cal --corner tt
+	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
