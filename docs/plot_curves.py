@@ -9,7 +9,6 @@ found (bench rf); middle: S11 at trim codes 0, 16, 31 at tt (bench s11); right: 
 run it was drawn from is named in docs/datasheet.md.
 """
 
-import math
 import os
 import sys
 
@@ -26,7 +25,6 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 def main(spec="build/signoff/hydrant_lna/spec", out="docs/curves.png"):
     fig, (ax_g, ax_s, ax_n) = plt.subplots(1, 3, figsize=(12, 3.6))
-    source = 4 * noise.BOLTZMANN * noise.T0 * 50.0
     for corner in CORNERS:
         folder = os.path.join(spec, "rf", corner)
         ac = wave.read(os.path.join(folder, "rf_ac.txt"), names=["frequency", "v(rfin2)", "v(outp2)", "v(outn2)"],
@@ -34,7 +32,7 @@ def main(spec="build/signoff/hydrant_lna/spec", out="docs/curves.png"):
         f = ac["frequency"].real
         ax_g.plot(f / 1e9, rf.gain_db(ac["v(outp2)"], ac["v(outn2)"], ac["v(rfin2)"]), label=corner)
         nz = wave.read(os.path.join(folder, "rf_noise.txt"), names=["frequency", "inoise_spectrum"], complex=False)
-        nf = [10 * math.log10(1 + x ** 2 / source) for x in nz["inoise_spectrum"]]
+        nf = noise.nf_db_noiseless_source(nz["inoise_spectrum"])
         ax_n.plot(nz["frequency"] / 1e9, nf, label=corner)
     for code in (0, 16, 31):
         s = wave.read(os.path.join(spec, "s11", "tt", f"s11_c{code}"), names=["frequency", "v(rfin)"], complex=True)

@@ -48,6 +48,11 @@ def _mean(t, v, t0, t1):
     return np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
+def _word(w, name, width, t, at, vdd):
+    """The binary word whose bit k is the waveform name.format(k) above vdd/2 at time `at`."""
+    return sum(int(np.interp(at, t, w[name.format(k)]) > vdd / 2) << k for k in range(width))
+
+
 def cal(folder):
     """Figures of the calibration transient (benches/cal.sp writes cal.txt)."""
     vdd = _vdd()
@@ -74,10 +79,7 @@ def cal(folder):
     nb = tone.phasor(t, w["v(outn)"], F_TONE, before, BEFORE_PERIODS)
     end = start + periods / F_TONE
     power = -_mean(t, w["i(vdd)"], start, end) * vdd
-    code = 0
-    for k in range(5):
-        level = np.interp(start, t, w[f"v(code{k})"])
-        code |= int(level > vdd / 2) << k
+    code = _word(w, "v(code{})", 5, t, start, vdd)
     figures = {
         "cal_time_us": (t_done - t_en) * 1e6,
         "gain_db": tone.gain_db(abs(d), abs(a_in)),
@@ -113,10 +115,7 @@ def strobes(w, vdd, t_en, t_after):
     held = [float(np.interp(edge, t, diff)) * 1e3 for edge in edges]
     figures = {f"zero_diff_mv_{k + 1}": held[k] for k in range(ZERO_STROBES)}
     figures |= {f"trim_diff_mv_b{4 - k}": held[ZERO_STROBES + k] for k in range(TRIM_STROBES)}
-    os_code = 0
-    for k in range(4):
-        os_code |= int(np.interp(t_after, t, w[f"v(xdut.os{k})"]) > vdd / 2) << k
-    figures["os_code"] = os_code
+    figures["os_code"] = _word(w, "v(xdut.os{})", 4, t, t_after, vdd)
     return figures
 
 
@@ -175,10 +174,8 @@ def rf_figures(folder):
     at = {round(x / 1e6): i for i, x in enumerate(fn)}
     if 2450 not in at or 400 not in at:
         raise Failed("rf_noise.txt has no point at 0.4 GHz or 2.45 GHz")
-    # The source resistor is noiseless in the deck (noisy=0), so inoise holds the circuit's
-    # noise alone; the source's own 4kT0Rs, at 290 K, is added here: F = 1 + inoise^2/(4kT0Rs).
-    source = 4 * noise.BOLTZMANN * noise.T0 * 50.0
-    nf = {mhz: 10 * math.log10(1 + inoise[at[mhz]] ** 2 / source) for mhz in (400, 2450)}
+    # The deck's source resistor is noiseless (noisy=0): the source's 4kT0Rs is added at 290 K.
+    nf = {mhz: noise.nf_db_noiseless_source(inoise[at[mhz]]) for mhz in (400, 2450)}
     op = _keyvalues(os.path.join(folder, "rf_op.txt"))
     missing = [name for name in RF_OP if name not in op]
     if missing:

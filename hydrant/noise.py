@@ -31,6 +31,16 @@ def nf_db(inoise_density, rs=50.0, t0=T0):
     return 10.0 * np.log10(f) if f.ndim else float(10.0 * np.log10(f))
 
 
+
+def nf_db_noiseless_source(inoise_density, rs=50.0, t0=T0):
+    """NF from a .noise run whose source resistor is noiseless (noisy=0): inoise then holds
+    the circuit's noise alone, and the source's own 4 k T0 Rs, at T0 exactly, is added here:
+    F = 1 + inoise^2 / (4 k T0 Rs)."""
+    v = np.asarray(inoise_density, dtype=float)
+    if not (np.all(np.isfinite(v)) and np.all(v >= 0)):
+        raise ValueError("inoise density must be finite and not negative")
+    return nf_db(np.sqrt(v ** 2 + 4.0 * BOLTZMANN * t0 * rs), rs, t0)
+
 def spec_formula(rg, rs, gamma, gm_cs, r):
     """The specification's noise factor, as written (R = the common-gate load):
 
