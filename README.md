@@ -36,7 +36,7 @@ amplitudes at a 400 MHz test tone are equal, and powers the detectors down.
 
 From the CI run of `.ci/run` on a clean clone of commit d262ee1 (2026-12-21, 1098 s on 8
 cores; `signoff run` ended SIGNOFF OPEN: 16 of 18 spec items met, both planted faults
-caught). Its figures equal those of run R1 of docs/review.md, at commit 14a5337. All on the
+caught). Its figures equal those of run R1 of doc/review.md, at commit 14a5337. All on the
 schematic netlists with estimated wire loads: the drawn core, the model and their rows are
 not built yet (see `signoff/pending`). Worst is over the corners tt, ss_cold, ss_hot,
 ff_cold (and the eight mismatch samples where a row has them).
@@ -69,9 +69,9 @@ ff_cold (and the eight mismatch samples where a row has them).
 Weak points of this first cut: the noise figure at ss_hot is 4.93 dB against 5.0 dB on the
 schematic (the extracted core will add to it); the trim search reaches the top of the DAC
 (code 31) at ss_hot and in one mismatch sample; the capacitance at X is ~0.67-0.69 pF
-against a 0.65 pF budget. docs/review.md and docs/failures.md give the details.
+against a 0.65 pF budget. doc/review.md and doc/failures.md give the details.
 
-The datasheet (docs/datasheet.md) has the figures at each corner and the main curves.
+The datasheet (doc/datasheet.md) has the figures at each corner and the main curves.
 
 ## Commands
 
@@ -98,5 +98,5 @@ CI prints.
 - `hydrant/`: the measurement package (tone phasors, S11, gain, noise figure, noise budget)
 - `signoff/`: the sign-off configuration, the locked limits and the pending list
 - `tests/`: pytest tests, test inputs (`tests/cases/`), planted faults (`tests/faults/`)
-- `docs/`: `datasheet.md` with its curves (`plot_curves.py`, needs matplotlib: `pip install '.[plot]'`), `review.md` (design-review findings and the runs that show their fixes),
+- `doc/`: `datasheet.md` with its curves (`plot_curves.py`, needs matplotlib: `pip install '.[plot]'`), `review.md` (design-review findings and the runs that show their fixes),
   `failures.md` (design failures met, cause and fix)

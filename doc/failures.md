@@ -77,7 +77,7 @@ One short note each, in the order met. Where a note gives a figure, it names the
   against ~3 mV per dB (block bench, tt). Fix: a detector that reaches equilibrium
   (~6.5 uA bleed on ~1.2 pF, ~5 mV/ns) and a two-stage RC ripple filter to `hold`;
   +-0.1 mV at tt, +-0.4 mV at ss 85 C (`benches/blocks/pkdet_tb.sp`). The bleed bound of
-  the architecture is not met; docs/review.md says so.
+  the architecture is not met; doc/review.md says so.
 - **Clamp release was read as signal**: opening the clamp froze the instantaneous tone on
   Cc_d (opposite sign on the two detectors) plus 100-300 mV of clamp channel charge on the
   gate. Fix: the follower is taken off the hold and the bleed stopped for an RC-timed
@@ -95,7 +95,7 @@ One short note each, in the order met. Where a note gives a figure, it names the
 ## Whole circuit
 
 - **The trim search ends at code 31 at ss_hot and in one of eight mismatch samples at tt**
-  (run R1 of docs/review.md: codes 12-31 over the corners, 13-31 over the samples). The
+  (run R1 of doc/review.md: codes 12-31 over the corners, 13-31 over the samples). The
   imbalance still meets its limit (0.34 dB and 0.46 dB), but the DAC has no range left
   there. Cause: the CS path loses more gain hot than the 0.68x-1.30x span allows for, and
   the single-unit CS replica's mismatch against 160 CS units spreads the code. Fix, not
