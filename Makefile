@@ -1,12 +1,4 @@
-# hydrant-lna: build, simulate and sign off.
-#
-#   make            netlists of the leaf cells and the controller's d_cosim library
-#   make sim        the calibration bench (whole circuit) at typical; prints its figures
-#   make test       Python packages, everything from source, pytest, signoff run on each
-#                   configuration in signoff/, then the pending list
-#
-# Tools: xschem, ngspice 45 (with vlnggen and Verilator), Icarus, python3, and the
-# sign-off command `signoff`, which this project uses as it is installed.
+# hydrant-lna build
 
 ROOT  := $(abspath .)
 BUILD := $(ROOT)/build
@@ -16,8 +8,11 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
+LONG := $(BUILD)/long
+RECORD := $(PYTHON) benches/long/record.py
 
-.PHONY: all netlists sim test pytest signoff pending clean
+.PHONY: all netlists python sim test pytest signoff pending clean phases mismatch reenable crossings
 all: netlists cosim
 
 include rtl/Makefile.inc
@@ -31,7 +26,12 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  -o $(BUILD)/netlist -N $*.spice $< > $(BUILD)/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/netlist/$*.log; echo "no .subckt $* in $@"; exit 1; }
 
-sim: all
+# Install the measurement package that the benches' post scripts run
+python:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e .
+	$(PYTHON) -c 'import hydrant.noise, hydrant.rf, hydrant.tone, hydrant.wave, skrf; print("python packages: ok")'
+
+sim: all python
 	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0
 
 pytest:
@@ -44,11 +44,38 @@ pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 
 test:
-	$(PYTHON) -m pip install -q -e '.[test]'
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	$(MAKE) all
 	$(MAKE) pytest
 	$(MAKE) signoff
 	$(MAKE) pending
+
+# Long runs, outside CI: each records its figures, failures too, in doc/runs/
+phases: all python
+	rm -rf $(LONG)/phases
+	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0 --at tone_phase=0,45,90,135 -j $(JOBS) --out $(LONG)/phases
+	@mkdir -p doc/runs
+	$(RECORD) phases "make phases" $(LONG)/phases/spec > doc/runs/phases.md
+
+mismatch: all python
+	rm -rf $(LONG)/mismatch_tt $(LONG)/mismatch_ss_cold
+	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 24 -j $(JOBS) --out $(LONG)/mismatch_tt
+	signoff sim signoff/hydrant_lna.toml cal --corner ss_cold --samples 8 -j $(JOBS) --out $(LONG)/mismatch_ss_cold
+	@mkdir -p doc/runs
+	$(RECORD) mismatch "make mismatch" $(LONG)/mismatch_tt/spec $(LONG)/mismatch_ss_cold/spec > doc/runs/mismatch.md
+
+# en falls 1.1 us after the first rise, for 100 ns, in the middle of the trim search
+reenable: all python
+	rm -rf $(LONG)/reenable
+	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --out $(LONG)/reenable
+	@mkdir -p doc/runs
+	$(RECORD) reenable "make reenable" $(LONG)/reenable/spec > doc/runs/reenable.md
+
+crossings: all python
+	rm -rf $(LONG)/crossings
+	signoff sim benches/long/crossings.toml s11 rf cal -j $(JOBS) --out $(LONG)/crossings
+	@mkdir -p doc/runs
+	$(RECORD) crossings "make crossings" $(LONG)/crossings/spec > doc/runs/crossings.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,4 @@
-# cal_ctrl through the stock OpenROAD flow (ORFS) on sky130hd.
-# Read by `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`; flow/run.sh sets
-# WORK_HOME, NUM_CORES, OR_SEED and TMPDIR and reports the result.
+# Controller flow settings
 
 export DESIGN_NAME     = cal_ctrl
 export PLATFORM        = sky130hd

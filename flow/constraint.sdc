@@ -1,6 +1,6 @@
-# cal_ctrl: timing constraints (one clock, 20 MHz).
-# Ports are budgeted from the clock's mean arrival at the registers (0 before the tree):
-# read with ::clock_tree_built set to 1, the delays below take a reference pin.
+# Controller timing constraints
+
+# Ports are budgeted from the clock's mean arrival at the registers (0 before the tree).
 source /opt/signoff/sdc.tcl
 
 current_design cal_ctrl

@@ -1,8 +1,4 @@
-# cal_ctrl: worst setup and hold slack at one library corner alone, and antenna
-# violations, on the routed and filled database. Run by flow/run.sh in openroad with
-#   RESULTS_DIR (the flow's results), LIB (one Liberty file), CAL_CTRL_SDC (the SDC).
-# Prints setup_slack_ns, hold_slack_ns (ns) and antenna_violations; errors out if
-# a figure is missing or a path is left untimed.
+# Controller slack at one library corner
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_liberty $::env(LIB)
 

@@ -1,12 +1,5 @@
 #!/bin/bash
-# cal_ctrl from RTL to a routed, filled database through the stock OpenROAD flow
-# (ORFS, sky130hd, flow/config.mk), then timing at the slow and the fast library corner,
-# each alone in its own session (flow/report.tcl), with the SDC's 5% derate. Prints
-#   violations = N              routing DRC plus antenna violations after the final route
-#   setup_slack_slow_ns = X     hold_slack_slow_ns = X
-#   setup_slack_fast_ns = X     hold_slack_fast_ns = X
-# Run from the project root: bash flow/run.sh. Work folder build/flow/ (FLOW_WORK
-# overrides), emptied first. Exits non-zero if a step fails or a figure can't be read.
+# Controller through the stock OpenROAD flow
 set -euo pipefail
 
 root=$(pwd)
@@ -44,6 +37,7 @@ drc=$("${PYTHON_EXE:-python3}" -c 'import json, sys
 print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' \
       "$logs/5_2_route.json") || { echo "no routing DRC count" >&2; exit 1; }
 
+# Time each library corner alone, with the SDC's 5% derate
 for corner in slow fast; do
     lib=$("${orfs[@]}" -s "print-${corner^^}_LIB_FILES" | sed -n 's/^[A-Z_]*: *//p')
     test -f "$lib" || { echo "no Liberty for $corner: '$lib'" >&2; exit 1; }
@@ -63,6 +57,7 @@ for corner in slow fast; do
     printf -v "antenna_$corner" %s "$antenna"
 done
 
+# Print routing DRC plus antenna violations, then each corner's slack
 echo "violations = $((drc + antenna_slow))"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"

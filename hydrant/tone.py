@@ -1,8 +1,4 @@
-"""Crossings and single-tone phasors of transient waveforms on the simulator's time points.
-
-Phasor convention: v(t) = dc + |P| cos(2 pi f0 t + arg P), with t the simulation time
-(phase referred to t = 0), so |P| is the peak amplitude.
-"""
+"""Tone crossings and phasors."""
 
 import numpy as np
 
@@ -31,7 +27,8 @@ def phasor(t, v, f0, t_start, periods):
         dc = (1/Tw) * integral of v dt,    Tw = periods / f0,
 
     by the trapezoid rule on the given (non-uniform) points, with v linearly interpolated
-    at the two window ends. The window must lie inside the data, and the step inside it
+    at the two window ends. So v(t) = dc + |P| cos(2 pi f0 t + arg P), with the phase
+    referred to t = 0 of the simulation, and |P| is the peak amplitude. The window must lie inside the data, and the step inside it
     must be at most a tenth of a period (the trapezoid rule's error on an uneven grid
     grows as the step squared).
     """

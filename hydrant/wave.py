@@ -1,13 +1,4 @@
-"""Read an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
-
-Layout (ngspice 45): one header line of names, then one row per point. The first column
-is the scale (`time`, `frequency`, ...), then one column per real vector; a complex
-vector (every vector of an .ac plot) takes two columns, real then imaginary, and its
-name is written twice in the header:
-
-     frequency       v(in)           v(in)           mag(v(out))
-     1.00000000e+05  1.00000000e+00  0.00000000e+00  9.95037187e-01
-"""
+"""ngspice wrdata reader."""
 
 import math
 
@@ -16,6 +7,14 @@ import numpy as np
 
 def read(path, names=None, complex=None):
     """Return {name: numpy array} for the scale and every vector in `path`.
+
+    The file is ngspice 45's `wrdata` with `set wr_singlescale` and `set wr_vecnames`: one
+    header line of names, then a row per point. The scale comes first (`time`,
+    `frequency`), then a column per real vector; a complex vector (every vector of an .ac
+    plot) takes two columns, real then imaginary, and its name is written twice:
+
+         frequency       v(in)           v(in)           mag(v(out))
+         1.00000000e+05  1.00000000e+00  0.00000000e+00  9.95037187e-01
 
     names:   vectors that must be present (lower case, as ngspice writes them);
              a missing one raises ValueError.

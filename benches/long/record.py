@@ -1,0 +1,154 @@
+"""Long-run records."""
+
+import argparse
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+# Columns of each record, in the order printed
+COLUMNS = {
+    "phases": ["code", "os_code", "imbalance_db", "signed_db", "imbalance_before_db", "cal_time_us", "code_margin"],
+    "mismatch": ["code", "os_code", "imbalance_db", "signed_db", "imbalance_before_db", "worse_than_untrimmed_db",
+                 "cal_time_us", "code_margin"],
+    "reenable": ["code", "os_code", "imbalance_db", "signed_db", "cal_time_us", "code_margin", "strobes"],
+    "crossings": ["s11_max_db", "cx_max_ff", "gain_min_db", "nf_db", "nf_0p4_db", "code", "os_code", "imbalance_db",
+                  "code_margin", "cal_time_us"],
+}
+
+# One trim code step at the outputs, dB: the least that a calibrated part may lose against the untrimmed one
+CODE_STEP_DB = 0.12
+
+
+def figures_of(folder):
+    """Every `name = number` line that the deck and its post script printed in one run folder."""
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = os.path.join(folder, log)
+        if not os.path.exists(path):
+            continue
+        for line in open(path, errors="replace"):
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return values
+
+
+def failure_of(folder):
+    """The last line of the post script's log, or why the run left nothing."""
+    path = os.path.join(folder, "post.log")
+    if not os.path.exists(path):
+        return "no post.log: the simulation did not finish"
+    lines = [line.strip() for line in open(path, errors="replace") if line.strip()]
+    return lines[-1] if lines else "empty post.log"
+
+
+def derive(values):
+    """Add the signed imbalance and the loss against the untrimmed part where the run has them."""
+    if values.get("amp_outp_mv", 0) > 0 and values.get("amp_outn_mv", 0) > 0:
+        values["signed_db"] = 20 * math.log10(values["amp_outp_mv"] / values["amp_outn_mv"])
+    if "imbalance_db" in values and "imbalance_before_db" in values:
+        values["worse_than_untrimmed_db"] = values["imbalance_db"] - values["imbalance_before_db"]
+    return values
+
+
+def run_folders(spec):
+    """(bench, case, folder) for every run folder under a signoff sim output's spec/ folder."""
+    for bench in sorted(os.listdir(spec)):
+        path = os.path.join(spec, bench)
+        if not os.path.isdir(path):
+            continue
+        cases = sorted(os.listdir(path), key=lambda name: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", name)])
+        for case in cases:
+            if os.path.isdir(os.path.join(path, case)):
+                yield bench, case, os.path.join(path, case)
+
+
+def summary(name, rows):
+    """Closing lines of a record: the spread that the record is for."""
+    good = [values for _, _, values, _ in rows if values is not None]
+    lines = [f"Runs: {len(rows)}; with figures: {len(good)}."]
+    if name == "phases" and good:
+        codes = [int(v["code"]) for v in good if "code" in v]
+        lines.append(f"Codes found: {', '.join(map(str, codes))}; spread {max(codes) - min(codes)} "
+                     f"(at most 1 step allowed): {'met' if max(codes) - min(codes) <= 1 else 'NOT MET'}.")
+    if name == "mismatch" and good:
+        for corner in sorted({case.split('_sample')[0] for _, case, values, _ in rows if values is not None}):
+            group = [v for _, case, v, _ in rows if v is not None and case.startswith(corner + "_sample")]
+            signed = [v["signed_db"] for v in group if "signed_db" in v]
+            if not signed:
+                continue
+            worse = [v["worse_than_untrimmed_db"] for v in group if "worse_than_untrimmed_db" in v]
+            margins = [v["code_margin"] for v in group if "code_margin" in v]
+            mean = sum(signed) / len(signed)
+            lines.append(f"{corner}: {len(signed)} samples; mean signed imbalance {mean:+.3f} dB "
+                         f"(within 0.1 dB of zero: {'met' if abs(mean) <= 0.1 else 'NOT MET'}); "
+                         f"outp below outn in {sum(s < 0 for s in signed)}; worst |imbalance| "
+                         f"{max(abs(s) for s in signed):.3f} dB; most lost against the untrimmed part "
+                         f"{max(worse):+.3f} dB (one code step {CODE_STEP_DB} dB: "
+                         f"{'met' if max(worse) <= CODE_STEP_DB else 'NOT MET'}); least code margin "
+                         f"{min(margins):g} (at least 3: {'met' if min(margins) >= 3 else 'NOT MET'}).")
+    if name == "reenable" and good:
+        for values in good:
+            time = values.get("cal_time_us", float("nan"))
+            lines.append(f"Second calibration: done {time:.3f} us after the second rise of en "
+                         f"(at most 2.5: {'met' if time <= 2.5 else 'NOT MET'}), code {values.get('code', float('nan')):g}.")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Record the figures of a long run as a Markdown table.")
+    parser.add_argument("name", choices=sorted(COLUMNS))
+    parser.add_argument("command", help="the make command that made the run")
+    parser.add_argument("spec", nargs="+", help="the spec/ folders of the signoff sim outputs")
+    args = parser.parse_args(argv)
+
+    # Read every run folder
+    rows = []
+    for spec in args.spec:
+        if not os.path.isdir(spec):
+            print(f"record: {spec} is not a folder", file=sys.stderr)
+            return 1
+    for bench, case, folder in (run for spec in args.spec for run in run_folders(spec)):
+        values = figures_of(folder)
+        if not values:
+            rows.append((bench, case, None, failure_of(folder)))
+        else:
+            rows.append((bench, case, derive(values), None))
+        print(f"record: {bench} {case}: {'figures' if values else 'no figures'}", file=sys.stderr)
+    if not rows:
+        print(f"record: no run folders under {args.spec}", file=sys.stderr)
+        return 1
+
+    # Choose the columns
+    columns = COLUMNS[args.name]
+
+    # Write the table
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    out = [f"# Long run: {args.name}", "",
+           f"Generated by `benches/long/record.py` from `{args.command}` at commit {commit or 'unknown'}"
+           f"{' with uncommitted changes' if dirty else ''}, {datetime.date.today().isoformat()}. Schematic netlists.",
+           "Failed runs stay in the table with the reason.", "",
+           "| Bench | Run | " + " | ".join(columns) + " |",
+           "|---|---|" + "---|" * len(columns)]
+    for bench, case, values, failure in rows:
+        if values is None:
+            out.append(f"| {bench} | {case} | failed: {failure} |" + " |" * (len(columns) - 1))
+            continue
+        cells = [f"{values[c]:.4g}" if c in values else "" for c in columns]
+        out.append(f"| {bench} | {case} | " + " | ".join(cells) + " |")
+    out += [""] + summary(args.name, rows)
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
