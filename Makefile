@@ -53,7 +53,7 @@ test:
 # Long runs, outside CI: each records its figures, failures too, in doc/runs/
 phases: all python
 	rm -rf $(LONG)/phases
-	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0 --at tone_phase=0,45,90,135 -j $(JOBS) --out $(LONG)/phases
+	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0 --at tone_phase=0,45,90,135,180,225,270,315 -j $(JOBS) --out $(LONG)/phases
 	@mkdir -p doc/runs
 	$(RECORD) phases "make phases" $(LONG)/phases/spec > doc/runs/phases.md
 
@@ -64,10 +64,10 @@ mismatch: all python
 	@mkdir -p doc/runs
 	$(RECORD) mismatch "make mismatch" $(LONG)/mismatch_tt/spec $(LONG)/mismatch_ss_cold/spec > doc/runs/mismatch.md
 
-# en falls 1.1 us after the first rise, for 100 ns, in the middle of the trim search
+# Drop en for 100 ns, 1.1 us after its first rise, in the middle of the trim search
 reenable: all python
 	rm -rf $(LONG)/reenable
-	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --out $(LONG)/reenable
+	signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --at tstop=5e-6 --out $(LONG)/reenable
 	@mkdir -p doc/runs
 	$(RECORD) reenable "make reenable" $(LONG)/reenable/spec > doc/runs/reenable.md
 
