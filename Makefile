@@ -17,7 +17,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists sim test pytest signoff pending clean
+.PHONY: all netlists layout sim test pytest signoff pending clean
 all: netlists cosim
 
 include rtl/Makefile.inc
@@ -52,3 +52,15 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+# The drawn core: Magic's device generators under a short Tcl script.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/lna_core.gds
+
+$(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl \
+	  > $(BUILD)/layout/lna_core.log 2>&1 < /dev/null
+	@grep '^lna_core:' $(BUILD)/layout/lna_core.log
+	@test -s $@ || { tail -20 $(BUILD)/layout/lna_core.log; exit 1; }

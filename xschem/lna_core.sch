@@ -78,16 +78,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -200 0 0 {name=CEQ model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 2200 -230 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2200 -170 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {C_eq: C(outn) = 3 C(outp) so both paths have one pole} 2240 -220 0 0 0.2 0.2 {}
-C {capa.sym} 600 -200 0 0 {name=cw_outp value=15f}
-C {lab_pin.sym} 600 -230 0 0 {name=l43 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 600 -170 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {route estimates, ~0.15 fF/um} 640 -220 0 0 0.2 0.2 {}
-C {capa.sym} 2300 -400 0 0 {name=cw_outn value=25f}
-C {lab_pin.sym} 2300 -430 0 0 {name=l45 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2300 -370 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {capa.sym} 200 100 0 0 {name=cw_dcg value=5f}
-C {lab_pin.sym} 200 70 0 0 {name=l47 sig_type=std_logic lab=dcg}
-C {lab_pin.sym} 200 130 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 100 0 0 {name=cw_dcs value=10f}
-C {lab_pin.sym} 1200 70 0 0 {name=l49 sig_type=std_logic lab=dcs}
-C {lab_pin.sym} 1200 130 0 0 {name=l50 sig_type=std_logic lab=vss}
