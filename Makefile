@@ -1,6 +1,7 @@
 # hydrant-lna: build, simulate and sign off.
 #
 #   make            netlists of the leaf cells and the controller's d_cosim library
+#   make layout     the drawn core, build/layout/lna_core.gds
 #   make sim        the calibration bench (whole circuit) at typical; prints its figures
 #   make test       Python packages, everything from source, pytest, signoff run on each
 #                   configuration in signoff/, then the pending list

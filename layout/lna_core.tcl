@@ -241,9 +241,12 @@ proc gate_vias {cols yc w l} {
 }
 
 # Connect a horizontal metal2 line to a trunk
-proc to_trunk {net y1 y2} {
+proc to_trunk {net y1 y2 {grow 0}} {
     global trunk
     lassign [dict get $trunk $net] t1 t2
+    set y1 [expr {$y1 - $grow}]
+    set y2 [expr {$y2 + $grow}]
+    rect m2 [expr {$t1 - 0.1}] $y1 [expr {$t2 + 0.1}] $y2
     contact_on via2 0.08 [list $t1 $y1 $t2 $y2] [list $t1 $y1 $t2 $y2]
     lappend ::trunk_span($net) $y1 $y2
 }
@@ -251,10 +254,13 @@ proc to_trunk {net y1 y2} {
 # Draw the transistor rows
 set nets_main [dict create a {vbcg x dcg} b {gcs vss dcs}]
 set nets_casc [dict create a {vcascg outp} b {vcascs outn}]
-set track_lo [expr {0.15}]
-set track_hi [expr {$w_row / 2.0 - 0.15}]
-set gate_lo [expr {$w_row / 2.0 + 0.07}]
-set gate_hi [expr {$w_row / 2.0 + 0.51}]
+set track_lo 0.2
+set track_hi [expr {$w_row / 2.0 - 0.3}]
+set gate_lo [expr {$w_row / 2.0 + 0.11}]
+set gate_hi [expr {$w_row / 2.0 + 0.47}]
+if {$track_hi - $track_lo < 0.4} {
+    error "unit width $w_row leaves no room for two tracks"
+}
 for {set j 0} {$j <= $n_rows + 1} {incr j} {
     set yc [row_y $j]
     box values 0 0 0 0
@@ -303,7 +309,7 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
         set y2 [expr {$yc + $side * $gate_hi}]
         if {$side < 0} {lassign [list $y2 $y1] y1 y2}
         rect m2 $xl $y1 $xr $y2
-        to_trunk $gate $y1 $y2
+        to_trunk $gate $y1 $y2 0.04
     }
 
     # Cascode: source on the upper track, drain on the lower track
@@ -326,7 +332,7 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
         set y2 [expr {$yc + $side * $gate_hi}]
         if {$side < 0} {lassign [list $y2 $y1] y1 y2}
         rect m2 $xl $y1 $xr $y2
-        to_trunk $cgate $y1 $y2
+        to_trunk $cgate $y1 $y2 0.04
     }
 
     # Internal cascode node on the upper track

@@ -92,6 +92,8 @@ CI prints.
 
 - `xschem/`: leaf cells (schematic and symbol), netlisted by the Makefile into `build/netlist/`
 - `spice/`: the hand-written levels above them
+- `layout/`: the drawn core (`lna_core.tcl`, Magic's device generators), built by `make layout`
+  into `build/layout/lna_core.gds`; `doc/lna_core_layout.png` is its picture (`doc/plot_layout.py`)
 - `rtl/`: the controller and its d_cosim wrapper; `benches/ctrl/`: its self-checking bench
   and reset test; `flow/`: the controller through the kit's stock OpenROAD flow
 - `benches/`: ngspice decks `cal`, `s11`, `rf`; `benches/blocks/`: block benches used in design
