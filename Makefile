@@ -19,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
 .PHONY: all netlists layout sim test pytest signoff pending clean
-all: netlists cosim
+all: netlists cosim layout
 
 include rtl/Makefile.inc
 
