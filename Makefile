@@ -63,5 +63,5 @@ $(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p $(BUILD)/layout; rm -f $@
 	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl \
 	  > $(BUILD)/layout/lna_core.log 2>&1 < /dev/null
-	@grep '^lna_core:' $(BUILD)/layout/lna_core.log
+	@grep '^lna_core:' $(BUILD)/layout/lna_core.log || true
 	@test -s $@ || { tail -20 $(BUILD)/layout/lna_core.log; exit 1; }

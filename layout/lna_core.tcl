@@ -38,16 +38,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a contact on the overlap of two rectangles, inset so that both metals enclose it.
-proc contact_on {layer inset a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set x1 [expr {max($ax1, $bx1) + $inset}]
-    set y1 [expr {max($ay1, $by1) + $inset}]
-    set x2 [expr {min($ax2, $bx2) - $inset}]
-    set y2 [expr {min($ay2, $by2) - $inset}]
+# Paint a contact array inset in a metal overlap
+proc contact_in {layer inset x1 y1 x2 y2} {
+    set x1 [expr {$x1 + $inset}]
+    set y1 [expr {$y1 + $inset}]
+    set x2 [expr {$x2 - $inset}]
+    set y2 [expr {$y2 - $inset}]
     if {$x2 - $x1 < 0.2799 || $y2 - $y1 < 0.2799} {
-        error "no room for $layer on $a and $b"
+        error "no room for $layer in $x1 $y1 $x2 $y2"
     }
     rect $layer $x1 $y1 $x2 $y2
 }
@@ -126,14 +124,13 @@ set mos {guard 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
 lassign [device_cell lna_core_main nfet_01v8 [dict merge $mos \
     [list w $unit_w l $unit_l nf $row_units]]] main_hx main_hy
 lassign [device_cell lna_core_main_dummy nfet_01v8 [dict merge $mos \
-    [list w $unit_w l $unit_l nf $dummy_fingers]]] main_dhx main_dhy
+    [list w $unit_w l $unit_l nf $dummy_fingers]]] main_dhx
 lassign [device_cell lna_core_casc nfet_01v8_lvt [dict merge $mos \
     [list w $casc_w l $casc_l nf $casc_units]]] casc_hx casc_hy
 lassign [device_cell lna_core_casc_dummy nfet_01v8_lvt [dict merge $mos \
-    [list w $casc_w l $casc_l nf $dummy_fingers]]] casc_dhx casc_dhy
+    [list w $casc_w l $casc_l nf $dummy_fingers]]] casc_dhx
 set res_kind res_high_po_[string map {. p} [format %.2f $res_w]]
-lassign [device_cell lna_core_load $res_kind \
-    [list w $res_w l $res_l guard 0]] res_hx res_hy
+device_cell lna_core_load $res_kind [list w $res_w l $res_l guard 0]
 lassign [device_cell lna_core_ceq cap_mim_m3_1 [list w $ceq_w l $ceq_l]] ceq_hx ceq_hy
 
 # Measure the finger pitch
@@ -154,14 +151,11 @@ puts "lna_core: finger pitch $pitch um (cascode $casc_pitch um)"
 load lna_core -force
 box values 0 0 0 0
 set w_row [expr {max($unit_w, $casc_w)}]
-set pad_in [expr {$w_row / 2.0 + 0.16}]
-set row_half [expr {$w_row / 2.0 + 0.51}]
 set row_pitch [expr {2.0 * max($main_hy, $casc_hy) + $row_gap}]
-set edge 0.145
 set diff_space 0.3
 
 # Place the columns
-set x_trunks_left $ring_margin
+set x_trunks_left 0
 set left_trunks {vss vbcg gcs x}
 set widths [dict create vss $vss_trunk_w vbcg $trunk_w gcs $trunk_w x $trunk_w]
 set x $x_trunks_left
@@ -221,6 +215,8 @@ proc stripe_via {xc yc} {
 }
 
 # Via1 from every gate contact of a row to its two gate lines
+# Below L = 0.26 um the generator contacts the gates alternately at the top and the bottom,
+# so both gate lines are needed.
 proc gate_vias {cols yc w l} {
     set lo [expr {$w / 2.0 + 0.16}]
     set hi [expr {$w / 2.0 + 0.42}]
@@ -247,7 +243,7 @@ proc to_trunk {net y1 y2 {grow 0}} {
     set y1 [expr {$y1 - $grow}]
     set y2 [expr {$y2 + $grow}]
     rect m2 [expr {$t1 - 0.1}] $y1 [expr {$t2 + 0.1}] $y2
-    contact_on via2 0.08 [list $t1 $y1 $t2 $y2] [list $t1 $y1 $t2 $y2]
+    contact_in via2 0.08 $t1 $y1 $t2 $y2
     lappend ::trunk_span($net) $y1 $y2
 }
 
@@ -348,6 +344,7 @@ foreach {xd hx} [list $x_main_dummy_left $main_dhx $x_main_dummy_right $main_dhx
                      $x_casc_dummy_left $casc_dhx $x_casc_dummy_right $casc_dhx] {
     rect m1 [expr {$xd - $hx + 0.03}] $y_bottom [expr {$xd + $hx - 0.03}] $y_top
 }
+
 # Tie the substrate beside every dummy column
 foreach {xt xd hx} [list $x_tap_main_left $x_main_dummy_left $main_dhx \
                          $x_tap_main_right $x_main_dummy_right $main_dhx \
@@ -379,11 +376,9 @@ for {set i 0} {$i < $n_res} {incr i} {
     lappend res_x $xr
     box values 0 0 0 0
     getcell lna_core_load child 0 0 parent ${xr}um ${y_res}um
-    set hx [expr {$res_w / 2.0 - 0.02}]
     set net [lindex $res_nets $i]
     set y_head [expr {$y_res - $head_in}]
     if {$net eq "dummy"} {
-
         # Short a dummy load to the dummy row
         set side [expr {$i == 0 ? -1 : 1}]
         set xs [expr {$xr + $side * ($res_w / 2.0 + 0.3)}]
@@ -395,8 +390,7 @@ for {set i 0} {$i < $n_res} {incr i} {
     }
     set bus [expr {$net eq "outp" ? $y_bus_outp : $y_bus_outn}]
     rect m1 [expr {$xr - 0.6}] [expr {[lindex $y_bus_outn 0] - 0.1}] [expr {$xr + 0.6}] $y_head
-    contact_on via1 0.06 [list [expr {$xr - 0.6}] [lindex $bus 0] [expr {$xr + 0.6}] [lindex $bus 1]] \
-        [list [expr {$xr - 0.6}] [lindex $bus 0] [expr {$xr + 0.6}] [lindex $bus 1]]
+    contact_in via1 0.06 [expr {$xr - 0.6}] [lindex $bus 0] [expr {$xr + 0.6}] [lindex $bus 1]
 }
 
 # Supply bus over the upper heads
@@ -421,8 +415,7 @@ set x_top_plate [expr {$x_ceq - $ceq_hx + 1.0}]
 lassign [dict get $trunk outn] t1 t2
 rect m4 $t1 [expr {$y_ceq - 1.0}] $x_top_plate [expr {$y_ceq + 1.0}]
 rect m3 $t1 [expr {$y_ceq - 1.0}] $t2 [expr {$y_ceq + 1.0}]
-contact_on via3 0.1 [list $t1 [expr {$y_ceq - 1.0}] $t2 [expr {$y_ceq + 1.0}]] \
-    [list $t1 [expr {$y_ceq - 1.0}] $t2 [expr {$y_ceq + 1.0}]]
+contact_in via3 0.1 $t1 [expr {$y_ceq - 1.0}] $t2 [expr {$y_ceq + 1.0}]
 lappend trunk_span(outn) [expr {$y_ceq - 1.0}] [expr {$y_ceq + 1.0}]
 rect m3 [expr {$x_ceq - 2.0}] -0.2 [expr {$x_ceq + 2.0}] [expr {$y_ceq - $ceq_hy + 0.1}]
 stack_m1_m3 [expr {$x_ceq - 2.0}] -0.2 [expr {$x_ceq + 2.0}] $y_band_top
@@ -439,7 +432,7 @@ stack_m1_m3 $t1 -0.2 $t2 $y_band_top
 
 # Surround everything with the guard ring
 set x_ring_right [expr {max($x_right_edge, [lindex $res_x end] + $res_w / 2.0) + $ring_margin}]
-set x_ring_left [expr {min(-$ring_margin + $x_trunks_left - 1.5, [lindex $res_x 0] - $res_w / 2.0 - $ring_margin)}]
+set x_ring_left [expr {min($x_trunks_left, [lindex $res_x 0] - $res_w / 2.0) - $ring_margin}]
 set y_ring_top [expr {max($y_res + $head_out + 1.0, $y_ceq + $ceq_hy) + $ring_margin}]
 set y_ring_bottom -1.0
 set ring [dict merge $sky130::ruleset [dict create plus_diff_type psd plus_contact_type psc \
@@ -457,12 +450,11 @@ rect m1 $x_ring_left [expr {$y_dummy_top - $w_row / 2.0 - 0.42}] $x_ring_right \
     [expr {$y_dummy_top + $w_row / 2.0 + 0.42}]
 
 # Label the ports
-foreach net [concat $left_trunks $right_trunks] {
+foreach net {x gcs vbcg vcascg vcascs outp outn} {
     lassign [dict get $trunk $net] t1 t2
     set span [lsort -real $trunk_span($net)]
     set y [expr {([lindex $span 0] + [lindex $span end]) / 2.0}]
     box values [snap5 $t1]um [snap5 [expr {$y - 0.2}]]um [snap5 $t2]um [snap5 [expr {$y + 0.2}]]um
-    if {$net eq "vss"} continue
     label $net c met3
 }
 box values [snap5 $x_vdd1]um [snap5 [expr {$y_res + $head_out}]]um \
