@@ -73,6 +73,21 @@ against a 0.65 pF budget. doc/review.md and doc/failures.md give the details.
 
 The datasheet (doc/datasheet.md) has the figures at each corner and the main curves.
 
+### Drawn core
+
+The core is drawn by `layout/lna_core.tcl` (69.9 x 67.6 um, picture in
+`doc/lna_core_layout.png`) and judged alone by `signoff/lna_core.toml`, with the rest of the
+amplifier on its schematics. `signoff run signoff/lna_core.toml` at commit 27c7fd9 ended
+SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, LVS matched, and
+the planted layout fault was caught by LVS.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| core_gain, extracted core at code 16 (dB, at least 12) | 14.668 | 14.853 | 13.093 | 15.902 |
+
+The rows gain, s11 and nf of `signoff/hydrant_lna.toml` now simulate the extracted core, and
+their benches still read device paths inside the schematic core (see `signoff/pending`).
+
 ## Commands
 
     make sim     # the calibration bench (whole circuit) at typical; prints its figures
