@@ -1,7 +1,7 @@
 # hydrant-lna: build, simulate and sign off.
 #
 #   make            netlists of the leaf cells and the controller's d_cosim library
-#   make layout     the drawn core, build/layout/lna_core.gds
+#   make layout     the drawn core, build/layout/lna_core.gds, and its merged extraction
 #   make sim        the calibration bench (whole circuit) at typical; prints its figures
 #   make test       Python packages, everything from source, pytest, signoff run on each
 #                   configuration in signoff/, then the pending list
@@ -57,7 +57,7 @@ clean:
 # The drawn core: Magic's device generators under a short Tcl script.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/lna_core.gds
+layout: $(BUILD)/layout/lna_core.gds $(BUILD)/layout/lna_core_merged.spice
 
 $(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p $(BUILD)/layout; rm -f $@
@@ -65,3 +65,12 @@ $(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
 	  > $(BUILD)/layout/lna_core.log 2>&1 < /dev/null
 	@grep '^lna_core:' $(BUILD)/layout/lna_core.log || true
 	@test -s $@ || { tail -20 $(BUILD)/layout/lna_core.log; exit 1; }
+
+# Simulate the core from a flat C-only extraction with its fingers merged into one device each.
+$(BUILD)/layout/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds $(BUILD)/netlist/lna_core.spice \
+    layout/lna_core_extract.tcl layout/merge_devices.py
+	@rm -f $@ $(BUILD)/layout/lna_core_flat.spice
+	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core_extract.tcl \
+	  > $(BUILD)/layout/lna_core_extract.log 2>&1 < /dev/null
+	@test -s $(BUILD)/layout/lna_core_flat.spice || { tail -20 $(BUILD)/layout/lna_core_extract.log; exit 1; }
+	$(PYTHON) layout/merge_devices.py $(BUILD)/layout/lna_core_flat.spice $(BUILD)/netlist/lna_core.spice $@

@@ -4,13 +4,13 @@
 set cg_units     48
 set cs_units     160
 set cgc_units    48
-set csc_units    160
+set csc_units    240
 set unit_w       2.0
 set unit_l       0.15
 set casc_w       2.0
 set casc_l       0.15
 set rcg_units    2
-set rcs_units    6
+set rcs_units    7
 set res_w        2.85
 set res_l        5.2
 set ceq_w        15
@@ -101,7 +101,7 @@ proc device_cell {name kind params} {
     return [list [magic::i2u $x2] [magic::i2u $y2]]
 }
 
-# Check the counts
+# Plan the rows
 set common [gcd $cg_units $cs_units]
 set row_units $common
 for {set d $common} {$d >= 1} {incr d -1} {
@@ -109,24 +109,36 @@ for {set d $common} {$d >= 1} {incr d -1} {
 }
 set rows_cg [expr {$cg_units / $row_units}]
 set rows_cs [expr {$cs_units / $row_units}]
-if {$cgc_units % $rows_cg || $csc_units % $rows_cs
-    || $cgc_units / $rows_cg != $csc_units / $rows_cs} {
-    error "cascode counts $cgc_units and $csc_units do not fill $rows_cg and $rows_cs equal rows"
+if {$cgc_units % $rows_cg || $csc_units % $rows_cs} {
+    error "cascode counts $cgc_units and $csc_units do not fill $rows_cg and $rows_cs rows"
 }
-set casc_units [expr {$cgc_units / $rows_cg}]
+set casc_units [dict create a [expr {$cgc_units / $rows_cg}] b [expr {$csc_units / $rows_cs}]]
+set casc_max [expr {max([dict get $casc_units a], [dict get $casc_units b])}]
 set row_order [interleave $rows_cg $rows_cs]
 set res_order [interleave $rcg_units $rcs_units]
-puts "lna_core: rows of $row_units units (cascode $casc_units), order [join $row_order {}] (a = CG, b = CS)"
+puts "lna_core: rows of $row_units units (cascode [dict get $casc_units a] and\
+    [dict get $casc_units b]), order [join $row_order {}] (a = CG, b = CS)"
 puts "lna_core: load units [join $res_order {}] (a = R_CG, b = R_CS)"
 
 # Draw the unit cells
 set mos {guard 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-lassign [device_cell lna_core_main nfet_01v8 [dict merge $mos \
-    [list w $unit_w l $unit_l nf $row_units]]] main_hx main_hy
+# Cover each stripe with metal1 only on the half next to its own track, because full-height
+# stripes of source and drain side by side add about 0.4 fF per finger between them.
+set half_metal [dict create up {viadrn -40 viasrc +40} down {viadrn +40 viasrc -40}]
+foreach type {a b} side {up down} {
+    lassign [device_cell lna_core_main_$type nfet_01v8 [dict merge $mos [dict get $half_metal $side] \
+        [list w $unit_w l $unit_l nf $row_units]]] main_hx main_hy
+}
 lassign [device_cell lna_core_main_dummy nfet_01v8 [dict merge $mos \
     [list w $unit_w l $unit_l nf $dummy_fingers]]] main_dhx
-lassign [device_cell lna_core_casc nfet_01v8_lvt [dict merge $mos \
-    [list w $casc_w l $casc_l nf $casc_units]]] casc_hx casc_hy
+foreach type {a b} {
+    lassign [device_cell lna_core_casc_$type nfet_01v8_lvt [dict merge $mos [dict get $half_metal up] \
+        [list w $casc_w l $casc_l nf [dict get $casc_units $type]]]] hx casc_hy
+    dict set casc_half $type $hx
+}
+set casc_hx [expr {max([dict get $casc_half a], [dict get $casc_half b])}]
+set casc_long [expr {[dict get $casc_half a] >= [dict get $casc_half b] ? "a" : "b"}]
+set casc_short [expr {$casc_long eq "a" ? "b" : "a"}]
 lassign [device_cell lna_core_casc_dummy nfet_01v8_lvt [dict merge $mos \
     [list w $casc_w l $casc_l nf $dummy_fingers]]] casc_dhx
 set res_kind res_high_po_[string map {. p} [format %.2f $res_w]]
@@ -138,7 +150,7 @@ proc finger_pitch {kind w l} {
     global mos
     lassign [device_cell lna_core_probe3 $kind [dict merge $mos [list w $w l $l nf 3]]] hx3
     lassign [device_cell lna_core_probe2 $kind [dict merge $mos [list w $w l $l nf 2]]] hx2
-    load lna_core_main
+    load lna_core_main_a
     cellname delete lna_core_probe3
     cellname delete lna_core_probe2
     return [expr {2.0 * ($hx3 - $hx2)}]
@@ -147,12 +159,22 @@ set pitch [finger_pitch nfet_01v8 $unit_w $unit_l]
 set casc_pitch [finger_pitch nfet_01v8_lvt $casc_w $casc_l]
 puts "lna_core: finger pitch $pitch um (cascode $casc_pitch um)"
 
+# Size the dummy that fills the short cascode rows
+set diff_space 0.3
+set fill_room [expr {2.0 * ($casc_hx - [dict get $casc_half $casc_short]) - $diff_space}]
+set casc_end [expr {[dict get $casc_half $casc_short] - [dict get $casc_units $casc_short] * $casc_pitch / 2.0}]
+set fill_fingers [expr {int(floor(($fill_room - 2.0 * $casc_end) / $casc_pitch + 1e-6))}]
+if {$fill_fingers > 0} {
+    lassign [device_cell lna_core_casc_fill nfet_01v8_lvt [dict merge $mos \
+        [list w $casc_w l $casc_l nf $fill_fingers]]] fill_hx
+}
+puts "lna_core: short cascode rows filled with $fill_fingers dummy fingers"
+
 # Start the top cell
 load lna_core -force
 box values 0 0 0 0
 set w_row [expr {max($unit_w, $casc_w)}]
 set row_pitch [expr {2.0 * max($main_hy, $casc_hy) + $row_gap}]
-set diff_space 0.3
 
 # Place the columns
 set x_trunks_left 0
@@ -259,9 +281,14 @@ if {$track_hi - $track_lo < 0.4} {
 }
 for {set j 0} {$j <= $n_rows + 1} {incr j} {
     set yc [row_y $j]
+    set dummy_row [expr {$j == 0 || $j == $n_rows + 1}]
+    set type [expr {$dummy_row ? $casc_long : [lindex $row_order [expr {$j - 1}]]}]
+    set hx [dict get $casc_half $type]
+    set xc [expr {$x_casc - $casc_hx + $hx}]
     box values 0 0 0 0
-    getcell lna_core_main child 0 0 parent ${x_main}um ${yc}um
-    getcell lna_core_casc child 0 0 parent ${x_casc}um ${yc}um
+    getcell lna_core_main_[expr {$dummy_row ? "b" : $type}] child 0 0 parent ${x_main}um ${yc}um
+    box values 0 0 0 0
+    getcell lna_core_casc_$type child 0 0 parent ${xc}um ${yc}um
     foreach xd [list $x_main_dummy_left $x_main_dummy_right] {
         box values 0 0 0 0
         getcell lna_core_main_dummy child 0 0 parent ${xd}um ${yc}um
@@ -271,16 +298,24 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
         getcell lna_core_casc_dummy child 0 0 parent ${xd}um ${yc}um
     }
     set main_cols [columns $x_main $main_hx $pitch]
-    set casc_cols [columns $x_casc $casc_hx $casc_pitch]
+    set casc_cols [columns $xc $hx $casc_pitch]
+
+    # Fill a short cascode row with a dummy tied to the right dummy column
+    if {$type eq $casc_short && $fill_fingers > 0} {
+        set xf [expr {$xc + $hx + $diff_space + $fill_hx}]
+        box values 0 0 0 0
+        getcell lna_core_casc_fill child 0 0 parent ${xf}um ${yc}um
+        rect m1 [expr {$xf - $fill_hx + 0.03}] [expr {$yc - $w_row / 2.0 - 0.42}] \
+            [expr {$x_casc_dummy_right}] [expr {$yc + $w_row / 2.0 + 0.42}]
+    }
 
     # Short the dummy rows
-    if {$j == 0 || $j == $n_rows + 1} {
+    if {$dummy_row} {
         set x1 [expr {$x_main_dummy_left - $main_dhx + 0.03}]
         set x2 [expr {$x_casc_dummy_right + $casc_dhx - 0.03}]
         rect m1 $x1 [expr {$yc - $w_row / 2.0 - 0.42}] $x2 [expr {$yc + $w_row / 2.0 + 0.42}]
         continue
     }
-    set type [lindex $row_order [expr {$j - 1}]]
     lassign [dict get $nets_main $type] gate source drain
     lassign [dict get $nets_casc $type] cgate cdrain
 
