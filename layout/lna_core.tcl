@@ -22,6 +22,8 @@ set dummy_fingers 2
 set row_gap      0.48
 set trunk_w      1.2
 set vss_trunk_w  2.0
+set x_trunk_w    0.8
+set gate_trunk_w 0.6
 set trunk_space  0.8
 set res_space    1.4
 set ring_margin  1.5
@@ -178,8 +180,9 @@ set row_pitch [expr {2.0 * max($main_hy, $casc_hy) + $row_gap}]
 
 # Place the columns
 set x_trunks_left 0
-set left_trunks {vss vbcg gcs x}
-set widths [dict create vss $vss_trunk_w vbcg $trunk_w gcs $trunk_w x $trunk_w]
+set left_trunks {x vss vbcg gcs}
+set widths [dict create vss $vss_trunk_w vbcg $gate_trunk_w gcs $gate_trunk_w x $x_trunk_w \
+    dcg $trunk_w dcs $trunk_w outp $trunk_w vcascg $gate_trunk_w vcascs $gate_trunk_w outn $trunk_w]
 set x $x_trunks_left
 foreach net $left_trunks {
     dict set trunk $net [list $x [expr {$x + [dict get $widths $net]}]]
@@ -205,8 +208,8 @@ set x_tap_casc_right [expr {$x_casc_dummy_right + $casc_dhx + $tap_space + $tap_
 set x [expr {$x_tap_casc_right + $tap_half + 0.5 + $trunk_space}]
 set right_trunks {outp vcascg vcascs outn}
 foreach net $right_trunks {
-    dict set trunk $net [list $x [expr {$x + $trunk_w}]]
-    set x [expr {$x + $trunk_w + $trunk_space}]
+    dict set trunk $net [list $x [expr {$x + [dict get $widths $net]}]]
+    set x [expr {$x + [dict get $widths $net] + $trunk_space}]
 }
 set x_ceq [expr {$x + 1.0 + $ceq_hx}]
 set x_right_edge [expr {$x_ceq + $ceq_hx}]
@@ -259,9 +262,10 @@ proc gate_vias {cols yc w l} {
 }
 
 # Connect a horizontal metal2 line to a trunk
-proc to_trunk {net y1 y2 {grow 0}} {
+proc to_trunk {net y1 y2} {
     global trunk
     lassign [dict get $trunk $net] t1 t2
+    set grow [expr {max(0.0, (0.44 - ($y2 - $y1)) / 2.0)}]
     set y1 [expr {$y1 - $grow}]
     set y2 [expr {$y2 + $grow}]
     rect m2 [expr {$t1 - 0.1}] $y1 [expr {$t2 + 0.1}] $y2
@@ -274,11 +278,16 @@ set nets_main [dict create a {vbcg x dcg} b {gcs vss dcs}]
 set nets_casc [dict create a {vcascg outp} b {vcascs outn}]
 set track_lo 0.2
 set track_hi [expr {$w_row / 2.0 - 0.3}]
-set gate_lo [expr {$w_row / 2.0 + 0.11}]
-set gate_hi [expr {$w_row / 2.0 + 0.47}]
+set gate_lo [expr {$w_row / 2.0 + 0.14}]
+set gate_hi [expr {$w_row / 2.0 + 0.44}]
 if {$track_hi - $track_lo < 0.4} {
     error "unit width $w_row leaves no room for two tracks"
 }
+
+# Narrow the tracks of the CG rows, which carry a third of the CS rows' current per row
+set track_mid [expr {($track_lo + $track_hi) / 2.0}]
+set tracks [dict create a [list [expr {$track_mid - 0.15}] [expr {$track_mid + 0.15}]] \
+    b [list $track_lo $track_hi] dummy [list $track_lo $track_hi]]
 for {set j 0} {$j <= $n_rows + 1} {incr j} {
     set yc [row_y $j]
     set dummy_row [expr {$j == 0 || $j == $n_rows + 1}]
@@ -317,6 +326,7 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
         continue
     }
     lassign [dict get $nets_main $type] gate source drain
+    lassign [dict get $tracks $type] lo hi
     lassign [dict get $nets_casc $type] cgate cdrain
 
     # Main device: source on the lower track, drain on the upper track
@@ -324,52 +334,52 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
     for {set k 0} {$k < [llength $main_cols]} {incr k} {
         set xk [lindex $main_cols $k]
         if {$k % 2 == $source_cols} {
-            stripe_via $xk [expr {$yc - ($track_lo + $track_hi) / 2.0}]
+            stripe_via $xk [expr {$yc - ($lo + $hi) / 2.0}]
         } else {
-            stripe_via $xk [expr {$yc + ($track_lo + $track_hi) / 2.0}]
+            stripe_via $xk [expr {$yc + ($lo + $hi) / 2.0}]
         }
     }
     gate_vias $main_cols $yc $unit_w $unit_l
     set xr [expr {[lindex $main_cols end] + 0.3}]
     set xl [lindex [dict get $trunk $source] 0]
-    rect m2 $xl [expr {$yc - $track_hi}] $xr [expr {$yc - $track_lo}]
-    to_trunk $source [expr {$yc - $track_hi}] [expr {$yc - $track_lo}]
+    rect m2 $xl [expr {$yc - $hi}] $xr [expr {$yc - $lo}]
+    to_trunk $source [expr {$yc - $hi}] [expr {$yc - $lo}]
     set xl [lindex [dict get $trunk $gate] 0]
     foreach side {1 -1} {
         set y1 [expr {$yc + $side * $gate_lo}]
         set y2 [expr {$yc + $side * $gate_hi}]
         if {$side < 0} {lassign [list $y2 $y1] y1 y2}
         rect m2 $xl $y1 $xr $y2
-        to_trunk $gate $y1 $y2 0.04
+        to_trunk $gate $y1 $y2
     }
 
     # Cascode: source on the upper track, drain on the lower track
     for {set k 0} {$k < [llength $casc_cols]} {incr k} {
         set xk [lindex $casc_cols $k]
         if {$k % 2 == 0} {
-            stripe_via $xk [expr {$yc + ($track_lo + $track_hi) / 2.0}]
+            stripe_via $xk [expr {$yc + ($lo + $hi) / 2.0}]
         } else {
-            stripe_via $xk [expr {$yc - ($track_lo + $track_hi) / 2.0}]
+            stripe_via $xk [expr {$yc - ($lo + $hi) / 2.0}]
         }
     }
     gate_vias $casc_cols $yc $casc_w $casc_l
     set xl [expr {[lindex $casc_cols 0] - 0.3}]
     set xr [lindex [dict get $trunk $cdrain] 1]
-    rect m2 $xl [expr {$yc - $track_hi}] $xr [expr {$yc - $track_lo}]
-    to_trunk $cdrain [expr {$yc - $track_hi}] [expr {$yc - $track_lo}]
+    rect m2 $xl [expr {$yc - $hi}] $xr [expr {$yc - $lo}]
+    to_trunk $cdrain [expr {$yc - $hi}] [expr {$yc - $lo}]
     set xr [lindex [dict get $trunk $cgate] 1]
     foreach side {1 -1} {
         set y1 [expr {$yc + $side * $gate_lo}]
         set y2 [expr {$yc + $side * $gate_hi}]
         if {$side < 0} {lassign [list $y2 $y1] y1 y2}
         rect m2 $xl $y1 $xr $y2
-        to_trunk $cgate $y1 $y2 0.04
+        to_trunk $cgate $y1 $y2
     }
 
     # Internal cascode node on the upper track
-    rect m2 [expr {[lindex $main_cols 0] - 0.3}] [expr {$yc + $track_lo}] \
-        [expr {[lindex $casc_cols end] + 0.3}] [expr {$yc + $track_hi}]
-    to_trunk $drain [expr {$yc + $track_lo}] [expr {$yc + $track_hi}]
+    rect m2 [expr {[lindex $main_cols 0] - 0.3}] [expr {$yc + $lo}] \
+        [expr {[lindex $casc_cols end] + 0.3}] [expr {$yc + $hi}]
+    to_trunk $drain [expr {$yc + $lo}] [expr {$yc + $hi}]
 }
 
 # Tie the dummy columns to the dummy rows
