@@ -95,7 +95,7 @@ def main():
                     continue
                 if not ends & {d, s} - {None}:
                     continue
-                names[key] = name
+                names[key] = (name, d)
                 for mine, theirs in ((group["d"], d), (group["s"], s)):
                     if mine not in rename and theirs not in rename.values():
                         rename[mine] = theirs
@@ -111,7 +111,13 @@ def main():
         handle.write(f".subckt {cell} {' '.join(ports)}\n")
         for index, (key, group) in enumerate(groups.items()):
             model, gate, bulk, length = key[:4]
-            name = names.get(key, f"XM{index}")
+            name, sch_drain = names.get(key, (f"XM{index}", None))
+
+            # Orient the device as in the schematic, so that probes read the same vds
+            if sch_drain is not None and net(group["d"]) != sch_drain:
+                group["d"], group["s"] = group["s"], group["d"]
+                group["ad"], group["as"] = group["as"], group["ad"]
+                group["pd"], group["ps"] = group["ps"], group["pd"]
             sizes = " ".join(f"{n}={group[n]:.6g}" for n in SIZES)
             handle.write(f"{name} {net(group['d'])} {net(gate)} {net(group['s'])} {net(bulk)} {model} "
                          f"l={length} nf={group['nf']} {sizes}\n")
