@@ -59,7 +59,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/lna_core.gds $(BUILD)/layout/lna_core_merged.spice
 
-$(BUILD)/layout/lna_core.gds: layout/lna_core.tcl
+$(BUILD)/layout/lna_core.gds: layout/lna_core.tcl xschem/lna_core.sch
 	@mkdir -p $(BUILD)/layout; rm -f $@
 	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl \
 	  > $(BUILD)/layout/lna_core.log 2>&1 < /dev/null

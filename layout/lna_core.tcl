@@ -1,20 +1,49 @@
 # lna_core layout
 
-# Device counts and sizes
-set cg_units     48
-set cs_units     160
-set cgc_units    48
-set csc_units    240
-set unit_w       2.0
-set unit_l       0.15
-set casc_w       2.0
-set casc_l       0.15
-set rcg_units    2
-set rcs_units    7
-set res_w        2.85
-set res_l        5.2
-set ceq_w        15
-set ceq_l        15
+# Read the device sizes from the schematic
+set sch_path [expr {[info exists env(LAYOUT_SCH)] ? $env(LAYOUT_SCH) : "xschem/lna_core.sch"}]
+set handle [open $sch_path]
+set props {}
+foreach line [split [read $handle] \n] {
+    if {[regexp {^C \{sky130_fd_pr/[^\}]+\} .*\{name=(\S+) ([^\}]*)\}$} $line -> name rest]} {
+        set values {}
+        foreach word $rest {
+            if {[regexp {^(\w+)=(.*)$} $word -> key value]} {dict set values $key $value}
+        }
+        dict set props $name $values
+    }
+}
+close $handle
+
+# Split a transistor into unit fingers
+proc fingers {name} {
+    global props
+    set values [dict get $props $name]
+    set nf [dict get $values nf]
+    return [list $nf [expr {[dict get $values W] / double($nf)}] [dict get $values L]]
+}
+lassign [fingers MCG] cg_units unit_w unit_l
+lassign [fingers MCS] cs_units cs_w cs_l
+lassign [fingers MCGC] cgc_units casc_w casc_l
+lassign [fingers MCSC] csc_units csc_w csc_l
+if {$cs_w != $unit_w || $cs_l != $unit_l || $csc_w != $casc_w || $csc_l != $casc_l} {
+    error "CG and CS fingers differ: $unit_w/$unit_l and $cs_w/$cs_l, cascodes $casc_w/$casc_l and $csc_w/$csc_l"
+}
+
+# Count the load units
+set rcg_units [llength [lsearch -all -regexp [dict keys $props] {^RCG[0-9]+$}]]
+set rcs_units [llength [lsearch -all -regexp [dict keys $props] {^RCS[0-9]+$}]]
+set res_w [dict get $props RCG1 W]
+set res_l [dict get $props RCG1 L]
+foreach name [lsearch -all -inline -regexp [dict keys $props] {^RC[GS][0-9]+$}] {
+    if {[dict get $props $name W] != $res_w || [dict get $props $name L] != $res_l} {
+        error "load unit $name differs from RCG1"
+    }
+}
+set ceq_w [dict get $props CEQ W]
+set ceq_l [dict get $props CEQ L]
+puts "lna_core: from $sch_path, CG $cg_units, CS $cs_units, CGC $cgc_units, CSC $csc_units\
+    units of $unit_w/$unit_l um, R_CG $rcg_units and R_CS $rcs_units units"
 
 # Floorplan
 set row_units_max 24
