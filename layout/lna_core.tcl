@@ -144,7 +144,6 @@ if {$cgc_units % $rows_cg || $csc_units % $rows_cs} {
     error "cascode counts $cgc_units and $csc_units do not fill $rows_cg and $rows_cs rows"
 }
 set casc_units [dict create a [expr {$cgc_units / $rows_cg}] b [expr {$csc_units / $rows_cs}]]
-set casc_max [expr {max([dict get $casc_units a], [dict get $casc_units b])}]
 set row_order [interleave $rows_cg $rows_cs]
 set res_order [interleave $rcg_units $rcs_units]
 puts "lna_core: rows of $row_units units (cascode [dict get $casc_units a] and\
@@ -154,7 +153,7 @@ puts "lna_core: load units [join $res_order {}] (a = R_CG, b = R_CS)"
 # Draw the unit cells
 set mos {guard 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
 # Cover each stripe with metal1 only on the half next to its own track, because full-height
-# stripes of source and drain side by side add about 0.4 fF per finger between them.
+# stripes of source and drain side by side add about 0.2 fF per finger between them.
 set half_metal [dict create up {viadrn -40 viasrc +40} down {viadrn +40 viasrc -40}]
 foreach type {a b} side {up down} {
     lassign [device_cell lna_core_main_$type nfet_01v8 [dict merge $mos [dict get $half_metal $side] \
@@ -316,7 +315,7 @@ if {$track_hi - $track_lo < 0.4} {
 # Narrow the tracks of the CG rows, which carry a third of the CS rows' current per row
 set track_mid [expr {($track_lo + $track_hi) / 2.0}]
 set tracks [dict create a [list [expr {$track_mid - 0.15}] [expr {$track_mid + 0.15}]] \
-    b [list $track_lo $track_hi] dummy [list $track_lo $track_hi]]
+    b [list $track_lo $track_hi]]
 for {set j 0} {$j <= $n_rows + 1} {incr j} {
     set yc [row_y $j]
     set dummy_row [expr {$j == 0 || $j == $n_rows + 1}]
