@@ -96,11 +96,14 @@ def main():
                 if not ends & {d, s} - {None}:
                     continue
                 names[key] = (name, d)
-                for mine, theirs in ((group["d"], d), (group["s"], s)):
-                    if mine not in rename and theirs not in rename.values():
+                for mine, other, theirs, their_other in ((group["d"], group["s"], d, s),
+                                                         (group["s"], group["d"], s, d)):
+                    if mine in rename:
+                        continue
+                    if rename.get(other) == their_other:
                         rename[mine] = theirs
-                    elif mine not in rename and rename.get(group["d" if mine == group["s"] else "s"]) == theirs:
-                        rename[mine] = d if theirs == s else s
+                    elif rename.get(other) == theirs:
+                        rename[mine] = their_other
 
     def net(name):
         return rename.get(name, name.replace("#", "_").replace("/", "_"))
