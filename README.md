@@ -75,18 +75,36 @@ The datasheet (doc/datasheet.md) has the figures at each corner and the main cur
 
 ### Drawn core
 
-The core is drawn by `layout/lna_core.tcl` (69.9 x 67.6 um, picture in
-`doc/lna_core_layout.png`) and judged alone by `signoff/lna_core.toml`, with the rest of the
-amplifier on its schematics. `signoff run signoff/lna_core.toml` at commit 27c7fd9 ended
-SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, LVS matched, and
+The core is drawn by `layout/lna_core.tcl` (71.0 x 67.6 um, picture in
+`doc/lna_core_layout.png`), which reads the device counts and sizes from
+`xschem/lna_core.sch`, and is judged alone by `signoff/lna_core.toml`, with the rest of the
+amplifier on its schematics.
+
+The CG and CS devices are placed in 13 rows of 16 fingers, 3 CG and 10 CS in the
+common-centroid order bbbabbabbabbb (a = CG, b = CS, from the bottom), between a dummy row
+at each end and two dummy fingers at each side. Each row carries its own cascode to the
+right of the dcg and dcs trunks: 16 fingers in a CG row, 24 in a CS row, and a 6-finger
+dummy fills the rest of a CG row. The load units are placed in the order bbabbbabb
+(a = R_CG, b = R_CS) with a dummy unit at each end.
+
+`make layout` also writes `build/layout/lna_core_merged.spice`, the netlist that both
+configurations simulate (`extracted`). Magic extracts a flattened copy of the core
+(capacitance only), and `layout/merge_devices.py` merges the fingers of each transistor into
+one device with the schematic's name, width, finger count and orientation, sums the drawn
+junction areas and perimeters, and drops the shorted dummies. The whole-circuit
+transients then run about as fast as on the schematic.
+
+`signoff run signoff/lna_core.toml` at commit d77e941 ended SIGNOFF PASS: no DRC error in
+the KLayout deck or in Magic's full rules, LVS matched the merged netlist (14 devices), and
 the planted layout fault was caught by LVS.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| core_gain, extracted core at code 16 (dB, at least 12) | 14.668 | 14.853 | 13.093 | 15.902 |
+| core_gain, extracted core at code 16 (dB, at least 12) | 14.323 | 14.709 | 12.901 | 15.401 |
 
-The rows gain, s11 and nf of `signoff/hydrant_lna.toml` now simulate the extracted core, and
-their benches still read device paths inside the schematic core (see `signoff/pending`).
+The rows gain, s11 and nf of `signoff/hydrant_lna.toml` simulate the extracted core. The
+merged netlist keeps the device names xmcg, xmcs, xmcgc and xmcsc, so the device paths
+that `benches/rf.sp` and `benches/s11.sp` read exist on it too.
 
 ## Commands
 
@@ -108,7 +126,8 @@ CI prints.
 - `xschem/`: leaf cells (schematic and symbol), netlisted by the Makefile into `build/netlist/`
 - `spice/`: the hand-written levels above them
 - `layout/`: the drawn core (`lna_core.tcl`, Magic's device generators), built by `make layout`
-  into `build/layout/lna_core.gds`; `doc/lna_core_layout.png` is its picture (`doc/plot_layout.py`)
+  into `build/layout/lna_core.gds`, and its merged extraction (`lna_core_extract.tcl`,
+  `merge_devices.py`); `doc/lna_core_layout.png` is its picture (`doc/plot_layout.py`)
 - `rtl/`: the controller and its d_cosim wrapper; `benches/ctrl/`: its self-checking bench
   and reset test; `flow/`: the controller through the kit's stock OpenROAD flow
 - `benches/`: ngspice decks `cal`, `s11`, `rf`; `benches/blocks/`: block benches used in design
