@@ -12,8 +12,8 @@ JOBS ?= $(shell nproc)
 LONG := $(BUILD)/long
 RECORD := $(PYTHON) benches/long/record.py
 
-.PHONY: all netlists python sim test pytest signoff pending clean phases mismatch reenable crossings
-all: netlists cosim
+.PHONY: all netlists layout python sim test pytest signoff pending clean phases mismatch reenable crossings
+all: netlists cosim layout
 
 include rtl/Makefile.inc
 
@@ -79,3 +79,24 @@ crossings: all python
 
 clean:
 	rm -rf $(BUILD)
+
+# Draw the core with Magic's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/lna_core.gds $(BUILD)/layout/lna_core_merged.spice
+
+$(BUILD)/layout/lna_core.gds: layout/lna_core.tcl xschem/lna_core.sch
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl \
+	  > $(BUILD)/layout/lna_core.log 2>&1 < /dev/null
+	@grep '^lna_core:' $(BUILD)/layout/lna_core.log || true
+	@test -s $@ || { tail -20 $(BUILD)/layout/lna_core.log; exit 1; }
+
+# Extract the core flat, C only, and merge its fingers into one device each, so it simulates as fast as the schematic
+$(BUILD)/layout/lna_core_merged.spice: $(BUILD)/layout/lna_core.gds $(BUILD)/netlist/lna_core.spice \
+    layout/lna_core_extract.tcl layout/merge_devices.py
+	@rm -f $@ $(BUILD)/layout/lna_core_flat.spice
+	LAYOUT_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core_extract.tcl \
+	  > $(BUILD)/layout/lna_core_extract.log 2>&1 < /dev/null
+	@test -s $(BUILD)/layout/lna_core_flat.spice || { tail -20 $(BUILD)/layout/lna_core_extract.log; exit 1; }
+	$(PYTHON) layout/merge_devices.py $(BUILD)/layout/lna_core_flat.spice $(BUILD)/netlist/lna_core.spice $@
