@@ -1,27 +1,4 @@
-// tb_cal_ctrl: self-checking bench of cal_ctrl (Icarus, iverilog -g2012).
-//
-// Analog side, behavioural (mV): the latched comparator answers on cmp_clk's rising
-// edge, T_DEC later,
-//   cmp = (A_p - A_n(code)) * (gates released) + OFF - TRIM(os) > 0
-//   A_n(code) = AN0 + ANSTEP*code   (CS gain rises with the trim code)
-//   TRIM(os)  = OSLSB*(os - 8)      (+-8 mV, os = 1000 is zero)
-// and decides at random (fixed seed) if strobed with the detectors off or in reset.
-// Scenarios set OFF and a target code T through A_p = A_n(T) + ANSTEP/2 - residual,
-// residual = OFF - TRIM(os_ideal), T from below 0 to above 31.
-//
-// Checks (each failed check adds one to failures):
-//  - every output after every clk rising edge against the sequence table of the
-//    architecture (hydrant-lna architecture and budgets, Calibration), with k the
-//    count of clk rising edges since en rose: sync k=1..2, start 3..6, zero 7..14,
-//    trim 15..39, done from k=40 on (the 40th edge);
-//  - trial and kept bits against the ideal SAR answer of the model, and the final
-//    code and os;
-//  - outputs change only at a clk rising edge or an en falling edge (registered);
-//  - no gated clock edge while done is high (nothing toggles in reception);
-//  - en low (pulses from 0.3 ns to 45 ns, at many phases, across clock edges, and
-//    with the clock stopped high or low) clears every output at once, and the next
-//    en rise recalibrates from the start (design review, DR7).
-// Prints `failures = N`.
+// cal_ctrl self-checking bench
 
 `timescale 1ns / 1ps
 
@@ -31,16 +8,16 @@ module tb_cal_ctrl;
     localparam real T_DEC  = 2.0;    // comparator decision after cmp_clk rises
     localparam real AN0    = 72.0;   // outn detector amplitude at code 0, mV
     localparam real ANSTEP = 1.1;    // per code LSB (1.2 % of gm_CS at ~90 mV)
-    localparam real OSLSB  = 1.0;    // os trim LSB at the comparator input, mV
+    localparam real OSLSB  = 0.8;    // os trim LSB at the comparator input, mV
 
-    localparam logic [13:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 4'b1000, 5'b10000};
+    localparam logic [14:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 5'b10000, 5'b10000};
 
     // ------------------------------------------------------------------ DUT
     logic       clk = 1'b0;
     logic       en  = 1'b1;
     logic       cmp = 1'b0;
     logic [4:0] code;
-    logic [3:0] os;
+    logic [4:0] os;
     logic       det_en, det_clamp, det_rst, cmp_clk, done;
 
     cal_ctrl dut (
@@ -48,7 +25,7 @@ module tb_cal_ctrl;
         .det_clamp(det_clamp), .det_rst(det_rst), .cmp_clk(cmp_clk), .done(done)
     );
 
-    wire [13:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
+    wire [14:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
 
     // ---------------------------------------------------------------- clock
     // Edges every TCLK/2 on a fixed grid (rising at 25 + 50*n ns) while clk_run.
@@ -85,7 +62,7 @@ module tb_cal_ctrl;
     // ------------------------------------------------------------ model
     real off_mv = 0.0;
     real ap_mv  = 0.0;
-    int  os_i   = 8;
+    int  os_i   = 16;
     int  code_i = 16;
 
     function automatic real an(input int c);
@@ -93,7 +70,7 @@ module tb_cal_ctrl;
     endfunction
 
     function automatic real trim(input int o);
-        return OSLSB * (o - 8);
+        return OSLSB * (o - 16);
     endfunction
 
     function automatic real diff(input bit released, input int c, input int o);
@@ -102,7 +79,7 @@ module tb_cal_ctrl;
 
     // Ideal SAR answers: the largest code whose decision is 1, or 0 if none.
     function automatic int ideal_os();
-        for (int o = 15; o >= 0; o--) if (diff(1'b0, 0, o) > 0.0) return o;
+        for (int o = 31; o >= 0; o--) if (diff(1'b0, 0, o) > 0.0) return o;
         return 0;
     endfunction
 
@@ -128,42 +105,42 @@ module tb_cal_ctrl;
 
     // ---------------------------------------------------------- checks
     // Expected outputs in the cycle started by the k-th clk rising edge after en rose.
-    function automatic logic [13:0] expect_out(input int kk);
+    function automatic logic [14:0] expect_out(input int kk);
         logic [4:0] c;
-        logic [3:0] o;
+        logic [4:0] o;
         logic de, cl, rs, ck, dn;
         int b, sub;
-        c = 5'b10000; o = 4'b1000;
+        c = 5'b10000; o = 5'b10000;
         de = 1'b0; cl = 1'b1; rs = 1'b1; ck = 1'b0; dn = 1'b0;
         if (kk <= 2) begin
             // sync: reset values
         end else if (kk <= 6) begin                 // start
             de = 1'b1;
             rs = (kk - 3) < 3;
-        end else if (kk <= 14) begin                // zero, os bits 3..0
-            b   = 3 - (kk - 7) / 2;
+        end else if (kk <= 16) begin                // zero, os bits 4..0
+            b   = 4 - (kk - 7) / 2;
             sub = (kk - 7) % 2;
-            o   = 4'((os_i & ~((1 << (b + 1)) - 1)) | (1 << b));
+            o   = 5'((os_i & ~((1 << (b + 1)) - 1)) | (1 << b));
             de  = 1'b1; rs = 1'b0;
             ck  = (sub == 1);
-        end else if (kk <= 39) begin                // trim, code bits 4..0
-            b   = 4 - (kk - 15) / 5;
-            sub = (kk - 15) % 5;
-            o   = 4'(os_i);
+        end else if (kk <= 46) begin                // trim, code bits 4..0
+            b   = 4 - (kk - 17) / 6;
+            sub = (kk - 17) % 6;
+            o   = 5'(os_i);
             c   = 5'((code_i & ~((1 << (b + 1)) - 1)) | (1 << b));
             de  = 1'b1;
-            rs  = (sub < 2);
-            cl  = (sub < 3);
-            ck  = (sub == 4);
+            cl  = (sub < 2);
+            rs  = (sub < 3);
+            ck  = (sub == 5);
         end else begin                              // finish
-            o = 4'(os_i); c = 5'(code_i);
+            o = 5'(os_i); c = 5'(code_i);
             cl = 1'b0; rs = 1'b0; dn = 1'b1;
         end
         return {dn, ck, rs, cl, de, o, c};
     endfunction
 
     task automatic check_outs(input string where);
-        logic [13:0] e;
+        logic [14:0] e;
         e = (en === 1'b1) ? expect_out(k) : OUT_RST;
         checks++;
         if (outs !== e)
@@ -198,7 +175,7 @@ module tb_cal_ctrl;
         if (checking && done === 1'b1) fail("gated clock edge while done");
     end
 
-    // done rises at exactly the 40th edge; time from en's rise recorded.
+    // Check that done rises at exactly the 47th edge
     realtime t_en_rise = 0.0;
     real dt_min = 1.0e9, dt_max = 0.0;
     int n_done = 0;
@@ -211,7 +188,7 @@ module tb_cal_ctrl;
         dt = $realtime - t_en_rise;
         if (stats_on && dt < dt_min) dt_min = dt;
         if (stats_on && dt > dt_max) dt_max = dt;
-        if (k != 40) fail($sformatf("done at edge %0d, not 40", k));
+        if (k != 47) fail($sformatf("done at edge %0d, not 47", k));
     end
 
     // ------------------------------------------------------------ stimulus
@@ -234,7 +211,7 @@ module tb_cal_ctrl;
         wait_done(60);
         repeat (5) @(posedge clk);
         #2;
-        if (code !== 5'(code_i) || os !== 4'(os_i))
+        if (code !== 5'(code_i) || os !== 5'(os_i))
             fail($sformatf("final code %0d os %0d, ideal code %0d os %0d",
                            code, os, code_i, os_i));
     endtask
@@ -256,10 +233,10 @@ module tb_cal_ctrl;
         #(width);
     endtask
 
-    real offs[7]   = '{-9.3, -7.6, -0.4, 0.3, 3.3, 7.2, 9.1};
+    real offs[9]   = '{-14.1, -12.3, -7.6, -0.4, 0.3, 3.3, 7.2, 11.7, 13.5};
     int  targets[10] = '{-3, 0, 1, 15, 16, 17, 30, 31, 35, 9};
     real widths[5] = '{0.3, 10.0, 30.0, 45.0, 49.0};
-    int  pulse_k[14] = '{0, 1, 2, 3, 5, 7, 8, 13, 14, 15, 20, 38, 39, 40};
+    int  pulse_k[16] = '{0, 1, 2, 3, 5, 7, 8, 15, 16, 17, 19, 20, 24, 45, 46, 47};
 
     initial begin
         // Power-up: en falls once with the clock running, then stays low a while.
@@ -283,7 +260,7 @@ module tb_cal_ctrl;
         for (int n = 0; n < 40; n++) begin
             real off;
             int  t;
-            off = (($random(seed) & 32'h7fffffff) % 2000) / 100.0 - 10.0;
+            off = (($random(seed) & 32'h7fffffff) % 2800) / 100.0 - 14.0;
             t   = (($random(seed) & 32'h7fffffff) % 38) - 3;
             scen = $sformatf("random %0d: off %0.2f target %0d", n, off, t);
             calibrate(off, t, rand_phase());
@@ -314,7 +291,7 @@ module tb_cal_ctrl;
                 wait_done(60);
                 repeat (3) @(posedge clk);
                 #2;
-                if (code !== 5'(code_i) || os !== 4'(os_i))
+                if (code !== 5'(code_i) || os !== 5'(os_i))
                     fail($sformatf("after pulse: code %0d os %0d, ideal %0d %0d",
                                    code, os, code_i, os_i));
                 en_low(rand_phase(), 60.0);
@@ -350,7 +327,7 @@ module tb_cal_ctrl;
             wait_done(60);
             repeat (100) @(posedge clk);            // nothing may toggle
             #2;
-            if (code !== 5'(code_i) || os !== 4'(os_i))
+            if (code !== 5'(code_i) || os !== 5'(os_i))
                 fail($sformatf("after restart: code %0d os %0d, ideal %0d %0d",
                                code, os, code_i, os_i));
             en_low(rand_phase(), 60.0);
@@ -373,11 +350,11 @@ module tb_cal_ctrl;
         wait_done(60);
         repeat (3) @(posedge clk);
         #2;
-        if (code !== 5'(code_i) || os !== 4'(os_i))
+        if (code !== 5'(code_i) || os !== 5'(os_i))
             fail("after mid-calibration stop: wrong result");
 
         $display("checks: %0d output checks, %0d calibrations completed", checks, n_done);
-        $display("done after en rise: %0.3f to %0.3f ns (edge 40 after en)", dt_min, dt_max);
+        $display("done after en rise: %0.3f to %0.3f ns (edge 47 after en)", dt_min, dt_max);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -1,10 +1,4 @@
-// tb_cal_ctrl_reset: reset test of cal_ctrl (Icarus, four-state).
-//
-// en low must define every output whatever the other inputs do: the flops start at
-// X, clk and cmp are X, Z or toggling through X, and en goes low from X (power-up)
-// or from high in the middle of a calibration. After en falls, every output bit is
-// sampled at each step; a bit that is ever X or Z counts once.
-// Prints `unknown_outputs = N` (N output bits of 14 ever unknown after reset).
+// cal_ctrl reset test
 
 `timescale 1ns / 1ps
 
@@ -12,7 +6,7 @@ module tb_cal_ctrl_reset;
 
     logic       clk, en, cmp;   // X until driven
     logic [4:0] code;
-    logic [3:0] os;
+    logic [4:0] os;
     logic       det_en, det_clamp, det_rst, cmp_clk, done;
 
     cal_ctrl dut (
@@ -20,14 +14,14 @@ module tb_cal_ctrl_reset;
         .det_clamp(det_clamp), .det_rst(det_rst), .cmp_clk(cmp_clk), .done(done)
     );
 
-    wire [13:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
+    wire [14:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
 
-    logic [13:0] unknown = '0;   // sticky: bits ever X or Z after reset
+    logic [14:0] unknown = '0;   // sticky: bits ever X or Z after reset
     int samples = 0;
 
     task automatic sample();
         samples++;
-        for (int i = 0; i < 14; i++)
+        for (int i = 0; i < 15; i++)
             if (outs[i] !== 1'b0 && outs[i] !== 1'b1) unknown[i] = 1'b1;
     endtask
 
@@ -68,7 +62,7 @@ module tb_cal_ctrl_reset;
         // 3. en low while the clock is high and then stuck at X.
         clk = 1'b0; cmp = 1'b1;
         #10 en = 1'b1;
-        for (int n = 0; n < 45; n++) begin
+        for (int n = 0; n < 52; n++) begin
             #25 clk = 1'b1;
             #25 clk = 1'b0;
         end
