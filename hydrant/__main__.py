@@ -1,8 +1,8 @@
 """Figures of the hydrant-lna benches from what their decks wrote.
 
     python3 -m hydrant cal DIR    calibration transient: cal_time_us, gain_db, imbalance_db,
-                                  imbalance_before_db, power_mw, code; the held difference at
-                                  each comparator strobe and the offset trim code
+                                  imbalance_before_db, power_mw, code, code_margin; the held
+                                  difference at each comparator strobe and the offset trim code
     python3 -m hydrant s11 DIR    input match at codes 0, 16, 31: s11_max_db, its code, the
                                   capacitance at X; a Touchstone file of S11 and S21 at code 16
     python3 -m hydrant rf DIR     after calibration: gain_min_db, nf_db, nf_0p4_db, and the
@@ -53,19 +53,35 @@ def _word(w, name, width, t, at, vdd):
     return sum(int(np.interp(at, t, w[name.format(k)]) > vdd / 2) << k for k in range(width))
 
 
+ZERO_STROBES, TRIM_STROBES, OS_BITS = 5, 5, 5
+
+
+def _rises(t, v, level, after=0.0):
+    """Every rising crossing of level at or after `after`, in order."""
+    edges = []
+    while (edge := tone.crossing(t, v, level, rising=True, after=after)) is not None:
+        edges.append(edge)
+        after = edge + 1e-9
+    return edges
+
+
 def cal(folder):
-    """Figures of the calibration transient (benches/cal.sp writes cal.txt)."""
+    """Figures of the last calibration in the transient (benches/cal.sp writes cal.txt).
+
+    Only what follows the last rising edge of en counts: a run that drops en mid-calibration
+    is measured on the calibration that the last rise starts."""
     vdd = _vdd()
     names = ["time", "v(rfin)", "v(outp)", "v(outn)", "v(en)", "v(done)", "i(vdd)", "v(xdut.xa.holdp)", "v(xdut.xa.holdn)",
-             "v(xdut.cmp_clk)"] + [f"v(code{k})" for k in range(5)] + [f"v(xdut.os{k})" for k in range(4)]
+             "v(xdut.cmp_clk)"] + [f"v(code{k})" for k in range(5)] + [f"v(xdut.os{k})" for k in range(OS_BITS)]
     w = wave.read(os.path.join(folder, "cal.txt"), names=names, complex=False)
     t = w["time"]
-    t_en = tone.crossing(t, w["v(en)"], vdd / 2, rising=True)
-    if t_en is None:
+    en_rises = _rises(t, w["v(en)"], vdd / 2)
+    if not en_rises:
         raise Failed("en never rises")
+    t_en = en_rises[-1]
     t_done = tone.crossing(t, w["v(done)"], vdd / 2, rising=True, after=t_en)
     if t_done is None:
-        raise Failed("done never rises: the calibration did not finish, so no after-done figure exists")
+        raise Failed("done never rises after the last rise of en: the calibration did not finish")
     start = t_done + AFTER_DONE
     periods = int((t[-1] - start) * F_TONE) - 1
     if periods < MIN_PERIODS:
@@ -89,33 +105,30 @@ def cal(folder):
         "amp_outn_mv": abs(n) * 1e3,
         "power_mw": power * 1e3,
         "code": code,
+        "code_margin": min(code, 31 - code),
     }
-    return figures | strobes(w, vdd, t_en, start)
+    return figures | strobes(w, vdd, t_en, t_done, start)
 
 
-ZERO_STROBES, TRIM_STROBES = 4, 5
 
+def strobes(w, vdd, t_en, t_done, t_after):
+    """The held difference v(holdp) - v(holdn) at each comparator strobe (rising edge of
+    cmp_clk) between the last rise of en and done, and the offset trim code after done.
 
-def strobes(w, vdd, t_en, t_after):
-    """The held difference v(holdp) - v(holdn) that the comparator sees at each of its
-    strobes (rising edges of cmp_clk after en), and the offset trim code os after done.
-
-    The first four strobes are the zeroing phase (gates clamped, no signal): their
-    difference is the detector pair's offset. The last five are the trim bits 4 to 0,
-    with the tone. Fewer or more strobes than nine fail: the sequence is not the one
-    the controller is built for."""
+    The first five strobes are the zeroing phase (gates clamped, no signal), the last five
+    the trim bits 4 to 0 with the tone. Any other count fails. residue_mv is the last trim
+    strobe's difference less the last zero strobe's: what the search ends on, referred to
+    the zeroed offset."""
     t, clk = w["time"], w["v(xdut.cmp_clk)"]
     diff = w["v(xdut.xa.holdp)"] - w["v(xdut.xa.holdn)"]
-    edges, after = [], t_en
-    while (edge := tone.crossing(t, clk, vdd / 2, rising=True, after=after)) is not None:
-        edges.append(edge)
-        after = edge + 1e-9
+    edges = [edge for edge in _rises(t, clk, vdd / 2, after=t_en) if edge < t_done]
     if len(edges) != ZERO_STROBES + TRIM_STROBES:
         raise Failed(f"{len(edges)} comparator strobes after en, not {ZERO_STROBES + TRIM_STROBES}")
     held = [float(np.interp(edge, t, diff)) * 1e3 for edge in edges]
     figures = {f"zero_diff_mv_{k + 1}": held[k] for k in range(ZERO_STROBES)}
     figures |= {f"trim_diff_mv_b{4 - k}": held[ZERO_STROBES + k] for k in range(TRIM_STROBES)}
-    figures["os_code"] = _word(w, "v(xdut.os{})", 4, t, t_after, vdd)
+    figures["residue_mv"] = held[-1] - held[ZERO_STROBES - 1]
+    figures["os_code"] = _word(w, "v(xdut.os{})", OS_BITS, t, t_after, vdd)
     return figures
 
 

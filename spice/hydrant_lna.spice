@@ -1,17 +1,9 @@
-* hydrant_lna: the whole IP. lna_analog (every analog block on transistors), the
-* calibration controller cal_ctrl (SystemVerilog, run through d_cosim and Verilator), and
-* sky130_fd_sc_hd buffers at every crossing between the two, so that every analog pin is
-* driven by a kit transistor-level cell and the controller sees buffered, real edges.
-* The d_cosim library is built from rtl/ by the Makefile (make cosim).
-*
-* Pins: vdd vss; rfin (antenna, 50 ohm, AC-coupled); outp outn (differential output);
-* iref (10 uA in); clk (20 MHz calibration clock); en (high: bias on and calibrate; low:
-* everything off, controller reset at once); code4..code0 (trim code); done.
+* hydrant_lna: the whole IP
 .subckt hydrant_lna vdd vss rfin outp outn iref clk en code4 code3 code2 code1 code0 done
 Xa vdd vss rfin outp outn iref en_a code4 code3 code2 code1 code0
-+ os3 os2 os1 os0 det_en det_clamp det_rst cmp_clk cmp_out lna_analog
++ os4 os3 os2 os1 os0 det_en det_clamp det_rst cmp_clk cmp_out lna_analog
 
-* ---- pins into the logic: kit buffers, then adc_bridges at half the supply
+* pins into the logic
 Xbclk clk vss vss vdd vdd clk_a sky130_fd_sc_hd__buf_2
 Xben  en  vss vss vdd vdd en_a  sky130_fd_sc_hd__buf_4
 Xbcmp cmp_out vss vss vdd vdd cmp_a sky130_fd_sc_hd__buf_2
@@ -21,20 +13,22 @@ cw_cmp cmp_a vss 3f
 .model hl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Ain [cmp_a en_a clk_a] [cmp_d en_d clk_d] hl_adc
 
-* ---- the controller: din = [cmp en clk], dout = [done cmp_clk det_rst det_clamp det_en os3..os0 code4..code0]
+* controller in d_cosim
 .model hl_ctrl d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
-Actrl [cmp_d en_d clk_d] [done_d cclk_d rst_d clamp_d den_d os3_d os2_d os1_d os0_d
+Actrl [cmp_d en_d clk_d] [done_d cclk_d rst_d clamp_d den_d os4_d os3_d os2_d os1_d os0_d
 + c4_d c3_d c2_d c1_d c0_d] hl_ctrl
 
-* ---- controller outputs: dac_bridges with 100 ps edges (not the 1 ns default), then kit buffers
+* controller outputs
+* The dac_bridges get 100 ps edges; their 1 ns default would slow every switch.
 .model hl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-Aout [done_d cclk_d rst_d clamp_d den_d os3_d os2_d os1_d os0_d c4_d c3_d c2_d c1_d c0_d]
-+ [done_r cclk_r rst_r clamp_r den_r os3_r os2_r os1_r os0_r c4_r c3_r c2_r c1_r c0_r] hl_dac
+Aout [done_d cclk_d rst_d clamp_d den_d os4_d os3_d os2_d os1_d os0_d c4_d c3_d c2_d c1_d c0_d]
++ [done_r cclk_r rst_r clamp_r den_r os4_r os3_r os2_r os1_r os0_r c4_r c3_r c2_r c1_r c0_r] hl_dac
 Xbdone done_r  vss vss vdd vdd done      sky130_fd_sc_hd__buf_2
 Xbcclk cclk_r  vss vss vdd vdd cmp_clk   sky130_fd_sc_hd__buf_4
 Xbrst  rst_r   vss vss vdd vdd det_rst   sky130_fd_sc_hd__buf_4
 Xbclmp clamp_r vss vss vdd vdd det_clamp sky130_fd_sc_hd__buf_4
 Xbden  den_r   vss vss vdd vdd det_en    sky130_fd_sc_hd__buf_4
+Xbos4  os4_r   vss vss vdd vdd os4       sky130_fd_sc_hd__buf_2
 Xbos3  os3_r   vss vss vdd vdd os3       sky130_fd_sc_hd__buf_2
 Xbos2  os2_r   vss vss vdd vdd os2       sky130_fd_sc_hd__buf_2
 Xbos1  os1_r   vss vss vdd vdd os1       sky130_fd_sc_hd__buf_2
@@ -44,7 +38,7 @@ Xbc3   c3_r    vss vss vdd vdd code3     sky130_fd_sc_hd__buf_2
 Xbc2   c2_r    vss vss vdd vdd code2     sky130_fd_sc_hd__buf_2
 Xbc1   c1_r    vss vss vdd vdd code1     sky130_fd_sc_hd__buf_2
 Xbc0   c0_r    vss vss vdd vdd code0     sky130_fd_sc_hd__buf_2
-* route estimates of the control nets (~0.15 fF/um; the detector nets run to both detectors)
+* control net routes
 cw_cclk cmp_clk vss 10f
 cw_rst det_rst vss 15f
 cw_clmp det_clamp vss 15f

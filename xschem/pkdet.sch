@@ -13,6 +13,11 @@ C {ipin.sym} -200 -500 0 0 {name=p6 lab=nbd}
 C {ipin.sym} -200 -480 0 0 {name=p7 lab=det_en}
 C {ipin.sym} -200 -460 0 0 {name=p8 lab=det_clamp}
 C {ipin.sym} -200 -440 0 0 {name=p9 lab=det_rst}
+C {ipin.sym} -200 -420 0 0 {name=p10 lab=os4}
+C {ipin.sym} -200 -400 0 0 {name=p11 lab=os3}
+C {ipin.sym} -200 -380 0 0 {name=p12 lab=os2}
+C {ipin.sym} -200 -360 0 0 {name=p13 lab=os1}
+C {ipin.sym} -200 -340 0 0 {name=p14 lab=os0}
 T {pkdet: source-follower peak detector, one per LNA output. Follower in weak/moderate inversion averages exp(vg/nVt): the held level rises with the tone amplitude.} -200 -700 0 0 0.2 0.2 {}
 T {Equilibrium detector: bleed ~6 uA on ~1.2 pF settles in ~15 ns, so the zero (no tone) and trim (tone) reads are both steady states.} -200 -680 0 0 0.2 0.2 {}
 T {RF1-CA-RF2-CH filter the 400 MHz ripple (p and n ripple are in antiphase) before the comparator. Held level 0.40-0.66 V over corners (vdb = 0.7 vdd).} -200 -660 0 0 0.2 0.2 {}
@@ -22,16 +27,16 @@ C {lab_pin.sym} 0 -30 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l11 lab=g}
 T {CC W=6.9 L=6.9: 99 fF, the largest allowed: gate swing k~0.69 against ~45 fF at g; off-state load on the output ~35 fF. c1 (bottom plate) on g} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RB W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 270 0 0 {name=l12 lab=vdb}
+C {lab_pin.sym} 0 270 0 0 {name=l12 lab=vb}
 C {lab_pin.sym} 0 330 0 0 {name=l13 lab=g}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=vss}
-T {RB W=0.35 L=15: ~15 kohm: RB*(CC+Cg)~2 ns, so the tone phase frozen at clamp release dies inside the blanking; >>1/(wCC)=4 kohm at 400 MHz; ~27 kohm off-state loss at the output} 40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MF L=0.35 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {RB W=0.35 L=15: ~15 kohm to vb: RB*(CC+Cg)~2 ns, so the tone phase frozen at clamp release dies inside the blanking; >>1/(wCC)=4 kohm at 400 MHz; ~27 kohm off-state loss at the output} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MF L=0.6 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 20 630 0 1 {name=l17 lab=fs}
 C {lab_pin.sym} 20 600 0 1 {name=l18 lab=vss}
-T {MF W=12 L=0.35: follower; W/L=34 keeps ~6 uA in weak/moderate inversion (exponential detector); WL=4.2 um2: ~1.6 mV vth sigma, pair ~2.3 mV, inside the os trim range} 60 580 0 0 0.2 0.2 {}
+T {MF W=20 L=0.6: follower; W/L=33 keeps ~6 uA in weak/moderate inversion (exponential detector); WL=12 um2 with the larger bleed brings the pair offset to ~1.6 mV sigma (3.6 mV at WL=4.2)} 60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MTS L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l19 lab=fs}
 C {lab_pin.sym} -20 900 0 0 {name=l20 lab=trk}
@@ -78,12 +83,12 @@ C {capa.sym} 0 3600 0 0 {name=cw_hold value=5f}
 C {lab_pin.sym} 0 3570 0 0 {name=l43 lab=hold}
 C {lab_pin.sym} 0 3630 0 0 {name=l44 lab=vss}
 T {cw_hold 5f: estimated route to the comparator (~30 um)} 40 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB1 L=1 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB1 L=2.8 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=hi}
 C {lab_pin.sym} 1580 0 0 0 {name=l46 lab=nbd}
 C {lab_pin.sym} 1620 30 0 1 {name=l47 lab=ben}
 C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vss}
-T {MB1 W=1.6 L=1: bleed from nbd (W=2 L=1 is 10 uA): ~6 uA; sets the detector's equilibrium time C*nVt/I ~10-15 ns} 1660 -20 0 0 0.2 0.2 {}
+T {MB1 W=4.5 L=2.8: bleed from nbd (W=2 L=1 is 10 uA): ~6 uA; sets the detector's equilibrium time C*nVt/I ~10-15 ns; 8x the area of W=1.6 L=1, whose current mismatch was ~1 mV of pair offset} 1660 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MBT L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l49 lab=ben}
 C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=trk}
@@ -96,12 +101,12 @@ C {lab_pin.sym} 1580 600 0 0 {name=l54 lab=det_en}
 C {lab_pin.sym} 1620 630 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l56 lab=vss}
 T {MBE W=1 L=0.15: det_en low: bleed off} 1660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MR L=0.35 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MR L=0.6 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1580 900 0 0 {name=l58 lab=vdb}
 C {lab_pin.sym} 1620 930 0 1 {name=l59 lab=rep}
 C {lab_pin.sym} 1620 900 0 1 {name=l60 lab=vss}
-T {MR W=12 L=0.35: replica follower, gate on vdb: no-signal reset level ~80 mV under the hold's own level, tracks corners} 1660 880 0 0 0.2 0.2 {}
+T {MR W=20 L=0.6: replica follower, gate on vdb: no-signal reset level ~80 mV under the hold's own level, tracks corners} 1660 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MRS L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l61 lab=rep}
 C {lab_pin.sym} 1580 1200 0 0 {name=l62 lab=nbd}
@@ -137,11 +142,11 @@ C {lab_pin.sym} 3200 630 0 0 {name=l82 lab=ad}
 C {lab_pin.sym} 3180 600 0 0 {name=l83 lab=vss}
 T {RCL W=0.35 L=8: ~8 kohm with the clamp gate: the clamp opens ~1 ns after the follower is taken off the hold} 3240 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 900 0 0 {name=MCL L=0.35 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3220 870 0 1 {name=l84 lab=vdb}
+C {lab_pin.sym} 3220 870 0 1 {name=l84 lab=vb}
 C {lab_pin.sym} 3180 900 0 0 {name=l85 lab=ad}
 C {lab_pin.sym} 3220 930 0 1 {name=l86 lab=g}
 C {lab_pin.sym} 3220 900 0 1 {name=l87 lab=vdd}
-T {MCL W=48 L=0.35: gate clamp to vdb: lvt, ~80 ohm at tt and ~200 ohm at ss 1.62 V -20 C with vdb = 0.7 vdd (tone at a clamped gate 2-5%); drains (2 strips) on g} 3260 880 0 0 0.2 0.2 {}
+T {MCL W=48 L=0.35: gate clamp to vb: lvt, ~80 ohm at tt and ~200 ohm at ss 1.62 V -20 C with vdb = 0.7 vdd (tone at a clamped gate 2-5%); drains (2 strips) on g} 3260 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MDP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 3180 1200 0 0 {name=l89 lab=ad}
@@ -154,11 +159,11 @@ C {lab_pin.sym} 3180 1500 0 0 {name=l93 lab=ad}
 C {lab_pin.sym} 3220 1530 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 3220 1500 0 1 {name=l95 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1800 0 0 {name=MCLD L=0.35 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3220 1770 0 1 {name=l96 lab=vdb}
+C {lab_pin.sym} 3220 1770 0 1 {name=l96 lab=vb}
 C {lab_pin.sym} 3180 1800 0 0 {name=l97 lab=ud}
-C {lab_pin.sym} 3220 1830 0 1 {name=l98 lab=vdb}
+C {lab_pin.sym} 3220 1830 0 1 {name=l98 lab=vb}
 C {lab_pin.sym} 3220 1800 0 1 {name=l99 lab=vdd}
-T {MCLD W=40 L=0.35: dummy on the vdb side, S=D=vdb: takes back most of the clamp channel charge that would land on the shared vdb line} 3260 1780 0 0 0.2 0.2 {}
+T {MCLD W=40 L=0.35: dummy on the vb side, S=D=vb: takes back most of the clamp channel charge that would land on vb} 3260 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MUP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -30 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} 4780 0 0 0 {name=l101 lab=a}
@@ -243,3 +248,94 @@ C {lab_pin.sym} 6420 2670 0 1 {name=l157 lab=tkb}
 C {lab_pin.sym} 6380 2700 0 0 {name=l158 lab=trk}
 C {lab_pin.sym} 6420 2730 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 6420 2700 0 1 {name=l160 lab=vss}
+T {Offset trim: the gate bias vb sits below vdb by the trim current times RTR, and the held level follows vb. MA copies iref's diode (W=2 L=1) into a local diode of 80 units like the trim units, so a unit is 1/80 of iref at every corner and the step tracks the resistor corner only. The outn cell has its os pins tied to 10000.} 8000 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=RTR W=0.35 L=7.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 8000 -30 0 0 {name=l501 lab=vdb}
+C {lab_pin.sym} 8000 30 0 0 {name=l502 lab=vb}
+C {lab_pin.sym} 7980 0 0 0 {name=l503 lab=vss}
+T {RTR W=0.35 L=7.3: ~7.8 kohm: ~0.7 mV a step at the hold (the follower passes ~1/n of vb)} 8040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 300 0 0 {name=CVB W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 8000 270 0 0 {name=l504 lab=vb}
+C {lab_pin.sym} 8000 330 0 0 {name=l505 lab=vss}
+T {CVB W=27 L=27: 1.5 pF: vb stays below ~10% of the tone while a gate is clamped; RTR*CVB ~12 ns, so a trial settles inside its cycle} 8040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 900 0 0 {name=MA L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 870 0 1 {name=l506 lab=pp}
+C {lab_pin.sym} 7980 900 0 0 {name=l507 lab=nbd}
+C {lab_pin.sym} 8020 930 0 1 {name=l508 lab=sa}
+C {lab_pin.sym} 8020 900 0 1 {name=l509 lab=vss}
+T {MA W=2 L=1: a copy of iref's diode, 10 uA} 8060 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1200 0 0 {name=MSE L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 1170 0 1 {name=l510 lab=sa}
+C {lab_pin.sym} 7980 1200 0 0 {name=l511 lab=det_en}
+C {lab_pin.sym} 8020 1230 0 1 {name=l512 lab=vss}
+C {lab_pin.sym} 8020 1200 0 1 {name=l513 lab=vss}
+T {MSE W=1 L=0.15: det_en low: trim reference and units off} 8060 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 1500 0 0 {name=MP1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 1470 0 1 {name=l514 lab=pp}
+C {lab_pin.sym} 7980 1500 0 0 {name=l515 lab=pp}
+C {lab_pin.sym} 8020 1530 0 1 {name=l516 lab=vdd}
+C {lab_pin.sym} 8020 1500 0 1 {name=l517 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 1800 0 0 {name=MP2 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 1770 0 1 {name=l518 lab=nb}
+C {lab_pin.sym} 7980 1800 0 0 {name=l519 lab=pp}
+C {lab_pin.sym} 8020 1830 0 1 {name=l520 lab=vdd}
+C {lab_pin.sym} 8020 1800 0 1 {name=l521 lab=vdd}
+T {MP1 MP2 W=2 L=1: 1:1 into the local diode} 8060 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 2100 0 0 {name=MB[79:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 2070 0 1 {name=l522 lab=nb}
+C {lab_pin.sym} 7980 2100 0 0 {name=l523 lab=nb}
+C {lab_pin.sym} 8020 2130 0 1 {name=l524 lab=vss}
+C {lab_pin.sym} 8020 2100 0 1 {name=l525 lab=vss}
+T {MB[79:0] W=0.42 L=2: local diode, 80 units of the trim unit} 8060 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 0 0 0 {name=MSW0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 -30 0 1 {name=l526 lab=vb}
+C {lab_pin.sym} 8980 0 0 0 {name=l527 lab=os0}
+C {lab_pin.sym} 9020 30 0 1 {name=l528 lab=ud0}
+C {lab_pin.sym} 9020 0 0 1 {name=l529 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 300 0 0 {name=MU0 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 270 0 1 {name=l530 lab=ud0}
+C {lab_pin.sym} 8980 300 0 0 {name=l531 lab=nb}
+C {lab_pin.sym} 9020 330 0 1 {name=l532 lab=vss}
+C {lab_pin.sym} 9020 300 0 1 {name=l533 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 0 0 0 {name=MSW1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9720 -30 0 1 {name=l534 lab=vb}
+C {lab_pin.sym} 9680 0 0 0 {name=l535 lab=os1}
+C {lab_pin.sym} 9720 30 0 1 {name=l536 lab=ud1}
+C {lab_pin.sym} 9720 0 0 1 {name=l537 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 300 0 0 {name=MU1[1:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9720 270 0 1 {name=l538 lab=ud1}
+C {lab_pin.sym} 9680 300 0 0 {name=l539 lab=nb}
+C {lab_pin.sym} 9720 330 0 1 {name=l540 lab=vss}
+C {lab_pin.sym} 9720 300 0 1 {name=l541 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 0 0 0 {name=MSW2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 -30 0 1 {name=l542 lab=vb}
+C {lab_pin.sym} 10380 0 0 0 {name=l543 lab=os2}
+C {lab_pin.sym} 10420 30 0 1 {name=l544 lab=ud2}
+C {lab_pin.sym} 10420 0 0 1 {name=l545 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 300 0 0 {name=MU2[3:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 270 0 1 {name=l546 lab=ud2}
+C {lab_pin.sym} 10380 300 0 0 {name=l547 lab=nb}
+C {lab_pin.sym} 10420 330 0 1 {name=l548 lab=vss}
+C {lab_pin.sym} 10420 300 0 1 {name=l549 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11100 0 0 0 {name=MSW3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11120 -30 0 1 {name=l550 lab=vb}
+C {lab_pin.sym} 11080 0 0 0 {name=l551 lab=os3}
+C {lab_pin.sym} 11120 30 0 1 {name=l552 lab=ud3}
+C {lab_pin.sym} 11120 0 0 1 {name=l553 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11100 300 0 0 {name=MU3[7:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11120 270 0 1 {name=l554 lab=ud3}
+C {lab_pin.sym} 11080 300 0 0 {name=l555 lab=nb}
+C {lab_pin.sym} 11120 330 0 1 {name=l556 lab=vss}
+C {lab_pin.sym} 11120 300 0 1 {name=l557 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11800 0 0 0 {name=MSW4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11820 -30 0 1 {name=l558 lab=vb}
+C {lab_pin.sym} 11780 0 0 0 {name=l559 lab=os4}
+C {lab_pin.sym} 11820 30 0 1 {name=l560 lab=ud4}
+C {lab_pin.sym} 11820 0 0 1 {name=l561 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11800 300 0 0 {name=MU4[15:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11820 270 0 1 {name=l562 lab=ud4}
+C {lab_pin.sym} 11780 300 0 0 {name=l563 lab=nb}
+C {lab_pin.sym} 11820 330 0 1 {name=l564 lab=vss}
+C {lab_pin.sym} 11820 300 0 1 {name=l565 lab=vss}
+T {MSW W=0.42 L=0.15: bit switch in the drains of its units} 9060 -20 0 0 0.2 0.2 {}
+T {MU W=0.42 L=2: trim unit, 1/80 of iref (~0.12 uA); bit k has 2^k units} 9060 280 0 0 0.2 0.2 {}

@@ -22,18 +22,6 @@ T {inn} -95 -36 0 0 0.2 0.2 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=clk dir=in}
 L 4 -120 -10 -100 -10 {}
 T {clk} -95 -16 0 0 0.2 0.2 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=os3 dir=in}
-L 4 -120 10 -100 10 {}
-T {os3} -95 4 0 0 0.2 0.2 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=os2 dir=in}
-L 4 -120 30 -100 30 {}
-T {os2} -95 24 0 0 0.2 0.2 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=os1 dir=in}
-L 4 -120 50 -100 50 {}
-T {os1} -95 44 0 0 0.2 0.2 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=os0 dir=in}
-L 4 -120 70 -100 70 {}
-T {os0} -95 64 0 0 0.2 0.2 {}
 B 5 117.5 87.5 122.5 92.5 {name=out dir=out}
 L 4 100 90 120 90 {}
 T {out} 95 84 0 1 0.2 0.2 {}

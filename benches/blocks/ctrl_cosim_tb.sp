@@ -1,93 +1,72 @@
-* ctrl_cosim_tb: cal_ctrl in ngspice d_cosim (Verilator library), block bench.
-*
-* Drives clk (20 MHz, 200 ps edges) and en from analog sources through adc_bridges,
-* brings every controller output out through a dac_bridge with 100 ps edges, and
-* closes the loop with a behavioural comparator: with the detector gates clamped
-* it sees only the pair offset OFF less the os trim (1 mV per LSB, os=1000 is zero);
-* with them released it also sees AP - AN(code), AN rising with code by ANSTEP per LSB.
-* Its decision is latched on cmp_clk's rising edge (StrongARM plus SR latch).
-*
-* Expected answer for the values below: os = 11 (OFF = 3.3 mV lies between the
-* trims of os 11 and 12), leaving 0.3 mV; AP puts the balance between codes 21 and
-* 22, so code = 21.
-*
-* Sequence: en rises at 80 ns and calibrates (done ~2.0 us later); en low 2.40-2.53 us
-* re-enables; 1.0 us into that run en is pulsed low for 30 ns (across a clock edge),
-* which restarts the calibration from its beginning.
-*
-* Prints the reset state before the first clock edge; cal_time_us, cal_cycles, code,
-* os of the first run; the outputs inside the 30 ns pulse; restart_cal_time_us,
-* restart_code, restart_os after it.
-*
-* The library is built by `make cosim` (rtl/Makefile.inc) into $ROOT/build/cosim.
+* ctrl_cosim_tb: cal_ctrl in d_cosim with a behavioural comparator
+* Run after `make cosim`: make ctrl-cosim. Expected: os 20, code 21, done 2.30-2.35 us
+* after each rise of en.
 
 .param VDD=1.8
 .param TCLK=50n
 .param OFF=3.3m
-.param OSLSB=1m
+.param OSLSB=0.8m
 .param AN0=72m
 .param ANSTEP=1.1m
 .param AP={AN0 + 21.5*ANSTEP - 0.3m}
 
-* ------------------------------------------------------------------ stimulus
-* clk: rising edges at 25 ns + k*50 ns
+* stimulus
 vclk clk_a 0 PULSE(0 {VDD} 25n 200p 200p {TCLK/2-200p} {TCLK})
-* en: rise 80 ns; low 2.40-2.53 us; 30 ns low pulse 3.51-3.54 us (clk edge at 3.525 us)
-ven en_a 0 PWL(0 0 80n 0 80.2n {VDD} 2.4u {VDD} 2.4002u 0 2.53u 0 2.5302u {VDD}
-+ 3.51u {VDD} 3.5102u 0 3.54u 0 3.5402u {VDD})
+* en: rise 80 ns, low 2.70-2.83 us, then a 30 ns pulse across the clk edge at 4.025 us
+ven en_a 0 PWL(0 0 80n 0 80.2n {VDD} 2.7u {VDD} 2.7002u 0 2.83u 0 2.8302u {VDD}
++ 4.01u {VDD} 4.0102u 0 4.04u 0 4.0402u {VDD})
 
 .model abr adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 aclk [clk_a en_a] [clk en] abr
 
-* ---------------------------------------------------------------- controller
-* din  = [cmp en clk]
-* dout = [done cmp_clk det_rst det_clamp det_en os3..os0 c4..c0]
+* controller
 .model ctrl d_cosim simulation="$ROOT/build/cosim/cal_ctrl_cosim.so" delay=300p
-actrl [cmpq en clk] [done cmp_clk det_rst det_clamp det_en os3 os2 os1 os0
+actrl [cmpq en clk] [done cmp_clk det_rst det_clamp det_en os4 os3 os2 os1 os0
 + c4 c3 c2 c1 c0] ctrl
 
-* Outputs to the analog side: 100 ps edges, not the 1 ns default.
+* outputs, 100 ps edges
 .model dbr dac_bridge out_low=0 out_high={VDD} out_undef={VDD/2} t_rise=100p t_fall=100p
-aout [done cmp_clk det_rst det_clamp det_en os3 os2 os1 os0 c4 c3 c2 c1 c0]
-+ [done_a cmp_clk_a det_rst_a det_clamp_a det_en_a os3_a os2_a os1_a os0_a
+aout [done cmp_clk det_rst det_clamp det_en os4 os3 os2 os1 os0 c4 c3 c2 c1 c0]
++ [done_a cmp_clk_a det_rst_a det_clamp_a det_en_a os4_a os3_a os2_a os1_a os0_a
 + c4_a c3_a c2_a c1_a c0_a] dbr
 
-* ------------------------------------------------------- comparator model
-* bal > 0: outp's detector above outn's plus the os trim.
+* comparator model
+* bal > 0: outp's detector above outn's plus the os trim
 bbal bal 0 V = (v(det_clamp_a) > {VDD/2} ? 0 :
 + {AP} - {AN0} - {ANSTEP}*(16*v(c4_a) + 8*v(c3_a) + 4*v(c2_a) + 2*v(c1_a) + v(c0_a))/{VDD})
-+ + {OFF} - {OSLSB}*((8*v(os3_a) + 4*v(os2_a) + 2*v(os1_a) + v(os0_a))/{VDD} - 8)
++ + {OFF} - {OSLSB}*((16*v(os4_a) + 8*v(os3_a) + 4*v(os2_a) + 2*v(os1_a) + v(os0_a))/{VDD} - 16)
 rbal bal 0 1meg
 .model acmp adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
 acmp [bal] [cmpd] acmp
-* Latched on cmp_clk rising; ~0.5 ns decision time.
+* latch on cmp_clk rising, 0.5 ns decision
 .model latch d_dff clk_delay=500p set_delay=100p reset_delay=100p ic=0
 + rise_delay=100p fall_delay=100p
 alatch cmpd cmp_clk NULL NULL cmpq NULL latch
 
 .control
 set num_threads=1
-save clk_a en_a done_a cmp_clk_a det_rst_a det_clamp_a det_en_a os3_a os2_a os1_a os0_a
+save clk_a en_a done_a cmp_clk_a det_rst_a det_clamp_a det_en_a os4_a os3_a os2_a os1_a os0_a
 + c4_a c3_a c2_a c1_a c0_a bal
-tran 0.1n 5.8u
+tran 0.1n 6.6u
 
 * first calibration
 meas tran t_en1 when v(en_a)=0.9 rise=1
 meas tran t_done1 when v(done_a)=0.9 rise=1
 let cal_time_us = (t_done1 - t_en1)*1e6
 let cal_cycles = (t_done1 - t_en1)/50n
-* code and os sampled 0.2 us after the expected done (2.075 us), before en falls
-meas tran q4 find v(c4_a) at=2.3u
-meas tran q3 find v(c3_a) at=2.3u
-meas tran q2 find v(c2_a) at=2.3u
-meas tran q1 find v(c1_a) at=2.3u
-meas tran q0 find v(c0_a) at=2.3u
-meas tran p3 find v(os3_a) at=2.3u
-meas tran p2 find v(os2_a) at=2.3u
-meas tran p1 find v(os1_a) at=2.3u
-meas tran p0 find v(os0_a) at=2.3u
+* code and os 0.2 us after done, before en falls
+meas tran q4 find v(c4_a) at=2.6u
+meas tran q3 find v(c3_a) at=2.6u
+meas tran q2 find v(c2_a) at=2.6u
+meas tran q1 find v(c1_a) at=2.6u
+meas tran q0 find v(c0_a) at=2.6u
+meas tran p4 find v(os4_a) at=2.6u
+meas tran p3 find v(os3_a) at=2.6u
+meas tran p2 find v(os2_a) at=2.6u
+meas tran p1 find v(os1_a) at=2.6u
+meas tran p0 find v(os0_a) at=2.6u
 let code = floor((16*q4 + 8*q3 + 4*q2 + 2*q1 + q0)/1.8 + 0.5)
-let os = floor((8*p3 + 4*p2 + 2*p1 + p0)/1.8 + 0.5)
+let os = floor((16*p4 + 8*p3 + 4*p2 + 2*p1 + p0)/1.8 + 0.5)
 
 * reset state at 10 ns, before the first clock edge (en low from time 0)
 meas tran r4 find v(c4_a) at=10n
@@ -101,32 +80,33 @@ let code_at_start = floor((16*r4 + 8*r3 + 4*r2 + 2*r1 + r0)/1.8 + 0.5)
 let det_clamp_at_start = floor(rcl/1.8 + 0.5)
 let det_rst_at_start = floor(rrs/1.8 + 0.5)
 
-* inside the 30 ns pulse (3.52 us, before the clock edge at 3.525 us)
-meas tran i4 find v(c4_a) at=3.52u
-meas tran i3 find v(c3_a) at=3.52u
-meas tran i2 find v(c2_a) at=3.52u
-meas tran i1 find v(c1_a) at=3.52u
-meas tran i0 find v(c0_a) at=3.52u
-meas tran ien find v(det_en_a) at=3.52u
+* inside the 30 ns pulse, before the clock edge
+meas tran i4 find v(c4_a) at=4.02u
+meas tran i3 find v(c3_a) at=4.02u
+meas tran i2 find v(c2_a) at=4.02u
+meas tran i1 find v(c1_a) at=4.02u
+meas tran i0 find v(c0_a) at=4.02u
+meas tran ien find v(det_en_a) at=4.02u
 let code_in_pulse = floor((16*i4 + 8*i3 + 4*i2 + 2*i1 + i0)/1.8 + 0.5)
 let det_en_in_pulse = floor(ien/1.8 + 0.5)
 
-* after the pulse: done must rise once, ~2.0 us after the pulse ends
+* after the pulse: done rises once
 meas tran t_en3 when v(en_a)=0.9 rise=3
 meas tran t_done2 when v(done_a)=0.9 rise=2
 let restart_cal_time_us = (t_done2 - t_en3)*1e6
-* and 0.2 us after the expected second done (5.525 us)
-meas tran s4 find v(c4_a) at=5.7u
-meas tran s3 find v(c3_a) at=5.7u
-meas tran s2 find v(c2_a) at=5.7u
-meas tran s1 find v(c1_a) at=5.7u
-meas tran s0 find v(c0_a) at=5.7u
-meas tran u3 find v(os3_a) at=5.7u
-meas tran u2 find v(os2_a) at=5.7u
-meas tran u1 find v(os1_a) at=5.7u
-meas tran u0 find v(os0_a) at=5.7u
+* code and os after the second done
+meas tran s4 find v(c4_a) at=6.5u
+meas tran s3 find v(c3_a) at=6.5u
+meas tran s2 find v(c2_a) at=6.5u
+meas tran s1 find v(c1_a) at=6.5u
+meas tran s0 find v(c0_a) at=6.5u
+meas tran u4 find v(os4_a) at=6.5u
+meas tran u3 find v(os3_a) at=6.5u
+meas tran u2 find v(os2_a) at=6.5u
+meas tran u1 find v(os1_a) at=6.5u
+meas tran u0 find v(os0_a) at=6.5u
 let restart_code = floor((16*s4 + 8*s3 + 4*s2 + 2*s1 + s0)/1.8 + 0.5)
-let restart_os = floor((8*u3 + 4*u2 + 2*u1 + u0)/1.8 + 0.5)
+let restart_os = floor((16*u4 + 8*u3 + 4*u2 + 2*u1 + u0)/1.8 + 0.5)
 
 echo "cal_time_us = $&cal_time_us"
 echo "cal_cycles = $&cal_cycles"
