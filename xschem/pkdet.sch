@@ -83,12 +83,12 @@ C {capa.sym} 0 3600 0 0 {name=cw_hold value=5f}
 C {lab_pin.sym} 0 3570 0 0 {name=l43 lab=hold}
 C {lab_pin.sym} 0 3630 0 0 {name=l44 lab=vss}
 T {cw_hold 5f: estimated route to the comparator (~30 um)} 40 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB1 L=2.8 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB1 L=2.8 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=hi}
 C {lab_pin.sym} 1580 0 0 0 {name=l46 lab=nbd}
 C {lab_pin.sym} 1620 30 0 1 {name=l47 lab=ben}
 C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vss}
-T {MB1 W=4.5 L=2.8: bleed from nbd (W=2 L=1 is 10 uA): ~6 uA; sets the detector's equilibrium time C*nVt/I ~10-15 ns; 8x the area of W=1.6 L=1, whose current mismatch was ~1 mV of pair offset} 1660 -20 0 0 0.2 0.2 {}
+T {MB1 W=3 L=2.8: bleed from nbd (W=2 L=1 is 10 uA): ~6 uA; sets the detector's equilibrium time C*nVt/I ~10-15 ns; 5x the area of W=1.6 L=1, whose current mismatch was ~1 mV of pair offset; more bleed flattens the held level's slope per dB} 1660 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MBT L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l49 lab=ben}
 C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=trk}
@@ -141,12 +141,12 @@ C {lab_pin.sym} 3200 570 0 0 {name=l81 lab=a}
 C {lab_pin.sym} 3200 630 0 0 {name=l82 lab=ad}
 C {lab_pin.sym} 3180 600 0 0 {name=l83 lab=vss}
 T {RCL W=0.35 L=8: ~8 kohm with the clamp gate: the clamp opens ~1 ns after the follower is taken off the hold} 3240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 900 0 0 {name=MCL L=0.35 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 900 0 0 {name=MCL L=0.35 W=24 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 870 0 1 {name=l84 lab=vb}
 C {lab_pin.sym} 3180 900 0 0 {name=l85 lab=ad}
 C {lab_pin.sym} 3220 930 0 1 {name=l86 lab=g}
 C {lab_pin.sym} 3220 900 0 1 {name=l87 lab=vdd}
-T {MCL W=48 L=0.35: gate clamp to vb: lvt, ~80 ohm at tt and ~200 ohm at ss 1.62 V -20 C with vdb = 0.7 vdd (tone at a clamped gate 2-5%); drains (2 strips) on g} 3260 880 0 0 0.2 0.2 {}
+T {MCL W=24 L=0.35: gate clamp to vb: lvt, ~160 ohm at tt and ~400 ohm at ss 1.62 V -20 C (tone at a clamped gate ~10%, alike on both cells); half the W=48 first cut, so less parasitic on g and more tone reaches the follower} 3260 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MDP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 3180 1200 0 0 {name=l89 lab=ad}
@@ -158,12 +158,12 @@ C {lab_pin.sym} 3220 1470 0 1 {name=l92 lab=ud}
 C {lab_pin.sym} 3180 1500 0 0 {name=l93 lab=ad}
 C {lab_pin.sym} 3220 1530 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 3220 1500 0 1 {name=l95 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1800 0 0 {name=MCLD L=0.35 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1800 0 0 {name=MCLD L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 1770 0 1 {name=l96 lab=vb}
 C {lab_pin.sym} 3180 1800 0 0 {name=l97 lab=ud}
 C {lab_pin.sym} 3220 1830 0 1 {name=l98 lab=vb}
 C {lab_pin.sym} 3220 1800 0 1 {name=l99 lab=vdd}
-T {MCLD W=40 L=0.35: dummy on the vb side, S=D=vb: takes back most of the clamp channel charge that would land on vb} 3260 1780 0 0 0.2 0.2 {}
+T {MCLD W=20 L=0.35: dummy on the vb side, S=D=vb: takes back most of the clamp channel charge that would land on vb} 3260 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MUP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -30 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} 4780 0 0 0 {name=l101 lab=a}
@@ -249,27 +249,27 @@ C {lab_pin.sym} 6380 2700 0 0 {name=l158 lab=trk}
 C {lab_pin.sym} 6420 2730 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 6420 2700 0 1 {name=l160 lab=vss}
 T {Offset trim: the gate bias vb sits below vdb by the trim current times RTR, and the held level follows vb. MA copies iref's diode (W=2 L=1) into a local diode of 80 units like the trim units, so a unit is 1/80 of iref at every corner and the step tracks the resistor corner only. The outn cell has its os pins tied to 10000.} 8000 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=RTR W=0.35 L=7.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=RTR W=0.35 L=5.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 8000 -30 0 0 {name=l501 lab=vdb}
 C {lab_pin.sym} 8000 30 0 0 {name=l502 lab=vb}
 C {lab_pin.sym} 7980 0 0 0 {name=l503 lab=vss}
-T {RTR W=0.35 L=7.3: ~7.8 kohm: ~0.7 mV a step at the hold (the follower passes ~1/n of vb)} 8040 -20 0 0 0.2 0.2 {}
+T {RTR W=0.35 L=5.4: ~5.8 kohm: ~0.7 mV a step at the hold (the follower passes ~1/n of vb)} 8040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 300 0 0 {name=CVB W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 8000 270 0 0 {name=l504 lab=vb}
 C {lab_pin.sym} 8000 330 0 0 {name=l505 lab=vss}
-T {CVB W=27 L=27: 1.5 pF: vb stays below ~10% of the tone while a gate is clamped; RTR*CVB ~12 ns, so a trial settles inside its cycle} 8040 280 0 0 0.2 0.2 {}
+T {CVB W=27 L=27: 1.5 pF: vb stays below ~10% of the tone while a gate is clamped; RTR*CVB ~10 ns, so a trial settles inside its cycle} 8040 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 900 0 0 {name=MA L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 8020 870 0 1 {name=l506 lab=pp}
 C {lab_pin.sym} 7980 900 0 0 {name=l507 lab=nbd}
 C {lab_pin.sym} 8020 930 0 1 {name=l508 lab=sa}
 C {lab_pin.sym} 8020 900 0 1 {name=l509 lab=vss}
 T {MA W=2 L=1: a copy of iref's diode, 10 uA} 8060 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 8000 1200 0 0 {name=MSE L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1200 0 0 {name=MSE L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 8020 1170 0 1 {name=l510 lab=sa}
 C {lab_pin.sym} 7980 1200 0 0 {name=l511 lab=det_en}
 C {lab_pin.sym} 8020 1230 0 1 {name=l512 lab=vss}
 C {lab_pin.sym} 8020 1200 0 1 {name=l513 lab=vss}
-T {MSE W=1 L=0.15: det_en low: trim reference and units off} 8060 1180 0 0 0.2 0.2 {}
+T {MSE W=4 L=0.15: det_en low: trim reference and units off; wide, so it degenerates MA little} 8060 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 8000 1500 0 0 {name=MP1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 8020 1470 0 1 {name=l514 lab=pp}
 C {lab_pin.sym} 7980 1500 0 0 {name=l515 lab=pp}

@@ -74,7 +74,7 @@ Xn vdd 0 outn hn vdb nbd det_en det_clamp det_rst vdd 0 0 0 0 pkdet
 Xsa vdd 0 hp hn clk cmpo strongarm
 Xbo cmpo 0 0 vdd vdd cmpob sky130_fd_sc_hd__buf_2
 .ic v(xsa.srq)=0 v(xsa.srqn)={vd}
-.save v(hp) v(hn) v(xp.g) v(xp.hi) v(outp) i(vddp)
+.save v(hp) v(hn) v(xp.g) v(xp.hi) v(outp) i(vddp) i(vmeas)
 
 .control
 let vdd = @vdd[dc]
@@ -97,10 +97,10 @@ while i < 3
   meas tran dz find dd at=649.9n
   let dcode[i] = dz*1000
   if i = 1
-    meas tran dz1 find dd at=249.9n
+    meas tran hz1 find v(hp) at=249.9n
+    meas tran hz5 find v(hp) at=649.9n
     meas tran hns avg v(hp) from=640n to=650n
-    let dz1m = dz1*1000
-    let settle = (dz - dz1)*1000
+    let settle = (hz5 - hz1)*1000
     echo "hold_ns_v = $&hns"
     let dz16 = dcode[1]
     echo "dzero_mv = $&dz16"
@@ -192,10 +192,10 @@ end
 alter vfen dc = 1
 op
 let ib = @m.xp.xmb1.msky130_fd_pr__nfet_01v8[id]*1e6
-let itr = @m.xp.xmsk.msky130_fd_pr__nfet_01v8[id]*1e6
+let itr = @m.xp.xma.msky130_fd_pr__nfet_01v8[id]*1e6
 let ion = -i(vddp)*1e6
 echo "bleed_ua = $&ib"
-echo "trim_current_ua = $&itr"
+echo "trim_reference_ua = $&itr"
 echo "idet_ua = $&ion"
 destroy
 ac lin 1 400Meg 400Meg
