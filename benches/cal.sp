@@ -4,6 +4,8 @@
 
 .param tone_phase=0
 .param en_drop=10u
+.param tstop=4u
+.csparam tstop={tstop}
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -30,7 +32,7 @@ Cc0 code0 0 5f
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os4) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
-tran 50p 4u 0 50p
+tran 50p $&tstop 0 50p
 wrdata cal.txt v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os4) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
 .endc
 .end

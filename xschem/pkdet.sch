@@ -91,10 +91,10 @@ C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vss}
 T {MB1 W=3 L=2.8: bleed from nbd (W=2 L=1 is 10 uA): ~6 uA; sets the detector's equilibrium time C*nVt/I ~10-15 ns; 5x the area of W=1.6 L=1, whose current mismatch was ~1 mV of pair offset; more bleed flattens the held level's slope per dB} 1660 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MBT L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l49 lab=ben}
-C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=trk}
+C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=det_en}
 C {lab_pin.sym} 1620 330 0 1 {name=l51 lab=bet}
 C {lab_pin.sym} 1620 300 0 1 {name=l52 lab=vss}
-T {MBT W=1 L=0.15: bleed off while the follower is off the hold, so the hold waits at its no-tone level} 1660 280 0 0 0.2 0.2 {}
+T {MBT W=1 L=0.15: on with det_en. The bleed mirror hangs on the amplifier's own reference (nbd = iref): switching it with each trial kicked iref and moved the CS current ~1 mA during the search, so it is never switched inside the calibration} 1660 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MBE L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l53 lab=bet}
 C {lab_pin.sym} 1580 600 0 0 {name=l54 lab=det_en}
