@@ -18,6 +18,7 @@ C {ipin.sym} -200 -400 0 0 {name=p11 lab=os3}
 C {ipin.sym} -200 -380 0 0 {name=p12 lab=os2}
 C {ipin.sym} -200 -360 0 0 {name=p13 lab=os1}
 C {ipin.sym} -200 -340 0 0 {name=p14 lab=os0}
+C {ipin.sym} -200 -320 0 0 {name=p15 lab=oshalf}
 T {pkdet: source-follower peak detector, one per LNA output. Follower in weak/moderate inversion averages exp(vg/nVt): the held level rises with the tone amplitude.} -200 -700 0 0 0.2 0.2 {}
 T {Equilibrium detector: bleed ~6 uA on ~1.2 pF settles in ~15 ns, so the zero (no tone) and trim (tone) reads are both steady states.} -200 -680 0 0 0.2 0.2 {}
 T {RF1-CA-RF2-CH filter the 400 MHz ripple (p and n ripple are in antiphase) before the comparator. Held level 0.40-0.66 V over corners (vdb = 0.7 vdd).} -200 -660 0 0 0.2 0.2 {}
@@ -339,3 +340,19 @@ C {lab_pin.sym} 11820 330 0 1 {name=l564 lab=vss}
 C {lab_pin.sym} 11820 300 0 1 {name=l565 lab=vss}
 T {MSW W=0.42 L=0.15: bit switch in the drains of its units} 9060 -20 0 0 0.2 0.2 {}
 T {MU W=0.42 L=2: trim unit, 1/80 of iref (~0.12 uA); bit k has 2^k units} 9060 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 13000 600 0 0 {name=MSH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13020 570 0 1 {name=l901 lab=vb}
+C {lab_pin.sym} 12980 600 0 0 {name=l902 lab=a}
+C {lab_pin.sym} 13020 630 0 1 {name=l903 lab=uh1}
+C {lab_pin.sym} 13020 600 0 1 {name=l904 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 13000 900 0 0 {name=MSH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13020 870 0 1 {name=l905 lab=uh1}
+C {lab_pin.sym} 12980 900 0 0 {name=l906 lab=oshalf}
+C {lab_pin.sym} 13020 930 0 1 {name=l907 lab=uh}
+C {lab_pin.sym} 13020 900 0 1 {name=l908 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 13000 1200 0 0 {name=MUH L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13020 1170 0 1 {name=l909 lab=uh}
+C {lab_pin.sym} 12980 1200 0 0 {name=l910 lab=nb}
+C {lab_pin.sym} 13020 1230 0 1 {name=l911 lab=vss}
+C {lab_pin.sym} 13020 1200 0 1 {name=l912 lab=vss}
+T {MUH W=0.42 L=4: half a trim unit, on with oshalf while the gates are released (a = not det_clamp). The zeroing keeps the largest code that the comparator accepts, so it leaves the outp detector up to one step high; half a step during the search centres that residue. oshalf is tied high on the outp cell only.} 13060 580 0 0 0.2 0.2 {}

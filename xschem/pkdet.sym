@@ -49,5 +49,8 @@ T {os1} 95 -6 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=os0 dir=in}
 L 4 100 20 120 20 {}
 T {os0} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=oshalf dir=in}
+L 4 100 20 120 20 {}
+T {oshalf} 95 14 0 1 0.2 0.2 {}
 T {@symname} -40 -120 0 0 0.3 0.3 {}
 T {@name} -40 105 0 0 0.2 0.2 {}

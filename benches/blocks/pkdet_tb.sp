@@ -69,8 +69,8 @@ Vo1 os1 0 0
 Vo0 os0 0 0
 
 * the pair and its comparator
-Xp vddp 0 inp_det hp vdb nbd det_en det_clamp det_rst os4 os3 os2 os1 os0 pkdet
-Xn vdd 0 outn hn vdb nbd det_en det_clamp det_rst vdd 0 0 0 0 pkdet
+Xp vddp 0 inp_det hp vdb nbd det_en det_clamp det_rst os4 os3 os2 os1 os0 vdd pkdet
+Xn vdd 0 outn hn vdb nbd det_en det_clamp det_rst vdd 0 0 0 0 0 pkdet
 Xsa vdd 0 hp hn clk cmpo strongarm
 Xbo cmpo 0 0 vdd vdd cmpob sky130_fd_sc_hd__buf_2
 .ic v(xsa.srq)=0 v(xsa.srqn)={vd}
