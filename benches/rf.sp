@@ -1,18 +1,10 @@
-* rf: gain and noise figure after calibration. First the calibration transient of the whole
-* circuit (hydrant_lna with its controller, stimulus as in the cal bench) gives the code at
-* done + 200 ns; then a second copy of lna_analog, held off (en low) during the transient,
-* is set to that code and enabled, and .ac and .noise run on it with its detectors in their
-* after-done state. Its source: EMF ac 1 through 50 ohm made noiseless (noisy=0), so
-* .noise's inoise holds the circuit's noise alone and the post script adds the source's
-* 4kT0Rs at 290 K exactly: F = 1 + inoise^2/(4 k T0 Rs), inoise referred to the EMF.
-* A done that never rises fails the measure t_done, on which the code rests: the run is void.
-* Post script: gain_min_db over 0.4-2.45 GHz, nf_db at 2.45 GHz, nf_0p4_db, and the
-* noise-factor budget (nf_budget_db, each term) from the operating point written to rf_op.txt.
+* rf: gain and noise figure after calibration
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/spice/hydrant_lna.spice
 
 Vdd vdd 0 {vdd}
-* ---- the calibration, as in the cal bench
+
+* calibration, as in the cal bench
 Iref vdd iref 10u
 Vclk clks 0 PULSE(0 {vdd} 25n 200p 200p 24.8n 50n)
 Rclk clks clk 50
@@ -25,7 +17,7 @@ Cloadp outp 0 200f
 Cloadn outn 0 200f
 Cdone done 0 5f
 
-* ---- the amplifier that .ac and .noise measure, at the code found above
+* amplifier under .ac and .noise, held off during the transient, then set to the code found
 Iref2 vdd iref2 10u
 Ven2 en2 0 0
 Vk4 k4 0 0
@@ -38,17 +30,24 @@ Vos2 os2 0 0
 Vos1 os1 0 0
 Vos0 os0 0 0
 Voff off 0 0
+* The source resistor is noiseless: the post script adds 4kT0Rs at 290 K exactly.
 Vs2 src2 0 dc 0 ac 1
 Rs2 src2 rfin2 50 noisy=0
 Xamp vdd 0 rfin2 outp2 outn2 iref2 en2 k4 k3 k2 k1 k0 os3 os2 os1 os0 off off off off cmpo2 lna_analog
 Cloadp2 outp2 0 200f
 Cloadn2 outn2 0 200f
 Ccmpo2 cmpo2 0 3f
+* output test currents, zero except while the load resistances are measured
+Itp 0 outp2 dc 0 ac 0
+Itn 0 outn2 dc 0 ac 0
 
 .options sparse
 .control
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
+
+* calibrate, read the code 200 ns after done
 save v(vdd) v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 50p 2.6u 0 50p
 let vhalf = 0.5*v(vdd)
@@ -68,6 +67,8 @@ let k1v = hi*floor(b1/hi + 0.5)
 let k0v = hi*floor(b0/hi + 0.5)
 let code_at_done = floor(16*b4/hi + 8*b3/hi + 4*b2/hi + 2*b1/hi + b0/hi + 0.5)
 echo "code_at_done = $&code_at_done"
+
+* set the amplifier to that code
 alter vk4 dc = k4v
 alter vk3 dc = k3v
 alter vk2 dc = k2v
@@ -76,29 +77,43 @@ alter vk0 dc = k0v
 alter ven2 dc = hi
 save all
 op
-let gm_cg = @m.xamp.xcore.xmcg.msky130_fd_pr__nfet_01v8[gm]
-let gmb_cg = @m.xamp.xcore.xmcg.msky130_fd_pr__nfet_01v8[gmbs]
-let gm_cs = @m.xamp.xcore.xmcs.msky130_fd_pr__nfet_01v8[gm]
-let r_cg = (v(vdd) - v(outp2))/@m.xamp.xcore.xmcgc.msky130_fd_pr__nfet_01v8_lvt[id]
-let r_cs = (v(vdd) - v(outn2))/@m.xamp.xcore.xmcsc.msky130_fd_pr__nfet_01v8_lvt[id]
-let r_x = v(xamp.x)/@m.xamp.xcore.xmcg.msky130_fd_pr__nfet_01v8[id]
-* R_B carries no DC current: its drawn value (5.44 kohm at tt) scaled as R_X moved from its tt value
-let r_b = 5440*r_x/367.8
-* CS gate resistance, estimated (the kit's model has none): poly ~48 ohm/sq, 2 um x 0.15 um
-* fingers contacted at one end (R/3 each), 160 fingers in parallel
-let rg_cs = 48*(2/0.15)/3/160
-echo "gm_cg $&gm_cg" > rf_op.txt
-echo "gmb_cg $&gmb_cg" >> rf_op.txt
-echo "gm_cs $&gm_cs" >> rf_op.txt
-echo "r_cg $&r_cg" >> rf_op.txt
-echo "r_cs $&r_cs" >> rf_op.txt
-echo "r_x $&r_x" >> rf_op.txt
-echo "r_b $&r_b" >> rf_op.txt
-echo "rg_cs $&rg_cs" >> rf_op.txt
+let v_vdd = v(vdd)
+let v_outp = v(outp2)
+let v_outn = v(outn2)
+let v_x = v(xamp.x)
+echo "v_vdd $&v_vdd" > rf_op.txt
+echo "v_outp $&v_outp" >> rf_op.txt
+echo "v_outn $&v_outn" >> rf_op.txt
+echo "v_x $&v_x" >> rf_op.txt
+
+* measure the path gains at lna_core's pins in mid-band
+ac lin 1 100e6 100e6
+wrdata rf_pins.txt v(xamp.x) v(xamp.gcs) v(outp2) v(outn2)
+
+* measure the load resistances with the source off
+alter vs2 acmag = 0
+alter itp acmag = 1
+ac lin 1 1e6 1e6
+wrdata rf_rcg.txt v(outp2)
+alter itp acmag = 0
+alter itn acmag = 1
+ac lin 1 1e6 1e6
+wrdata rf_rcs.txt v(outn2)
+alter itn acmag = 0
+alter vs2 acmag = 1
+
+* sweep the band
 ac lin 42 0.4e9 2.45e9
 wrdata rf_ac.txt v(rfin2) v(outp2) v(outn2)
 noise v(outp2,outn2) vs2 lin 42 0.4e9 2.45e9
-setplot noise1
+setplot previous
 wrdata rf_noise.txt inoise_spectrum onoise_spectrum
+
+* split the noise by device at 2.45 and 0.4 GHz
+* A one-point .noise makes no integrated plot, so its spectral plot is the current one.
+noise v(outp2,outn2) vs2 lin 1 2.45e9 2.45e9 1
+write rf_noise_2g45.raw all
+noise v(outp2,outn2) vs2 lin 1 0.4e9 0.4e9 1
+write rf_noise_0g4.raw all
 .endc
 .end

@@ -1,16 +1,10 @@
-* s11: input match of lna_analog at trim codes 0, 16 and 31, and the headroom of every
-* signal-path device at each code. The detectors are in their after-done state (det_en
-* low, clamp and reset open), the comparator idle, os at mid-scale. The port: a 50 ohm
-* source with an AC EMF of 1, so S11 = 2 v(rfin) - 1. Both outputs carry 200 fF.
-* Printed here: vds - vdsat of the CG, CG cascode, CS and CS cascode at each code (V);
-* the post script prints s11_max_db (0.4-2.45 GHz, all three codes), the code where it
-* falls, and the capacitance at X.
+* s11: input match of lna_analog at trim codes 0, 16 and 31
 .include $ROOT/spice/lna_analog.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Ven en 0 {vdd}
-* code pins (static here: the controller's buffers hold them after done)
+* code pins, static as the controller's buffers hold them after done
 Vc4 c4 0 {vdd}
 Vc3 c3 0 0
 Vc2 c2 0 0
@@ -37,7 +31,7 @@ set wr_vecnames
 op
 let hi = v(vdd)
 let lo = 0*v(vdd)
-* code 0, 16, 31 in turn
+* set each code in turn
 foreach code 0 16 31
   setplot op1
   if $code = 0
@@ -57,14 +51,6 @@ foreach code 0 16 31
     alter vc0 dc = hi
   end
   op
-  let hr_cg = @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8[vdsat]
-  let hr_cgc = @m.xdut.xcore.xmcgc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xmcgc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let hr_cs = @m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
-  let hr_csc = @m.xdut.xcore.xmcsc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xmcsc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  echo "headroom_cg_c$code = $&hr_cg"
-  echo "headroom_cgc_c$code = $&hr_cgc"
-  echo "headroom_cs_c$code = $&hr_cs"
-  echo "headroom_csc_c$code = $&hr_csc"
   ac lin 42 0.4e9 2.45e9
   wrdata s11_c$code v(rfin) v(xdut.x) v(outp) v(outn)
 end

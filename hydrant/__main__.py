@@ -160,12 +160,70 @@ def _keyvalues(path):
     return values
 
 
-RF_OP = ("gm_cg", "gmb_cg", "gm_cs", "r_cg", "r_cs", "r_x", "r_b", "rg_cs")
+RF_OP = ("v_vdd", "v_outp", "v_outn", "v_x")
+RF_GROUPS = ("cg", "cg_cascode", "cs", "cs_cascode", "r_cg", "r_cs", "r_x", "r_b", "bias", "detectors",
+             "core_other", "other")
+
+# Budget constants of the kit and the drawn core. GAMMA_CS and GAMMA_CG are the channel-noise
+# factors referred to the effective transconductance at the pins; the CS flicker noise is
+# FLICKER_CS = (FLICKER_CORNER_HZ / f)^FLICKER_SLOPE of its channel noise. All three come from
+# a per-device .noise of the CS and CG at typical (rf bench, first cut).
+GAMMA_CS = 1.6
+GAMMA_CG = 1.6
+FLICKER_CORNER_HZ = 140e6
+FLICKER_SLOPE = 0.84
+# gm over gm + gmb of the CG (operating point, typical): the budget's CG noise uses gm alone.
+GM_SHARE_CG = 0.89
+# R_B carries no DC current, so it is scaled from its drawn value as R_X moves from its own.
+R_B_DRAWN, R_X_DRAWN = 5440.0, 367.8
+# CS gate resistance estimate: poly ~48 ohm/sq, 2 um x 0.15 um fingers contacted at one end.
+CS_FINGERS = 160
+RG_CS = 48.0 * (2 / 0.15) / 3 / CS_FINGERS
+
+
+def _pin_value(folder, name, vectors):
+    """The one complex point of each of `vectors` in rf bench file `name`."""
+    w = wave.read(os.path.join(folder, name), names=["frequency", *vectors], complex=True)
+    if w["frequency"].size != 1:
+        raise Failed(f"{name} holds {w['frequency'].size} points, not 1")
+    return [complex(w[v][0]) for v in vectors]
+
+
+def pin_figures(folder):
+    """gmt, gm_CS, the CS gate coupling and the resistances of the budget, from small-signal
+    quantities at lna_core's pins (benches/rf.sp): R_CG and R_CS from the output impedance
+    at 1 MHz with the source off, gmt from outp/v(x) over R_CG and gm_CS from outn/v(gcs)
+    over R_CS at 100 MHz, R_X from V(x) over the CG current (vdd - V(outp))/R_CG."""
+    op = _keyvalues(os.path.join(folder, "rf_op.txt"))
+    missing = [name for name in RF_OP if name not in op]
+    if missing:
+        raise Failed(f"rf_op.txt lacks {', '.join(missing)}")
+    (z_cg,) = _pin_value(folder, "rf_rcg.txt", ["v(outp2)"])
+    (z_cs,) = _pin_value(folder, "rf_rcs.txt", ["v(outn2)"])
+    v_x, v_g, v_p, v_n = _pin_value(folder, "rf_pins.txt", ["v(xamp.x)", "v(xamp.gcs)", "v(outp2)", "v(outn2)"])
+    r_cg, r_cs = z_cg.real, z_cs.real
+    drop = op["v_vdd"] - op["v_outp"]
+    if not (r_cg > 0 and r_cs > 0 and drop > 0 and op["v_x"] > 0 and abs(v_x) > 0 and abs(v_g) > 0):
+        raise Failed(f"pin figures out of range: R_CG {r_cg:g}, R_CS {r_cs:g}, R_CG drop {drop:g} V, V(x) {op['v_x']:g} V")
+    r_x = op["v_x"] * r_cg / drop
+    return {"gmt": abs(v_p / v_x) / r_cg, "gm_cs": abs(v_n / v_g) / r_cs, "coupling": abs(v_g / v_x),
+            "r_cg": r_cg, "r_cs": r_cs, "r_x": r_x, "r_b": R_B_DRAWN * r_x / R_X_DRAWN, "rg_cs": RG_CS,
+            "cg_current_ma": drop / r_cg * 1e3}
+
+
+def noise_budget(pins, frequency):
+    """The noise-factor budget at `frequency` from the pin figures."""
+    return noise.budget(gmt=pins["gmt"], gm_cg=GM_SHARE_CG * pins["gmt"], gm_cs=pins["gm_cs"], r_cg=pins["r_cg"],
+                        r_cs=pins["r_cs"], r_x=pins["r_x"], r_b=pins["r_b"], rg=pins["rg_cs"], gamma=GAMMA_CS,
+                        gamma_cg=GAMMA_CG, coupling=pins["coupling"],
+                        flicker=(FLICKER_CORNER_HZ / frequency) ** FLICKER_SLOPE)
 
 
 def rf_figures(folder):
-    """Gain and NF at the code found by the calibration (benches/rf.sp writes rf_ac.txt,
-    rf_noise.txt and rf_op.txt)."""
+    """Gain and NF at the code found by the calibration, the noise of each device group
+    beside the budget's terms (benches/rf.sp writes rf_ac.txt, rf_noise.txt, rf_op.txt,
+    rf_pins.txt, rf_rcg.txt, rf_rcs.txt and the device noise rf_noise_2g45.raw and
+    rf_noise_0g4.raw)."""
     w = wave.read(os.path.join(folder, "rf_ac.txt"), names=["frequency", "v(rfin2)", "v(outp2)", "v(outn2)"], complex=True)
     f, v_in, v_p, v_n = rf.band(w["frequency"].real, w["v(rfin2)"], w["v(outp2)"], w["v(outn2)"])
     gain = rf.gain_db(v_p, v_n, v_in)
@@ -176,23 +234,31 @@ def rf_figures(folder):
         raise Failed("rf_noise.txt has no point at 0.4 GHz or 2.45 GHz")
     # The deck's source resistor is noiseless (noisy=0): the source's 4kT0Rs is added at 290 K.
     nf = {mhz: noise.nf_db_noiseless_source(inoise[at[mhz]]) for mhz in (400, 2450)}
-    op = _keyvalues(os.path.join(folder, "rf_op.txt"))
-    missing = [name for name in RF_OP if name not in op]
-    if missing:
-        raise Failed(f"rf_op.txt lacks {', '.join(missing)}")
-    terms = noise.budget(gmt=op["gm_cg"] + op["gmb_cg"], gm_cg=op["gm_cg"], gm_cs=op["gm_cs"], r_cg=op["r_cg"],
-                         r_cs=op["r_cs"], r_x=op["r_x"], r_b=op["r_b"], rg=op["rg_cs"], gamma=GAMMA)
-    spec = noise.spec_formula(rg=op["rg_cs"], rs=50.0, gamma=GAMMA, gm_cs=op["gm_cs"], r=op["r_cg"])
+    pins = pin_figures(folder)
+    terms = noise_budget(pins, 2.45e9)
+    terms_0g4 = noise_budget(pins, 0.4e9)
+    spec = noise.spec_formula(rg=pins["rg_cs"], rs=50.0, gamma=GAMMA_CS, gm_cs=pins["gm_cs"], r=pins["r_cg"])
     figures = {"gain_min_db": float(gain.min()), "gain_2g45_db": float(gain[-1]), "nf_db": nf[2450],
-               "nf_0p4_db": nf[400], "nf_budget_db": terms["nf_db"], "nf_spec_formula_db": 10 * math.log10(spec)}
-    figures |= {f"budget_{name}": value for name, value in terms.items() if name not in ("F", "nf_db")}
+               "nf_0p4_db": nf[400], "nf_budget_db": terms["nf_db"], "nf_budget_0p4_db": terms_0g4["nf_db"],
+               "nf_spec_formula_db": 10 * math.log10(spec)}
+    figures |= {f"pin_{name}": value for name, value in pins.items()}
+    figures |= {f"budget_{name}": value for name, value in terms.items() if name not in ("F", "nf_db", "source")}
+
+    # device groups at 2.45 GHz (thermal and flicker) and 0.4 GHz (together)
+    for label, mhz in (("2g45", 2450), ("0g4", 400)):
+        plot, vectors = noise.read_raw(os.path.join(folder, f"rf_noise_{label}.raw"))
+        if plot != "Noise Spectral Density Curves":
+            raise Failed(f"rf_noise_{label}.raw holds the plot {plot!r}, not the noise spectral densities")
+        if round(float(vectors.get("frequency", [0])[0]) / 1e6) != mhz:
+            raise Failed(f"rf_noise_{label}.raw is not at {mhz} MHz")
+        shares = noise.device_split(vectors, "xamp")
+        for group in RF_GROUPS:
+            if label == "2g45":
+                figures[f"noise_{group}_thermal"] = shares[f"{group}_thermal"]
+                figures[f"noise_{group}_flicker"] = shares[f"{group}_flicker"]
+            else:
+                figures[f"noise_0p4_{group}"] = shares[f"{group}_thermal"] + shares[f"{group}_flicker"]
     return figures
-
-
-# Channel-noise factor used by the budget: the long-channel 2/3 is too low for L = 0.15 um;
-# 1 is the usual hand value. The budget is a low-frequency estimate beside .noise, which
-# uses the kit's own noise model.
-GAMMA = 1.0
 
 
 def main(argv=None):
