@@ -88,3 +88,112 @@ def test_budget_refuses_bad_values():
                         ("rg", -1.0), ("gamma", math.inf), ("r_b", -5.0)):
         with pytest.raises(ValueError, match=name):
             noise.budget(**{**good, name: value})
+
+
+def test_budget_coupling_scales_the_cs_path():
+    # halving the coupling and doubling gm_CS leaves the signal and the CG term alone, but
+    # doubles the CS channel noise (it follows the device's own gm)
+    base = dict(gmt=17e-3, gm_cg=15e-3, gm_cs=60e-3, r_cg=370, r_cs=120, r_x=400, r_b=5e3, rg=2, gamma=1.6)
+    one = noise.budget(**base)
+    half = noise.budget(**{**base, "gm_cs": 120e-3}, coupling=0.5)
+    assert half["cg_channel"] == pytest.approx(one["cg_channel"], rel=1e-12)
+    assert half["r_cg"] == pytest.approx(one["r_cg"], rel=1e-12)
+    assert half["cs_channel"] == pytest.approx(2 * one["cs_channel"], rel=1e-12)
+    assert half["cs_gate"] == pytest.approx(4 * one["cs_gate"], rel=1e-12)
+
+
+def test_budget_cg_gamma_and_flicker():
+    base = dict(gmt=17e-3, gm_cg=15e-3, gm_cs=60e-3, r_cg=370, r_cs=120, r_x=400, r_b=5e3, rg=2, gamma=1.6)
+    plain = noise.budget(**base)
+    both = noise.budget(**base, gamma_cg=3.2, flicker=0.25)
+    assert plain["cs_flicker"] == 0.0
+    assert both["cs_flicker"] == pytest.approx(0.25 * plain["cs_channel"], rel=1e-12)
+    assert both["cg_channel"] == pytest.approx(2 * plain["cg_channel"], rel=1e-12)
+    assert both["F"] == pytest.approx(plain["F"] + plain["cg_channel"] + both["cs_flicker"], rel=1e-12)
+    # cancellation point with a coupling: c gm_CS R_CS = R_CG (1/Rs + 1/R_X + 1/R_B)
+    c = 0.85
+    r_cs = 370 * (1 / 50 + 1 / 400 + 1 / 5e3) / (c * 60e-3)
+    assert noise.budget(**{**base, "r_cs": r_cs}, coupling=c)["cg_channel"] == pytest.approx(0.0, abs=1e-15)
+    for name, value in (("coupling", 0.0), ("gamma_cg", -1.0), ("flicker", -0.1), ("flicker", math.nan)):
+        with pytest.raises(ValueError, match=name):
+            noise.budget(**base, **{name: value})
+
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: {count}
+No. Points: 1
+Variables:
+{names}
+Values:
+ 0\t{values}
+"""
+
+
+def write_raw(path, vectors):
+    names = "\n".join(f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(vectors))
+    values = "\n\t".join(f"{v:.15e}" for v in vectors.values())
+    path.write_text(RAW.format(count=len(vectors), names=names, values=values))
+    return path
+
+
+def split_case():
+    # onoise^2 = 16e-18: the CS 8 (2 of it flicker), R_CG 4 (body 3, head 1), R_X 2, an extracted
+    # core device 1, a bias device 1; F - 1 = 2, so each share is its power / 16e-18 * 2
+    e = 4.0 * k * 290 * 50
+    return {
+        "frequency": 2.45e9,
+        "inoise_spectrum": math.sqrt(2 * e),
+        "onoise.m.xamp.xcore.xmcs.msky130_fd_pr__nfet_01v8": math.sqrt(8e-18),
+        "onoise.m.xamp.xcore.xmcs.msky130_fd_pr__nfet_01v8.1overf": math.sqrt(2e-18),
+        "onoise.m.xamp.xcore.xmcs.msky130_fd_pr__nfet_01v8.id": math.sqrt(6e-18),
+        "onoise_r.xamp.xcore.xrcg1.rbody": math.sqrt(3e-18),
+        "onoise_r.xamp.xcore.xrcg1.rbody_thermal": math.sqrt(3e-18),
+        "onoise_r.xamp.xcore.xrcg1.rhead": math.sqrt(1e-18),
+        "onoise_r.xamp.xin.xrx1.rbody": math.sqrt(2e-18),
+        "onoise.m.xamp.xcore.x17.msky130_fd_pr__nfet_01v8": math.sqrt(1e-18),
+        "onoise.m.xamp.xbias.xmrcs[0].msky130_fd_pr__nfet_01v8": math.sqrt(1e-18),
+        "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8": 1.0,
+        "onoise_spectrum": 4e-9,
+    }
+
+
+def test_device_split_known_shares(tmp_path):
+    plot, vectors = noise.read_raw(write_raw(tmp_path / "n.raw", split_case()))
+    assert plot == "Noise Spectral Density Curves"
+    shares = noise.device_split(vectors, "xamp")
+    assert shares["cs_thermal"] == pytest.approx(6 / 16 * 2, rel=1e-9)
+    assert shares["cs_flicker"] == pytest.approx(2 / 16 * 2, rel=1e-9)
+    assert shares["r_cg_thermal"] == pytest.approx(4 / 16 * 2, rel=1e-9)
+    assert shares["r_x_thermal"] == pytest.approx(2 / 16 * 2, rel=1e-9)
+    assert shares["core_other_thermal"] == pytest.approx(1 / 16 * 2, rel=1e-9)
+    assert shares["bias_thermal"] == pytest.approx(1 / 16 * 2, rel=1e-9)
+    assert shares["cg_thermal"] == 0.0
+    assert sum(shares.values()) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_device_split_refuses_a_wrong_sum_or_missing_vectors():
+    case = split_case()
+    with pytest.raises(ValueError, match="adds up"):
+        noise.device_split({n: np.array([v]) for n, v in case.items() if "xrx1" not in n}, "xamp")
+    with pytest.raises(ValueError, match="adds up"):
+        noise.device_split({n: np.array([v]) for n, v in case.items()}, "xdut")
+    with pytest.raises(ValueError, match="onoise_spectrum"):
+        noise.device_split({n: np.array([v]) for n, v in case.items() if n != "onoise_spectrum"}, "xamp")
+
+
+def test_read_raw_refuses_bad_files(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        noise.read_raw(tmp_path / "absent.raw")
+    good = write_raw(tmp_path / "n.raw", split_case()).read_text()
+    (tmp_path / "short.raw").write_text(good.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(ValueError, match="values"):
+        noise.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text(good.replace("4.000000000000000e-09", "four"))
+    with pytest.raises(ValueError, match="numeric"):
+        noise.read_raw(tmp_path / "text.raw")
+    (tmp_path / "count.raw").write_text(good.replace("No. Variables: 13", "No. Variables: 14"))
+    with pytest.raises(ValueError):
+        noise.read_raw(tmp_path / "count.raw")

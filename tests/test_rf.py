@@ -122,3 +122,46 @@ def test_touchstone_refuses_bad_input(tmp_path):
         rf.touchstone(tmp_path / "lna.s2p", f[::-1], f * 0, f * 0)
     with pytest.raises(ValueError, match="equal length"):
         rf.touchstone(tmp_path / "lna.s2p", f, f[:1], f * 0)
+
+
+def write_pins(folder, r_cg=400.0, r_cs=100.0, drop=0.48, v_x=0.45):
+    # v(x) = 0.5, v(gcs) = 0.43: gmt = (3.4/0.5)/400 = 17 mS, gm_CS = (6.45/0.43)/100 = 150 mS
+    (folder / "rf_op.txt").write_text(f"v_vdd 1.8\nv_outp {1.8 - drop}\nv_outn 1.1\nv_x {v_x}\n")
+    (folder / "rf_rcg.txt").write_text(f" frequency v(outp2) v(outp2)\n 1e6 {r_cg} -0.3\n")
+    (folder / "rf_rcs.txt").write_text(f" frequency v(outn2) v(outn2)\n 1e6 {r_cs} -0.1\n")
+    (folder / "rf_pins.txt").write_text(
+        " frequency v(xamp.x) v(xamp.x) v(xamp.gcs) v(xamp.gcs) v(outp2) v(outp2) v(outn2) v(outn2)\n"
+        " 1e8 0.3 0.4 0.258 0.344 2.04 2.72 -3.87 -5.16\n")
+    return folder
+
+
+def test_pin_figures_known_answer(tmp_path):
+    from hydrant.__main__ import pin_figures
+    pins = pin_figures(write_pins(tmp_path))
+    assert pins["r_cg"] == pytest.approx(400.0)
+    assert pins["r_cs"] == pytest.approx(100.0)
+    assert pins["gmt"] == pytest.approx(17e-3, rel=1e-9)
+    assert pins["gm_cs"] == pytest.approx(150e-3, rel=1e-9)
+    assert pins["coupling"] == pytest.approx(0.86, rel=1e-9)
+    # CG current 0.48 V / 400 ohm = 1.2 mA; R_X = 0.45 V / 1.2 mA = 375 ohm
+    assert pins["cg_current_ma"] == pytest.approx(1.2, rel=1e-9)
+    assert pins["r_x"] == pytest.approx(375.0, rel=1e-9)
+
+
+def test_pin_figures_refuse_missing_or_garbled_files(tmp_path):
+    from hydrant.__main__ import Failed, pin_figures
+    write_pins(tmp_path)
+    (tmp_path / "rf_rcs.txt").unlink()
+    with pytest.raises(ValueError, match="rf_rcs.txt"):
+        pin_figures(tmp_path)
+    write_pins(tmp_path)
+    (tmp_path / "rf_op.txt").write_text("v_vdd 1.8\nv_outp 1.32\nv_outn 1.1\n")
+    with pytest.raises(Failed, match="v_x"):
+        pin_figures(tmp_path)
+    write_pins(tmp_path, drop=-0.1)
+    with pytest.raises(Failed, match="out of range"):
+        pin_figures(tmp_path)
+    write_pins(tmp_path)
+    (tmp_path / "rf_pins.txt").write_text(" frequency v(xamp.x) v(xamp.x)\n 1e8 0.3 0.4\n")
+    with pytest.raises(ValueError):
+        pin_figures(tmp_path)

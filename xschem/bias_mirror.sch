@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias_mirror: every bias from iref (10 uA into a diode-connected NMOS) through open-loop mirrors; en low turns every current off.} -400 -900 0 0 0.2 0.2 {}
-T {PMOS unit: pfet_01v8 W=1 L=1 at 1.25 uA, one instance a unit (arrays [n:0]), so each unit has its own mismatch and all sit in one model bin.} -400 -870 0 0 0.2 0.2 {}
+T {PMOS unit: pfet_01v8 W=2 L=1 at 2.86 uA, one instance a unit (arrays [n:0]), so each unit has its own mismatch and all sit in one model bin. A denser unit starves the CG replica's source at ss_cold.} -400 -870 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -580 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p_vss lab=vss}
 C {iopin.sym} -400 -540 0 0 {name=p_iref lab=iref}
@@ -39,47 +39,55 @@ C {lab_pin.sym} 220 30 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l15 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {en low: mirror line to ground} 260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1[3:0] L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 30 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 420 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {10 uA into the PMOS diode} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPD[13:0] L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {4 units: 40 uA into the PMOS diode} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPD[13:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l21 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 -330 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l23 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {PMOS diode, 14 units at 10 uA} 460 -320 0 0 0.2 0.2 {}
+T {PMOS diode, 14 units at 40 uA} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l25 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 220 -330 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -300 0 0 {name=l27 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {en low: PMOS line to vdd} 260 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPCG[34:0] L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPCG[69:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l29 sig_type=std_logic lab=vbcg}
 C {lab_pin.sym} 820 -330 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l31 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 -300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {35 units into the CG replica} 860 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MRCGC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {70 units (200 uA) into the 8-unit CG replica} 860 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MRCGC[7:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l33 sig_type=std_logic lab=vbcg}
 C {lab_pin.sym} 820 -70 0 1 {name=l34 sig_type=std_logic lab=rcgd}
 C {lab_pin.sym} 780 -100 0 0 {name=l35 sig_type=std_logic lab=vcascg}
 C {lab_pin.sym} 820 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {replica of one CG cascode unit: same Vds for the replica CG} 860 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MRCG L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica of 8 CG cascode units: same Vds for the replica CG} 860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MRCG[7:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l37 sig_type=std_logic lab=rcgd}
 C {lab_pin.sym} 820 130 0 1 {name=l38 sig_type=std_logic lab=rcgs}
 C {lab_pin.sym} 780 100 0 0 {name=l39 sig_type=std_logic lab=vbcg}
 C {lab_pin.sym} 820 100 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {replica of one CG unit (1:48), diode taken at the cascode drain} 860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RRX W=2.85 L=154 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 270 0 0 {name=l41 sig_type=std_logic lab=rcgs}
-C {lab_pin.sym} 800 330 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 300 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {48 x R_X (~17.7 kohm) in the load unit's width: V_X tracks the core} 840 280 0 0 0.2 0.2 {}
+T {replica of 8 CG units (1:6), diode taken at the cascode drain; 8 units keep its mismatch within the trim range} 860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RRX1 W=2.85 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 270 0 0 {name=lrx1a sig_type=std_logic lab=rcgs}
+C {lab_pin.sym} 800 330 0 0 {name=lrx1b sig_type=std_logic lab=rrx1}
+C {lab_pin.sym} 780 300 0 0 {name=lrx1c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=RRX2 W=2.85 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 270 0 0 {name=lrx2a sig_type=std_logic lab=rrx1}
+C {lab_pin.sym} 900 330 0 0 {name=lrx2b sig_type=std_logic lab=rrx2}
+C {lab_pin.sym} 880 300 0 0 {name=lrx2c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RRX3 W=2.85 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 270 0 0 {name=lrx3a sig_type=std_logic lab=rrx2}
+C {lab_pin.sym} 1000 330 0 0 {name=lrx3b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 300 0 0 {name=lrx3c sig_type=std_logic lab=vss}
+T {6 x R_X: 3 load units in series, so V_X tracks the core's R_X unit for unit} 840 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MOFF2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l44 sig_type=std_logic lab=vbcg}
 C {lab_pin.sym} 1020 130 0 1 {name=l45 sig_type=std_logic lab=vss}
@@ -105,17 +113,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=CCASG model=cap_mim_m3_1 W
 C {lab_pin.sym} 1600 -330 0 0 {name=l57 sig_type=std_logic lab=vcascg}
 C {lab_pin.sym} 1600 -270 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {2 pF to vdd: tau 10 ns} 1640 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPCS[27:0] L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPCS[7:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -270 0 1 {name=l59 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1920 -330 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -300 0 0 {name=l61 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1920 -300 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {28 units} 1960 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -100 0 0 {name=RCASS W=0.35 L=14.1 model=res_high_po spiceprefix=X mult=1}
+T {8 units: 23 uA} 1960 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -100 0 0 {name=RCASS W=0.35 L=16.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -130 0 0 {name=l63 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1900 -70 0 0 {name=l64 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 1880 -100 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {15 kohm x 20 uA = 0.3 V: CS Vds ~0.3 V} 1940 -120 0 0 0.2 0.2 {}
+T {~16.5 kohm x 23 uA = 0.38 V: CS Vds ~0.35 V, room for the CS at code 31} 1940 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MCASD L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 70 0 1 {name=l66 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 1920 130 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -126,18 +134,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CCASS model=cap_mim_m3_1 W
 C {lab_pin.sym} 2100 -130 0 0 {name=l70 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2100 -70 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {1 pF: tau ~17 ns} 2140 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MRCSC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MRCSC[7:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l72 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 -70 0 1 {name=l73 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2380 -100 0 0 {name=l74 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2420 -100 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {replica of one CS cascode unit (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MRCS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica of 8 CS cascode units (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MRCS[7:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l76 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2420 130 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 100 0 0 {name=l78 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 100 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {replica of one CS unit (1:128) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs} 2460 80 0 0 0.2 0.2 {}
+T {replica of 8 CS units (1:20) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs. 8 units: 3-sigma mismatch within a quarter of the DAC range} 2460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MOFF3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 70 0 1 {name=l80 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2620 130 0 1 {name=l81 sig_type=std_logic lab=vss}

@@ -42,13 +42,13 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l15 sig_type=std_logic lab=dcs}
 C {lab_pin.sym} 1020 30 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l17 sig_type=std_logic lab=gcs}
 C {lab_pin.sym} 1020 0 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {160 units at ~7 mA, gm/ID ~10: gm_CS ~ 70 mS, gamma/(gm_CS*Rs) ~ 0.45} 1060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MCSC L=0.15 W=320 nf=160 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {160 units at ~5.6 mA (code 16, tt), gm/ID ~11: wider costs ~2.3 fF at X per unit} 1060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MCSC L=0.15 W=480 nf=240 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 -170 0 1 {name=l20 sig_type=std_logic lab=dcs}
 C {lab_pin.sym} 980 -200 0 0 {name=l21 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1020 -200 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {lvt cascode, same units: CS Vds ~0.3 V, cuts Miller on Cgd at X} 1060 -220 0 0 0.2 0.2 {}
+T {lvt cascode, 240 units: low Vgs leaves the CS its Vds at code 31, and its larger gm cuts the Miller gain on the CS Cgd at X} 1060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RCS1 W=2.85 L=5.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -430 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 -370 0 0 {name=l24 sig_type=std_logic lab=outn}
