@@ -134,18 +134,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CCASS model=cap_mim_m3_1 W
 C {lab_pin.sym} 2100 -130 0 0 {name=l70 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2100 -70 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {1 pF: tau ~17 ns} 2140 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MRCSC[7:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MRCSC[5:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l72 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 -70 0 1 {name=l73 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2380 -100 0 0 {name=l74 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2420 -100 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {replica of 8 CS cascode units (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MRCS[7:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica of 6 CS cascode units (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MRCS[5:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l76 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2420 130 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 100 0 0 {name=l78 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 100 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {replica of 8 CS units (1:20) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs. 8 units: 3-sigma mismatch within a quarter of the DAC range} 2460 80 0 0 0.2 0.2 {}
+T {replica of 6 CS units (1:26.7) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs. 6 units: 3-sigma mismatch within a quarter of the DAC range} 2460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MOFF3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 70 0 1 {name=l80 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2620 130 0 1 {name=l81 sig_type=std_logic lab=vss}
