@@ -211,9 +211,10 @@ def pin_figures(folder):
             "cg_current_ma": drop / r_cg * 1e3}
 
 
-def noise_budget(pins, frequency):
-    """The noise-factor budget at `frequency` from the pin figures."""
-    return noise.budget(gmt=pins["gmt"], gm_cg=GM_SHARE_CG * pins["gmt"], gm_cs=pins["gm_cs"], r_cg=pins["r_cg"],
+def noise_budget(pins, frequency, temperature):
+    """The noise-factor budget at `frequency` from the pin figures, the circuit at
+    `temperature` (K)."""
+    return noise.budget(temperature=temperature, gmt=pins["gmt"], gm_cg=GM_SHARE_CG * pins["gmt"], gm_cs=pins["gm_cs"], r_cg=pins["r_cg"],
                         r_cs=pins["r_cs"], r_x=pins["r_x"], r_b=pins["r_b"], rg=pins["rg_cs"], gamma=GAMMA_CS,
                         gamma_cg=GAMMA_CG, coupling=pins["coupling"],
                         flicker=(FLICKER_CORNER_HZ / frequency) ** FLICKER_SLOPE)
@@ -234,9 +235,13 @@ def rf_figures(folder):
         raise Failed("rf_noise.txt has no point at 0.4 GHz or 2.45 GHz")
     # The deck's source resistor is noiseless (noisy=0): the source's 4kT0Rs is added at 290 K.
     nf = {mhz: noise.nf_db_noiseless_source(inoise[at[mhz]]) for mhz in (400, 2450)}
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise Failed("SIGNOFF_TEMP is not set: the temperature of the corner is unknown")
+    kelvin = float(text) + 273.15
     pins = pin_figures(folder)
-    terms = noise_budget(pins, 2.45e9)
-    terms_0g4 = noise_budget(pins, 0.4e9)
+    terms = noise_budget(pins, 2.45e9, kelvin)
+    terms_0g4 = noise_budget(pins, 0.4e9, kelvin)
     spec = noise.spec_formula(rg=pins["rg_cs"], rs=50.0, gamma=GAMMA_CS, gm_cs=pins["gm_cs"], r=pins["r_cg"])
     figures = {"gain_min_db": float(gain.min()), "gain_2g45_db": float(gain[-1]), "nf_db": nf[2450],
                "nf_0p4_db": nf[400], "nf_budget_db": terms["nf_db"], "nf_budget_0p4_db": terms_0g4["nf_db"],

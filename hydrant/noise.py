@@ -50,13 +50,15 @@ def spec_formula(rg, rs, gamma, gm_cs, r):
 
 
 def budget(gmt, gm_cg, gm_cs, r_cg, r_cs, r_x, r_b, rg, gamma, rs=50.0, coupling=1.0, gamma_cg=None,
-           flicker=0.0):
+           flicker=0.0, temperature=T0):
     """Each source's share of the noise factor at low frequency, and F and NF (dB).
 
     No matching or balance is assumed. r_x and r_b may be math.inf (absent). The CS gate
     sees coupling * v_x (Cc against the capacitance at the CS gate). gamma is the CS
     channel-noise factor and gamma_cg the CG's (gamma when not given). flicker is the CS
-    flicker noise at the analysis frequency as a fraction of its channel noise.
+    flicker noise at the analysis frequency as a fraction of its channel noise. The circuit's
+    sources are at `temperature` (K), the source resistor at T0, so every term but the
+    source's scales with temperature/T0.
 
         Zx = 1 / (1/Rs + 1/R_X + 1/R_B + gmt)     impedance at X
         T  = Zx / Rs                              v_x = T e
@@ -95,6 +97,8 @@ def budget(gmt, gm_cg, gm_cs, r_cg, r_cs, r_x, r_b, rg, gamma, rs=50.0, coupling
         raise ValueError(f"rg must be finite and >= 0 (got {rg})")
     if not (math.isfinite(flicker) and flicker >= 0):
         raise ValueError(f"flicker must be finite and >= 0 (got {flicker})")
+    if not (math.isfinite(temperature) and temperature > 0):
+        raise ValueError(f"temperature must be finite and positive (got {temperature})")
 
     zx = 1.0 / (1.0 / rs + 1.0 / r_x + 1.0 / r_b + gmt)
     t = zx / rs
@@ -111,6 +115,7 @@ def budget(gmt, gm_cg, gm_cs, r_cg, r_cs, r_x, r_b, rg, gamma, rs=50.0, coupling
         "cs_gate": rg * (gm_cs * r_cs) ** 2 / (rs * g2),
         "cg_channel": gamma_cg * gm_cg * (coupling * gm_cs * r_cs * zx - r_cg * (1.0 - gmt * zx)) ** 2 / (rs * g2),
     }
+    terms = {name: value * (1.0 if name == "source" else temperature / T0) for name, value in terms.items()}
     f = sum(terms.values())
     return {**terms, "F": f, "nf_db": 10.0 * math.log10(f)}
 

@@ -197,3 +197,14 @@ def test_read_raw_refuses_bad_files(tmp_path):
     (tmp_path / "count.raw").write_text(good.replace("No. Variables: 13", "No. Variables: 14"))
     with pytest.raises(ValueError):
         noise.read_raw(tmp_path / "count.raw")
+
+
+def test_budget_circuit_noise_follows_its_temperature():
+    base = dict(gmt=17e-3, gm_cg=15e-3, gm_cs=60e-3, r_cg=370, r_cs=120, r_x=400, r_b=5e3, rg=2, gamma=1.6)
+    cold = noise.budget(**base)
+    hot = noise.budget(**base, temperature=2 * noise.T0)
+    assert hot["source"] == cold["source"] == 1.0
+    assert hot["F"] - 1 == pytest.approx(2 * (cold["F"] - 1), rel=1e-12)
+    assert hot["r_x"] == pytest.approx(2 * cold["r_x"], rel=1e-12)
+    with pytest.raises(ValueError, match="temperature"):
+        noise.budget(**base, temperature=0.0)
