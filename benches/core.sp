@@ -9,10 +9,6 @@ Vc3 c3 0 0
 Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
-Vos3 os3 0 {vdd}
-Vos2 os2 0 0
-Vos1 os1 0 0
-Vos0 os0 0 0
 Voff off 0 0
 
 * Source and amplifier
@@ -22,9 +18,10 @@ Xin   rfin x gcs vbcs 0 lna_input
 Xcore vdd 0 x gcs vbcg vcascg vcascs outp outn lna_core
 Xbias vdd 0 iref en vbcg vcascg vcascs vbcs pb vdb bias_mirror
 Xdac  vdd 0 pb c4 c3 c2 c1 c0 vbcs trim_dac
-Xdetp vdd 0 outp holdp vdb iref off off off pkdet
-Xdetn vdd 0 outn holdn vdb iref off off off pkdet
-Xcmp  vdd 0 holdp holdn off os3 os2 os1 os0 cmpo strongarm
+* detectors off, both offset trims at mid code
+Xdetp vdd 0 outp holdp vdb iref off off off vdd 0 0 0 0 vdd pkdet
+Xdetn vdd 0 outn holdn vdb iref off off off vdd 0 0 0 0 0 pkdet
+Xcmp  vdd 0 holdp holdn off cmpo strongarm
 Cloadp outp 0 200f
 Cloadn outn 0 200f
 Ccmpo cmpo 0 3f

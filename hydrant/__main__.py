@@ -110,7 +110,6 @@ def cal(folder):
     return figures | strobes(w, vdd, t_en, t_done, start)
 
 
-
 def strobes(w, vdd, t_en, t_done, t_after):
     """The held difference v(holdp) - v(holdn) at each comparator strobe (rising edge of
     cmp_clk) between the last rise of en and done, and the offset trim code after done.
@@ -129,6 +128,7 @@ def strobes(w, vdd, t_en, t_done, t_after):
     figures |= {f"trim_diff_mv_b{4 - k}": held[ZERO_STROBES + k] for k in range(TRIM_STROBES)}
     figures["residue_mv"] = held[-1] - held[ZERO_STROBES - 1]
     figures["os_code"] = _word(w, "v(xdut.os{})", OS_BITS, t, t_after, vdd)
+    figures["os_margin"] = min(figures["os_code"], 2 ** OS_BITS - 1 - figures["os_code"])
     return figures
 
 

@@ -66,6 +66,7 @@ def test_cal_known_answer(tmp_path):
     assert got["code"] == 21
     assert got["code_margin"] == 10
     assert got["os_code"] == 11
+    assert got["os_margin"] == 11
     for k in range(5):
         assert got[f"zero_diff_mv_{k + 1}"] == pytest.approx(HELD_MV[k], abs=1e-6)
     for k in range(5):
@@ -85,6 +86,13 @@ def test_cal_os_code_uses_the_fifth_bit(tmp_path):
     print("cal: os code 10110")
     _cal_file(tmp_path / "cal.txt", os=22)
     assert bench.cal(str(tmp_path))["os_code"] == 22
+
+
+@pytest.mark.parametrize("os, margin", [(1, 1), (30, 1), (0, 0), (31, 0), (16, 15)])
+def test_cal_os_margin_from_both_ends(tmp_path, os, margin):
+    print(f"cal: offset trim margin at os {os}")
+    _cal_file(tmp_path / "cal.txt", os=os)
+    assert bench.cal(str(tmp_path))["os_margin"] == margin
 
 
 def test_cal_counts_from_the_last_rise_of_en(tmp_path):
