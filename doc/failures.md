@@ -28,6 +28,22 @@ One short note each, in the order met. Where a note gives a figure, it names the
   Cause: the CG cascode gate sat at vdd - 0.2 V; at 1.62 V and -20 C the cascode's Vgs
   took the rest. Fix: vdd - 0.1 V (5 kohm x 20 uA); 112 mV at ss_cold after.
 
+- **The CS ran out of gain at the top of the DAC** (first circuit, ss_hot): its cascode gate
+  was an lvt diode plus 20 uA through a 13 kohm poly resistor, so the CS Vds fell as the
+  code rose (64 mV of headroom at code 31) and the gain peaked near code 24; the two outputs
+  never became equal and the search ended at 31. The resistor corner alone moved the balance
+  by 0.79 dB at code 16. Fix: a CS cascode of 240 units (lower Vgs) and its gate raised
+  (RCASS L=16.2 at 23 uA); the balance is now monotonic to code 31 at every corner.
+- **A denser PMOS unit starved the CG replica**: 5.7 uA in W=1 L=1 put pb at 0.22 V at
+  ss_cold, the CG replica's source device went into triode and I_CG fell 12%. Fix: W=2 units
+  at 2.86 uA.
+- **Balancing at mid-DAC raised NF at ss_hot to 5.05 dB** (an intermediate sizing with the
+  balance at 5.6 mA). Fix: R_CS of 7 units with a 6-unit CS replica, so the balance sits at
+  about 7.5 mA.
+- **Sizing decks were 16-20% off the benches**: a hand-run deck without the `.spiceinit` that
+  signoff writes (`ngbehavior=hsa`) gave another DAC current and a balance code 9 codes off.
+  Fix: sizing decks run with that start-up file.
+
 ## Benches
 
 - **The source resistor is not at 290 K with `temp=16.85` in ngspice 45**: it makes the
@@ -41,6 +57,13 @@ One short note each, in the order met. Where a note gives a figure, it names the
   after the transient found no vectors. Fix: `save all` before them.
 - **`wrdata s11_c$code.txt` failed**: ngspice reads `$code.txt` as the variable `code.txt`.
   Fix: file names without an extension (`s11_c$code`).
+
+- **A fixed `setplot noise1` picked the wrong plot**: ngspice numbers its plots across
+  analyses. Fix: the per-device noise runs are one-point `.noise` analyses (no integrated
+  plot), and the reader checks the plot's name and frequency.
+- **`let x = a > b` in the control language redirects output to a file.** Fix: `gt`.
+- **The noise budget left out the corner's temperature**: at 85 C every circuit source is
+  1.23 times noisier. Fix: the budget scales by T/T0.
 
 ## Controller and flow
 
@@ -77,7 +100,7 @@ One short note each, in the order met. Where a note gives a figure, it names the
   against ~3 mV per dB (block bench, tt). Fix: a detector that reaches equilibrium
   (~6.5 uA bleed on ~1.2 pF, ~5 mV/ns) and a two-stage RC ripple filter to `hold`;
   +-0.1 mV at tt, +-0.4 mV at ss 85 C (`benches/blocks/pkdet_tb.sp`). The bleed bound of
-  the architecture is not met; doc/review.md says so.
+  the first plan was wrong, and the plan now asks for a few mV/ns (design review, R2-3).
 - **Clamp release was read as signal**: opening the clamp froze the instantaneous tone on
   Cc_d (opposite sign on the two detectors) plus 100-300 mV of clamp channel charge on the
   gate. Fix: the follower is taken off the hold and the bleed stopped for an RC-timed
@@ -92,11 +115,47 @@ One short note each, in the order met. Where a note gives a figure, it names the
 - **An NMOS-input comparator can't work at the 0.40-0.66 V held level** (ss, 1.62 V, -20 C).
   Fix: a PMOS input pair, W=96 L=1 (0.6 mV sigma per device by the kit's pfet figure).
 
+- **The bleed mirror hung on iref and was switched with every trial**, kicking the
+  reference: the supply current swung 6.8-7.8 mA inside each trial, outn read 92-95 mV
+  against 96.8 mV at rest, and the search ran to code 31 (tt, whole circuit). Fix: the bleed
+  stays on through the whole calibration; the current holds at 7.20-7.22 mA.
+- **The zeroing search leaves a one-sided residue** of up to one step (the largest accepted
+  code is kept), half a step on average. Fix: half a trim step on the outp detector while
+  the gates are released.
+- **A trim resistor in the hold path turned the comparator's kickback into a code-dependent
+  offset** of tens of mV. Fix: the offset trim moved to the detectors' gate bias.
+- **A capacitive offset trim in the StrongARM changed its strength about 2 times between tt
+  and ss, -20 C**, and a trim current from a long device off iref tracked the process
+  corner (1.6-1.8 times). Fix: each trim unit is 1/80 of a copy of iref's own diode, fed
+  into a local 80-unit diode, so the step follows the resistor corner alone.
+- **An lvt comparator pair raised the offset about four times** (about 4 mV sigma). Not kept.
+- **A larger follower cut the gate swing and more bleed flattened the held slope** (2.9 to
+  1.9 mV/dB). Fix: bleed back to about 6 uA and the clamp halved: 2.6 mV/dB at tt.
+
+## Layout
+
+- **LVS split the cascode nodes by row**: each row's track joined only its own main and
+  cascode device. Fix: dcg and dcs trunks between the arrays.
+- **Magic LU.2, 492 errors**: N diffusion more than 15 um from a P tap with the guard ring
+  alone. Fix: P-tap columns beside the dummy columns.
+- **mcon.2 at the guard ring's corners**: the kit's guard ring at 100% via coverage overlaps
+  there. Fix: 90%.
+- **A stale GDS after a script error**: Magic left the old GDS when the Tcl script failed.
+  Fix: make layout deletes it first and prints the script's error.
+- **The extracted core ran transients 1.7 times slower than the schematic** (one device a
+  row, plus 184 shorted dummies). Fix: a flat C-only extraction whose fingers are merged
+  into one device per schematic transistor (layout/merge_devices.py); 0.9 times the
+  schematic's time on a 400 ns slice of the cal deck.
+- **Magic counted some junction areas twice** in a hierarchical extraction, and
+  `ext2spice merge` multiplies one finger's areas. Fix: extract a flattened copy and sum
+  the areas in the merge script.
+
 ## Whole circuit
 
-- **The trim search ends at code 31 at ss_hot and in one of eight mismatch samples at tt**
-  (run R1 of doc/review.md: codes 12-31 over the corners, 13-31 over the samples). The
-  imbalance still meets its limit (0.34 dB and 0.46 dB), but the DAC has no range left
-  there. Cause: the CS path loses more gain hot than the 0.68x-1.30x span allows for, and
-  the single-unit CS replica's mismatch against 160 CS units spreads the code. Fix, not
-  yet made: a larger replica and a DAC span re-centred on the corner spread.
+- **The trim search ended at code 31 at ss_hot and in one of eight mismatch samples at tt**
+  (run R1 of the design review: codes 12-31 over the corners, 13-31 over the samples). Causes:
+  the CS ran out of gain at the top of the DAC (see Amplifier and bias), V_X and the Cc
+  coupling follow the resistor and capacitor corners, and the single-unit replicas'
+  mismatch spread the code. Fix: the CS cascode change, replicas of 6 (CS) and 8 (CG)
+  units, and the DAC re-centred; the code found is now 13-25 over the corners and
+  crossings (the amplifier's own balance code).
