@@ -17,7 +17,19 @@ R1
 R2
    ``signoff sim signoff/hydrant_lna.toml cal --corner tt`` at commit 332c7c2 (tt and eight
    mismatch samples), with the held difference printed at each strobe.
-@RUNS@
+R3
+   ``signoff sim signoff/hydrant_lna.toml cal --corner tt`` at commit 0887b45 (the changed
+   design, extracted core), at 50 ps and 100 ps steps: code 16, os 16, imbalance 0.148 dB in
+   both.
+R4
+   ``.ci/run`` on a clean clone of commit e5feb34: ``signoff run`` on both configurations.
+Block runs
+   The detector and comparator block benches (benches/blocks/) and the amplifier's rf,
+   s11 and headroom benches were run while the changes were made, at the commits named in
+   each row.
+Long runs
+   ``make phases``, ``make mismatch``, ``make reenable`` and ``make crossings``, recorded in
+   doc/runs/ with their commit.
 
 .. list-table::
    :header-rows: 1
@@ -28,4 +40,221 @@ R2
      - Severity
      - Fix, or reason for none
      - Test or run that covers it
-@ROWS@
+   * - DR1
+     - A trim step moves outn's DC level by about 12 mV per LSB, and the AC-coupled detector
+       reads it as signal: wrong MSB decisions, a search that can run to a rail.
+     - serious
+     - Each detector's gate is clamped to its bias and its hold reset while a trial bit is
+       applied and for two cycles after; the bias time constants are short against that.
+     - R1: imbalance 0.06-0.34 dB over the corners, 0.05-0.46 dB over eight samples. R3 (tt):
+       held difference at the five trim strobes -0.21 to -1.48 mV, no step of the size a DC
+       step would leave. R4: the cal rows at every corner and sample.
+   * - DR2
+     - The detector pair and comparator offset (4-8 mV at the outputs) exceed the imbalance
+       budget: a 15-60% chance that one of eight mismatch samples misses 1.0 dB.
+     - serious
+     - A zeroing phase with both gates clamped searches an offset trim before the gain
+       search.
+     - Block benches at 8cf6f46, 12 fixed seeds each: pair offset sigma 1.23 mV, comparator
+       1.48 mV, combined 1.92 mV at tt (1.67 mV at the cold crossing). R4: rows os_margin and
+       os_margin_mismatch (the zeroing never ends on a rail).
+   * - DR3
+     - The capacitance at X was 0.85-1.05 pF in the plan, so S11 reached -7.1 to -8.1 dB at
+       ss_hot, code 31.
+     - serious
+     - CS at gm/ID 8-10, Cin as stacked MIMs, bottom-plate estimates drawn, Rin centred below
+       50 ohm.
+     - R4: S11 on the extracted core at codes 0, 16, 31 at every corner (row s11); see P3 for
+       the capacitance at X.
+   * - DR4
+     - The noise and gain budget counted R_X twice and under-counted C(outp); the
+       specification's formula as written reads about 1 dB better than .noise.
+     - serious
+     - The budget uses the circuit's own gmt, gm_CS and resistors, and prints the R_X, R_B,
+       CS gate and residual CG terms; .noise is split by device group beside it.
+     - Bench rf, commit 1b7a782, at tt and ss_hot: the split by device group beside each
+       budget term; budget 3.50 dB against .noise 3.67 dB at tt, 4.36 against 4.69 dB at
+       ss_hot, 2.94 against 3.16 dB at ss_cold. R4: nf and nf_budget rows.
+   * - DR5
+     - Small-signal benches without the detectors miss 20-50 fF on each output.
+     - moderate
+     - Every small-signal bench uses lna_analog with both detectors in their after-done
+       state.
+     - Block bench pkdet_tb at 09c79fd: off-state load 37.0 fF // 30.3 kohm at 0.4 GHz, 34.1
+       fF // 24.2 kohm at 2.45 GHz; tracking 49.5 fF // 51.6 kohm. An .ac of lna_analog at
+       code 16, tt: the detectors' state moves the imbalance by 0.01 dB.
+   * - DR6
+     - Rows after calibration could pass when done never rises.
+     - moderate
+     - The benches measure from the rise of done plus 200 ns; a done that never rises voids
+       the run.
+     - tests/test_main.py (done never rising, done too late); every cal and rf run.
+   * - DR7
+     - The enable reset depended on the clock: an en pulse mid-calibration could leave a bad
+       code with done high.
+     - moderate
+     - en low clears every controller flop at once; the controller gates its own clock after
+       done.
+     - Bench ctrl (Icarus): en pulses, en with the clock stopped, re-enable, failures = 0.
+       make reenable (doc/runs/reenable.md): hydrant_lna on transistors with en low for 100
+       ns in the trim search.
+   * - DR8
+     - The CS bias replica ran at another Vds than the CS device, so the search sat near code
+       31.
+     - moderate
+     - A cascoded CS replica at the CS device's Vds.
+     - R4: row code_margin at every corner and code_margin_mismatch over eight samples; the
+       codes at each corner in the cal rows.
+   * - DR9
+     - The CG cascode bias had no headroom at ss_cold.
+     - moderate
+     - lvt cascodes; the CG cascode gate at vdd - 0.1 V.
+     - benches/blocks/headroom.sp (configuration benches/blocks/headroom.toml), commit
+       1b7a782: least Vds - Vdsat 68.5 mV (CS cascode, code 31, ss_cold), 131 mV at ss_hot,
+       146-214 mV elsewhere.
+   * - R2-1
+     - Releasing the detector clamp froze the tone's phase on the detector coupling
+       capacitor, opposite on the two sides: up to 12 mV (1 dB) left after the track. The
+       benches repeated one tone phase. In the first circuit a phase moved the code from 18
+       to 23.
+     - serious
+     - The clamp is released first, with the holds kept reset for one cycle while the gates
+       settle; then two track cycles.
+     - R4: row imbalance_phase (tone at 135 degrees, tt). make phases (doc/runs/phases.md):
+       eight phases at tt.
+   * - R2-2
+     - An offset trim of +-8 mV cannot cover a 3-sigma follower offset of 18 mV: 0.9 dB left.
+       In the first circuit the trim spanned -4.5 to +3.4 mV at ss, -20 C, and one sample
+       ended at the top code.
+     - serious
+     - The offset trim moved into the detectors' gate bias: 5 bits, each unit 1/80 of a copy
+       of iref's own diode into a local diode, so the step follows the resistor corner only;
+       a larger follower pair.
+     - Block benches at 8cf6f46: range -10.2 to +10.7 mV at tt, -9.3 to +9.8 at ss_cold, -7.9
+       to +8.3 at ss_hot, -12.5 to +13.3 at ff_cold, -8.2 to +8.6 at the cold crossing,
+       against 4 sigma of 7.7 mV (tt) and 6.7 mV (cold crossing). R4: rows os_margin,
+       os_margin_mismatch. The step at ss_hot is still above 0.3 dB (P2).
+   * - R2-3
+     - A bleed of 0.1 mV/ns leaves the detector unsettled in the zero and track windows (time
+       constant 260 ns or more).
+     - serious
+     - The bleed is kept at a few mV/ns, with the hold's time constant near 25 ns and its
+       ripple filtered; the holds are released during zeroing.
+     - Block bench pkdet_tb (between 1fcdaf9 and 09c79fd, tt and ss 85 C): the pair
+       difference reaches 96% of its final value in 50 ns and 99.9% at the strobe; bleed 6.1
+       uA; gate time constant about 2.5 ns. Still open: the first zero strobe falls while the
+       bias settles after en (signoff/pending, zero_settling).
+   * - C1
+     - make sim fails on a fresh machine: the post script needs scipy, which only make test
+       installed, and says so after the 14-minute transient.
+     - minor
+     - make sim installs the measurement package and checks its imports first.
+     - A fresh virtual environment with a clean clone of commit e5feb34: make python
+       installed the package, its imports passed, and the cal post script ran on a finished
+       tt run. The transient of make sim itself was not run there.
+   * - C2
+     - NF at 2.45 GHz stood 2 dB above the budget: 4.93 dB at ss_hot on the schematic,
+       leaving 0.07 dB for extraction. The CS's effective gamma near 2 and the CG residual at
+       amplitude balance were missing from the budget.
+     - serious
+     - CS cascode 240 units, R_CS of 7 units so the balance sits at about 7.5 mA, a 6-unit CS
+       replica; the budget takes gamma 1.6, the Cc coupling, CS flicker and the corner's
+       temperature.
+     - Bench rf at 1b7a782 on the schematic: NF 3.67 dB (tt), 3.16 (ss_cold), 4.69 (ss_hot),
+       4.26 at the fast hot crossing. Extracted core at ss_hot, code 25 (commit 0887b45):
+       4.86 dB. The 4.5 dB goal on the schematic is not met at ss_hot (signoff/pending,
+       nf_goal). R4: row nf.
+   * - C3
+     - The trim code followed the resistor corner (31 with low R, 12 with high R); the
+       single-unit CS replica spread the samples over codes 13 to 31.
+     - serious
+     - See P1; replicas of 6 (CS) and 8 (CG) units; the DAC re-centred. V_X and the Cc
+       coupling still follow the passives' corner and are bounded, not removed.
+     - Balance codes from the rf bench and .ac at 1b7a782: 13 (ss_cold) to 25 (ss_hot) over
+       the corners and crossings; sigma 2.66 codes over 12 mismatch samples at tt (.ac). R4:
+       rows code_margin, code_margin_mismatch. make mismatch and make crossings (doc/runs/).
+   * - C4
+     - A systematic calibration error: over 24 mismatch samples at tt outp ended below outn
+       in 23, by 0.22 dB on average.
+     - moderate
+     - Two causes found and removed: the detectors' bleed mirror, switched with every trial,
+       kicked iref and moved the CS current by about 1 mA (the bleed now stays on through the
+       calibration); the zeroing search's one-sided residue (half a trim step on the outp
+       detector during the search). The detectors' load differs by 0.01 dB between the search
+       and after done, so C_eq was not changed.
+     - Cal bench at 8cf6f46, tt and five samples: mean signed imbalance -0.02 dB. make
+       mismatch (doc/runs/mismatch.md): 24 samples at tt and 8 at ss_cold, mean, sign count
+       and loss against the untrimmed part.
+   * - C5
+     - The tone phase moved the result (R2-1 held): codes 18 to 23 and up to 0.35 dB at tt.
+     - serious
+     - As R2-1.
+     - As R2-1.
+   * - C6
+     - The offset trim ran out (R2-2 held): -4.5 to +3.4 mV at ss, -20 C, against a combined
+       sigma near 3.1 mV.
+     - serious
+     - As R2-2.
+     - As R2-2.
+   * - C7
+     - Start-up: the supply current overshot to 10.5 mA and outn dipped to 0.6 V about 200 ns
+       after en; the bias settled when zeroing began.
+     - minor
+     - None yet: the start phase keeps its 4 cycles, because a 47-cycle sequence leaves no
+       room for more within 2.4 us.
+     - signoff/pending, zero_settling.
+   * - C8
+     - A re-enable voided the cal post script (13 strobes, not 9): right for the row, but a
+       re-enable run needs the last calibration measured.
+     - minor
+     - The post script measures the calibration that follows the last rise of en; the make
+       target reenable drops en for 100 ns mid-calibration.
+     - tests/test_main.py (re-enable mid-calibration, done only before the last rise of en);
+       make reenable (doc/runs/reenable.md).
+   * - C9
+     - Several files opened with a summary of ports, steps or timing, and the review table
+       had no failing-case or severity column.
+     - minor
+     - Source files open with a title; this table.
+     - The before-stop file check; this document.
+   * - P1
+     - At ss_hot the CS gain peaks at code 24 and falls above it, because the CS cascode gate
+       is an lvt diode plus 20 uA through a 13 kohm poly resistor: the CS Vds falls as the
+       code rises, and the resistor corner alone moves the balance by 0.79 dB at code 16. The
+       two outputs never become equal (0.25 dB at best), so the search ends at 31.
+     - serious
+     - A CS cascode of 240 units (lower Vgs) with its gate raised (RCASS L=16.2 at 23 uA);
+       the balance is monotonic to code 31 at every corner, 0.45-1.6% per code.
+     - Bench rf and .ac at 1b7a782: balance codes 13-25 over the corners and crossings,
+       ss_hot 25. R4: row code_margin at ss_hot.
+   * - P2
+     - The detector's held level per dB of imbalance falls from 3.16 mV at tt to 1.75 mV at
+       ss, 85 C, so a 5-bit trim cannot have both a step worth 0.3 dB at ss_hot and a range
+       of 4 sigma.
+     - moderate
+     - The trim now follows the resistor corner only (R2-2), which holds its strength within
+       1.6 times; the detector's gain at ss_hot is not restored.
+     - Block benches at 8cf6f46: step 0.674 mV (0.26 dB) at tt, 0.618 mV (0.17 dB) at
+       ss_cold, 0.524 mV (about 0.37 dB, estimated from the detector slope) at ss_hot. Not
+       met at ss_hot (signoff/pending, os_step).
+   * - P3
+     - The 0.65 pF budget at X was already exceeded (665-674 fF) and is stricter than S11
+       needs (-9 dB allows 0.88 pF at ss_hot): it blocks the main noise lever.
+     - moderate
+     - The design is held to S11 at most -9 dB at ss_hot, code 31, in place of the 0.65 pF
+       budget.
+     - R4: s11 on the extracted core; cx_max_ff printed at every corner (737-771 fF at
+       bb0b274, s11 worst -9.89 dB at ss_hot).
+   * - P4
+     - Four tone phases 0-135 degrees cover half a tone cycle and can see 27% of the true
+       spread.
+     - minor
+     - make phases runs eight phases, 0 to 315 degrees.
+     - make phases (doc/runs/phases.md).
+   * - P5
+     - The headroom was checked at ss_cold only; the least margin is at ss_hot (64 mV at code
+       31).
+     - minor
+     - Headroom at every code, every corner and crossing.
+     - benches/blocks/headroom.sp over the four corners and four crossings at codes 0, 16, 31
+       (DR9).
