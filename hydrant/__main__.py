@@ -264,7 +264,7 @@ def rf_figures(folder):
 
     # device groups at 2.45 GHz (thermal and flicker) and 0.4 GHz (together)
     for label, mhz in (("2g45", 2450), ("0g4", 400)):
-        plot, vectors = noise.read_raw(os.path.join(folder, f"rf_noise_{label}.raw"))
+        plot, vectors = wave.read_raw(os.path.join(folder, f"rf_noise_{label}.raw"))
         if plot != "Noise Spectral Density Curves":
             raise Failed(f"rf_noise_{label}.raw holds the plot {plot!r}, not the noise spectral densities")
         if round(float(vectors.get("frequency", [0])[0]) / 1e6) != mhz:

@@ -120,51 +120,6 @@ def budget(gmt, gm_cg, gm_cs, r_cg, r_cs, r_x, r_b, rg, gamma, rs=50.0, coupling
     return {**terms, "F": f, "nf_db": 10.0 * math.log10(f)}
 
 
-def read_raw(path):
-    """Plot name and {vector: numpy array} of an ASCII raw file that ngspice's `write`
-    made with `set filetype=ascii` (real vectors only). A missing file, a short or garbled
-    header or value list, or a value that is not finite fails."""
-    path = str(path)
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as err:
-        raise ValueError(f"{path}: cannot read ({err.strerror})") from err
-    fields = {}
-    for number, line in enumerate(lines):
-        if line in ("Variables:", "Values:"):
-            body = number + 1
-            break
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
-    else:
-        raise ValueError(f"{path}: no Variables or Values section")
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: no readable variable or point count") from None
-    if "complex" in fields.get("Flags", ""):
-        raise ValueError(f"{path}: complex vectors are not read here")
-    if len(lines) < body + count + 1 or lines[body + count] != "Values:":
-        raise ValueError(f"{path}: fewer than {count} variables listed")
-    names = []
-    for index, line in enumerate(lines[body:body + count]):
-        parts = line.split()
-        if len(parts) < 2 or parts[0] != str(index):
-            raise ValueError(f"{path}: garbled variable line {line!r}")
-        names.append(parts[1])
-    tokens = " ".join(lines[body + count + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise ValueError(f"{path}: {len(tokens)} values, not {points} points of {count}")
-    try:
-        values = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise ValueError(f"{path}: a value is not numeric") from None
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: a value is NaN or inf")
-    return fields.get("Plotname", ""), {name: values[:, k] for k, name in enumerate(names)}
-
-
 # Device groups of lna_analog, by instance path below the amplifier's own instance. Names
 # inside lna_core are the schematic's; an extracted core renames its devices, which then
 # fall into core_other rather than fail.

@@ -24,12 +24,7 @@ def read(path, names=None, complex=None):
     Any fault (missing file, no header, no rows, a short or garbled row, NaN or inf,
     a missing vector) raises ValueError naming the file.
     """
-    path = str(path)
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as err:
-        raise ValueError(f"{path}: cannot read ({err.strerror})") from err
+    path, lines = _lines(path)
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:
@@ -94,3 +89,53 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def read_raw(path):
+    """Plot name and {vector: numpy array} of an ASCII raw file that ngspice's `write`
+    made with `set filetype=ascii` (real vectors only). A missing file, a short or garbled
+    header or value list, or a value that is not finite fails."""
+    path, lines = _lines(path)
+    fields = {}
+    for number, line in enumerate(lines):
+        if line in ("Variables:", "Values:"):
+            body = number + 1
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no Variables or Values section")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no readable variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex vectors are not read here")
+    if len(lines) < body + count + 1 or lines[body + count] != "Values:":
+        raise ValueError(f"{path}: fewer than {count} variables listed")
+    names = []
+    for index, line in enumerate(lines[body:body + count]):
+        parts = line.split()
+        if len(parts) < 2 or parts[0] != str(index):
+            raise ValueError(f"{path}: garbled variable line {line!r}")
+        names.append(parts[1])
+    tokens = " ".join(lines[body + count + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values, not {points} points of {count}")
+    try:
+        values = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise ValueError(f"{path}: a value is not numeric") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is NaN or inf")
+    return fields.get("Plotname", ""), {name: values[:, k] for k, name in enumerate(names)}
+
+
+def _lines(path):
+    """(path as text, the file's lines); a file that can't be read fails."""
+    path = str(path)
+    try:
+        with open(path) as fh:
+            return path, fh.read().splitlines()
+    except OSError as err:
+        raise ValueError(f"{path}: cannot read ({err.strerror})") from err

@@ -161,7 +161,7 @@ def split_case():
 
 
 def test_device_split_known_shares(tmp_path):
-    plot, vectors = noise.read_raw(write_raw(tmp_path / "n.raw", split_case()))
+    plot, vectors = wave.read_raw(write_raw(tmp_path / "n.raw", split_case()))
     assert plot == "Noise Spectral Density Curves"
     shares = noise.device_split(vectors, "xamp")
     assert shares["cs_thermal"] == pytest.approx(6 / 16 * 2, rel=1e-9)
@@ -186,17 +186,17 @@ def test_device_split_refuses_a_wrong_sum_or_missing_vectors():
 
 def test_read_raw_refuses_bad_files(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
-        noise.read_raw(tmp_path / "absent.raw")
+        wave.read_raw(tmp_path / "absent.raw")
     good = write_raw(tmp_path / "n.raw", split_case()).read_text()
     (tmp_path / "short.raw").write_text(good.rsplit("\n", 3)[0] + "\n")
     with pytest.raises(ValueError, match="values"):
-        noise.read_raw(tmp_path / "short.raw")
+        wave.read_raw(tmp_path / "short.raw")
     (tmp_path / "text.raw").write_text(good.replace("4.000000000000000e-09", "four"))
     with pytest.raises(ValueError, match="numeric"):
-        noise.read_raw(tmp_path / "text.raw")
+        wave.read_raw(tmp_path / "text.raw")
     (tmp_path / "count.raw").write_text(good.replace("No. Variables: 13", "No. Variables: 14"))
     with pytest.raises(ValueError):
-        noise.read_raw(tmp_path / "count.raw")
+        wave.read_raw(tmp_path / "count.raw")
 
 
 def test_budget_circuit_noise_follows_its_temperature():
