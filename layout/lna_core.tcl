@@ -301,6 +301,18 @@ proc to_trunk {net y1 y2} {
     lappend ::trunk_span($net) $y1 $y2
 }
 
+# Draw a row's two gate lines, above and below its tracks, out to the gate's trunk
+proc gate_lines {net xl xr yc} {
+    global gate_lo gate_hi
+    foreach side {1 -1} {
+        set y1 [expr {$yc + $side * $gate_lo}]
+        set y2 [expr {$yc + $side * $gate_hi}]
+        if {$side < 0} {lassign [list $y2 $y1] y1 y2}
+        rect m2 $xl $y1 $xr $y2
+        to_trunk $net $y1 $y2
+    }
+}
+
 # Draw the transistor rows
 set nets_main [dict create a {vbcg x dcg} b {gcs vss dcs}]
 set nets_casc [dict create a {vcascg outp} b {vcascs outn}]
@@ -372,14 +384,7 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
     set xl [lindex [dict get $trunk $source] 0]
     rect m2 $xl [expr {$yc - $hi}] $xr [expr {$yc - $lo}]
     to_trunk $source [expr {$yc - $hi}] [expr {$yc - $lo}]
-    set xl [lindex [dict get $trunk $gate] 0]
-    foreach side {1 -1} {
-        set y1 [expr {$yc + $side * $gate_lo}]
-        set y2 [expr {$yc + $side * $gate_hi}]
-        if {$side < 0} {lassign [list $y2 $y1] y1 y2}
-        rect m2 $xl $y1 $xr $y2
-        to_trunk $gate $y1 $y2
-    }
+    gate_lines $gate [lindex [dict get $trunk $gate] 0] $xr $yc
 
     # Cascode: source on the upper track, drain on the lower track
     for {set k 0} {$k < [llength $casc_cols]} {incr k} {
@@ -395,14 +400,7 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
     set xr [lindex [dict get $trunk $cdrain] 1]
     rect m2 $xl [expr {$yc - $hi}] $xr [expr {$yc - $lo}]
     to_trunk $cdrain [expr {$yc - $hi}] [expr {$yc - $lo}]
-    set xr [lindex [dict get $trunk $cgate] 1]
-    foreach side {1 -1} {
-        set y1 [expr {$yc + $side * $gate_lo}]
-        set y2 [expr {$yc + $side * $gate_hi}]
-        if {$side < 0} {lassign [list $y2 $y1] y1 y2}
-        rect m2 $xl $y1 $xr $y2
-        to_trunk $cgate $y1 $y2
-    }
+    gate_lines $cgate $xl [lindex [dict get $trunk $cgate] 1] $yc
 
     # Internal cascode node on the upper track
     rect m2 [expr {[lindex $main_cols 0] - 0.3}] [expr {$yc + $lo}] \
