@@ -12,7 +12,7 @@ module cal_ctrl #(
     input  logic       en,         // low clears every flop at once
     input  logic       cmp,        // 1: outp's detector above outn's
     output logic [4:0] code,       // trim DAC code
-    output logic [4:0] os,         // comparator offset trim
+    output logic [4:0] os,         // detector offset trim
     output logic       det_en,     // detectors powered
     output logic       det_clamp,  // detector gates clamped to their bias
     output logic       det_rst,    // detector holds reset
