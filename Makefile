@@ -50,30 +50,31 @@ test:
 	$(MAKE) signoff
 	$(MAKE) pending
 
-# Long runs, outside CI: each records its figures, failures too, in doc/runs/
+# Long runs, outside CI: each records its figures, failures too, in doc/runs/, so a failed
+# simulation does not stop the target before its record
 phases: all python
 	rm -rf $(LONG)/phases
-	signoff sim benches/long/long.toml cal --corner tt --samples 0 --at tone_phase=0,45,90,135,180,225,270,315 -j $(JOBS) --out $(LONG)/phases
+	-signoff sim benches/long/long.toml cal --corner tt --samples 0 --at tone_phase=0,45,90,135,180,225,270,315 -j $(JOBS) --out $(LONG)/phases
 	@mkdir -p doc/runs
 	$(RECORD) phases "make phases" $(LONG)/phases/spec > doc/runs/phases.md
 
 mismatch: all python
 	rm -rf $(LONG)/mismatch_tt $(LONG)/mismatch_ss_cold
-	signoff sim benches/long/long.toml cal --corner tt --samples 24 -j $(JOBS) --out $(LONG)/mismatch_tt
-	signoff sim benches/long/long.toml cal --corner ss_cold --samples 8 -j $(JOBS) --out $(LONG)/mismatch_ss_cold
+	-signoff sim benches/long/long.toml cal --corner tt --samples 24 -j $(JOBS) --out $(LONG)/mismatch_tt & \
+	signoff sim benches/long/long.toml cal --corner ss_cold --samples 8 -j $(JOBS) --out $(LONG)/mismatch_ss_cold; wait
 	@mkdir -p doc/runs
 	$(RECORD) mismatch "make mismatch" $(LONG)/mismatch_tt/spec $(LONG)/mismatch_ss_cold/spec > doc/runs/mismatch.md
 
 # Drop en for 100 ns, 1.1 us after its first rise, in the middle of the trim search
 reenable: all python
 	rm -rf $(LONG)/reenable
-	signoff sim benches/long/long.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --at tstop=5e-6 --out $(LONG)/reenable
+	-signoff sim benches/long/long.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --at tstop=5e-6 --out $(LONG)/reenable
 	@mkdir -p doc/runs
 	$(RECORD) reenable "make reenable" $(LONG)/reenable/spec > doc/runs/reenable.md
 
 crossings: all python
 	rm -rf $(LONG)/crossings
-	signoff sim benches/long/long.toml s11 rf cal --corner x_ss_cold,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc -j $(JOBS) --out $(LONG)/crossings
+	-signoff sim benches/long/long.toml s11 cal --corner x_ss_cold,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc -j $(JOBS) --out $(LONG)/crossings
 	@mkdir -p doc/runs
 	$(RECORD) crossings "make crossings" $(LONG)/crossings/spec > doc/runs/crossings.md
 

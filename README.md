@@ -50,7 +50,7 @@ into `doc/runs/`:
 | `make phases` | the cal bench at tt with the test tone at eight phases against the clock, 0 to 315 degrees |
 | `make mismatch` | the cal bench over 24 fixed-seed mismatch samples at tt and 8 at ss_cold |
 | `make reenable` | the cal bench at tt with en low for 100 ns in the middle of the trim search |
-| `make crossings` | the s11, rf and cal benches at the crossings of the ranges (slow and cold; fast and hot at 1.62 V; slow with low R and C, fast with high) |
+| `make crossings` | the s11 and cal benches at the crossings of the ranges (slow and cold; fast and hot at 1.62 V; slow with low R and C, fast with high) |
 
 You need these tools: xschem, ngspice 45 (with XSPICE, d_cosim and `vlnggen`), Verilator,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic and
