@@ -20,8 +20,9 @@ COLUMNS = {
                   "code_margin", "cal_time_us"],
 }
 
-# One trim code step at the outputs, dB: the least that a calibrated part may lose against the untrimmed one
-CODE_STEP_DB = 0.12
+# One trim code step at the outputs at tt, dB (0.065-0.080 over codes 14-19, .ac at 400 MHz on
+# the extracted core): the most that a calibrated part may lose against the untrimmed one
+CODE_STEP_DB = 0.07
 
 
 def figures_of(folder):
