@@ -22,7 +22,8 @@ R3
    design, extracted core), at 50 ps and 100 ps steps: code 16, os 16, imbalance 0.148 dB in
    both.
 R4
-   ``.ci/run`` on a clean clone of commit e5feb34: ``signoff run`` on both configurations.
+   ``.ci/run`` on a clean clone of commit e5feb34 (2808 s): ``signoff run`` on both
+   configurations, the extracted core inside every whole-circuit run.
 Block runs
    The detector and comparator block benches (benches/blocks/) and the amplifier's rf,
    s11 and headroom benches were run while the changes were made, at the commits named in
@@ -48,7 +49,8 @@ Long runs
        applied and for two cycles after; the bias time constants are short against that.
      - R1: imbalance 0.06-0.34 dB over the corners, 0.05-0.46 dB over eight samples. R3 (tt):
        held difference at the five trim strobes -0.21 to -1.48 mV, no step of the size a DC
-       step would leave. R4: the cal rows at every corner and sample.
+       step would leave. R4: imbalance 0.02-0.15 dB over the corners, 0.003-0.300 dB over
+       eight samples.
    * - DR2
      - The detector pair and comparator offset (4-8 mV at the outputs) exceed the imbalance
        budget: a 15-60% chance that one of eight mismatch samples misses 1.0 dB.
@@ -56,25 +58,27 @@ Long runs
      - A zeroing phase with both gates clamped searches an offset trim before the gain
        search.
      - Block benches at 8cf6f46, 12 fixed seeds each: pair offset sigma 1.23 mV, comparator
-       1.48 mV, combined 1.92 mV at tt (1.67 mV at the cold crossing). R4: rows os_margin and
-       os_margin_mismatch (the zeroing never ends on a rail).
+       1.48 mV, combined 1.92 mV at tt (1.67 mV at the cold crossing). R4: offset trim code
+       15-16 at the corners and 14-24 over the samples (rows os_margin and
+       os_margin_mismatch, least margin 7).
    * - DR3
      - The capacitance at X was 0.85-1.05 pF in the plan, so S11 reached -7.1 to -8.1 dB at
        ss_hot, code 31.
      - serious
      - CS at gm/ID 8-10, Cin as stacked MIMs, bottom-plate estimates drawn, Rin centred below
        50 ohm.
-     - R4: S11 on the extracted core at codes 0, 16, 31 at every corner (row s11); see P3 for
-       the capacitance at X.
+     - R4: S11 on the extracted core at codes 0, 16, 31: worst -9.89 dB (ss_hot, code 31);
+       the capacitance at X is 737-771 fF (see P3).
    * - DR4
      - The noise and gain budget counted R_X twice and under-counted C(outp); the
        specification's formula as written reads about 1 dB better than .noise.
      - serious
      - The budget uses the circuit's own gmt, gm_CS and resistors, and prints the R_X, R_B,
        CS gate and residual CG terms; .noise is split by device group beside it.
-     - Bench rf, commit 1b7a782, at tt and ss_hot: the split by device group beside each
-       budget term; budget 3.50 dB against .noise 3.67 dB at tt, 4.36 against 4.69 dB at
-       ss_hot, 2.94 against 3.16 dB at ss_cold. R4: nf and nf_budget rows.
+     - Bench rf at 1b7a782 (schematic): the split by device group beside each budget term. R4
+       (extracted core): .noise 3.83, 3.30, 4.90, 2.92 dB against the budget's 3.55, 2.98,
+       4.42, 2.86 dB at tt, ss_cold, ss_hot, ff_cold: within 0.5 dB at every corner, by 0.49
+       dB at ss_hot.
    * - DR5
      - Small-signal benches without the detectors miss 20-50 fF on each output.
      - moderate
@@ -103,8 +107,8 @@ Long runs
        31.
      - moderate
      - A cascoded CS replica at the CS device's Vds.
-     - R4: row code_margin at every corner and code_margin_mismatch over eight samples; the
-       codes at each corner in the cal rows.
+     - R4: codes 16, 12, 22, 19 at tt, ss_cold, ss_hot, ff_cold (row code_margin, least
+       margin 9) and 15-25 over eight samples (code_margin_mismatch, least margin 6).
    * - DR9
      - The CG cascode bias had no headroom at ss_cold.
      - moderate
@@ -120,8 +124,10 @@ Long runs
      - serious
      - The clamp is released first, with the holds kept reset for one cycle while the gates
        settle; then two track cycles.
-     - R4: row imbalance_phase (tone at 135 degrees, tt). make phases (doc/runs/phases.md):
-       eight phases at tt.
+     - R4: row imbalance_phase, 0.063 dB with the tone at 135 degrees (code 19, os 15,
+       against code 16, os 16 at 0 degrees). One offset-trim step is worth about four trim
+       steps at tt, so a flipped last os decision moves the code by several steps. make
+       phases (doc/runs/phases.md): eight phases at tt.
    * - R2-2
      - An offset trim of +-8 mV cannot cover a 3-sigma follower offset of 18 mV: 0.9 dB left.
        In the first circuit the trim spanned -4.5 to +3.4 mV at ss, -20 C, and one sample
@@ -161,18 +167,18 @@ Long runs
        replica; the budget takes gamma 1.6, the Cc coupling, CS flicker and the corner's
        temperature.
      - Bench rf at 1b7a782 on the schematic: NF 3.67 dB (tt), 3.16 (ss_cold), 4.69 (ss_hot),
-       4.26 at the fast hot crossing. Extracted core at ss_hot, code 25 (commit 0887b45):
-       4.86 dB. The 4.5 dB goal on the schematic is not met at ss_hot (signoff/pending,
-       nf_goal). R4: row nf.
+       4.26 at the fast hot crossing. R4 on the extracted core: 3.83, 3.30, 4.90, 2.92 dB
+       (limit 5.0). The 4.5 dB goal on the schematic is not met at ss_hot (signoff/pending,
+       nf_goal).
    * - C3
      - The trim code followed the resistor corner (31 with low R, 12 with high R); the
        single-unit CS replica spread the samples over codes 13 to 31.
      - serious
      - See P1; replicas of 6 (CS) and 8 (CG) units; the DAC re-centred. V_X and the Cc
        coupling still follow the passives' corner and are bounded, not removed.
-     - Balance codes from the rf bench and .ac at 1b7a782: 13 (ss_cold) to 25 (ss_hot) over
-       the corners and crossings; sigma 2.66 codes over 12 mismatch samples at tt (.ac). R4:
-       rows code_margin, code_margin_mismatch. make mismatch and make crossings (doc/runs/).
+     - Balance codes at 1b7a782 (rf bench and .ac): 13 (ss_cold) to 25 (ss_hot) over the
+       corners and crossings. R4: codes 12-22 over the corners, 15-25 over eight samples.
+       make mismatch and make crossings (doc/runs/).
    * - C4
      - A systematic calibration error: over 24 mismatch samples at tt outp ended below outn
        in 23, by 0.22 dB on average.
@@ -182,9 +188,10 @@ Long runs
        calibration); the zeroing search's one-sided residue (half a trim step on the outp
        detector during the search). The detectors' load differs by 0.01 dB between the search
        and after done, so C_eq was not changed.
-     - Cal bench at 8cf6f46, tt and five samples: mean signed imbalance -0.02 dB. make
-       mismatch (doc/runs/mismatch.md): 24 samples at tt and 8 at ss_cold, mean, sign count
-       and loss against the untrimmed part.
+     - R4, eight samples at tt: signed mean +0.01 dB, outp below outn in two. The calibrated
+       part is worse than the untrimmed one by 0.08 dB at nominal tt and in sample 4, 1.1
+       steps of 0.07 dB (signoff/pending, zero_settling). make mismatch
+       (doc/runs/mismatch.md): 24 samples at tt and 8 at ss_cold.
    * - C5
      - The tone phase moved the result (R2-1 held): codes 18 to 23 and up to 0.35 dB at tt.
      - serious
@@ -225,8 +232,8 @@ Long runs
      - serious
      - A CS cascode of 240 units (lower Vgs) with its gate raised (RCASS L=16.2 at 23 uA);
        the balance is monotonic to code 31 at every corner, 0.45-1.6% per code.
-     - Bench rf and .ac at 1b7a782: balance codes 13-25 over the corners and crossings,
-       ss_hot 25. R4: row code_margin at ss_hot.
+     - R4: code 22 at ss_hot (row code_margin, margin 9); the balance is monotonic over codes
+       14-19 at tt, 0.065-0.080 dB a code (.ac on the extracted core).
    * - P2
      - The detector's held level per dB of imbalance falls from 3.16 mV at tt to 1.75 mV at
        ss, 85 C, so a 5-bit trim cannot have both a step worth 0.3 dB at ss_hot and a range
@@ -243,8 +250,8 @@ Long runs
      - moderate
      - The design is held to S11 at most -9 dB at ss_hot, code 31, in place of the 0.65 pF
        budget.
-     - R4: s11 on the extracted core; cx_max_ff printed at every corner (737-771 fF at
-       bb0b274, s11 worst -9.89 dB at ss_hot).
+     - R4: S11 -9.89 dB at ss_hot, code 31, on the extracted core (worst of the four
+       corners); 737-771 fF at X.
    * - P4
      - Four tone phases 0-135 degrees cover half a tone cycle and can see 27% of the true
        spread.
