@@ -11,6 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 LONG := $(BUILD)/long
 RECORD := $(PYTHON) benches/long/record.py
+COMMIT := git describe --always --dirty=' with uncommitted changes'
 
 .PHONY: all netlists layout python sim test pytest signoff pending clean phases mismatch reenable crossings
 all: netlists cosim layout
@@ -54,29 +55,33 @@ test:
 # simulation does not stop the target before its record
 phases: all python
 	rm -rf $(LONG)/phases
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/phases.commit
 	-signoff sim benches/long/long.toml cal --corner tt --samples 0 --at tone_phase=0,45,90,135,180,225,270,315 -j $(JOBS) --out $(LONG)/phases
 	@mkdir -p doc/runs
-	$(RECORD) phases "make phases" $(LONG)/phases/spec > doc/runs/phases.md
+	$(RECORD) phases "make phases" --commit "$$(cat $(LONG)/phases.commit)" $(LONG)/phases/spec > doc/runs/phases.md
 
 mismatch: all python
 	rm -rf $(LONG)/mismatch_tt $(LONG)/mismatch_ss_cold
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/mismatch.commit
 	-signoff sim benches/long/long.toml cal --corner tt --samples 24 -j $(JOBS) --out $(LONG)/mismatch_tt & \
 	signoff sim benches/long/long.toml cal --corner ss_cold --samples 8 -j $(JOBS) --out $(LONG)/mismatch_ss_cold; wait
 	@mkdir -p doc/runs
-	$(RECORD) mismatch "make mismatch" $(LONG)/mismatch_tt/spec $(LONG)/mismatch_ss_cold/spec > doc/runs/mismatch.md
+	$(RECORD) mismatch "make mismatch" --commit "$$(cat $(LONG)/mismatch.commit)" $(LONG)/mismatch_tt/spec $(LONG)/mismatch_ss_cold/spec > doc/runs/mismatch.md
 
 # Drop en for 100 ns, 1.1 us after its first rise, in the middle of the trim search
 reenable: all python
 	rm -rf $(LONG)/reenable
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/reenable.commit
 	-signoff sim benches/long/long.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --at tstop=5e-6 --out $(LONG)/reenable
 	@mkdir -p doc/runs
-	$(RECORD) reenable "make reenable" $(LONG)/reenable/spec > doc/runs/reenable.md
+	$(RECORD) reenable "make reenable" --commit "$$(cat $(LONG)/reenable.commit)" $(LONG)/reenable/spec > doc/runs/reenable.md
 
 crossings: all python
 	rm -rf $(LONG)/crossings
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/crossings.commit
 	-signoff sim benches/long/long.toml s11 cal --corner x_ss_cold,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc -j $(JOBS) --out $(LONG)/crossings
 	@mkdir -p doc/runs
-	$(RECORD) crossings "make crossings" $(LONG)/crossings/spec > doc/runs/crossings.md
+	$(RECORD) crossings "make crossings" --commit "$$(cat $(LONG)/crossings.commit)" $(LONG)/crossings/spec > doc/runs/crossings.md
 
 clean:
 	rm -rf $(BUILD)
