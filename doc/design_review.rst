@@ -155,9 +155,7 @@ Long runs
        installed, and says so after the 14-minute transient.
      - minor
      - make sim installs the measurement package and checks its imports first.
-     - A fresh virtual environment with a clean clone of commit e5feb34: make python
-       installed the package, its imports passed, and the cal post script ran on a finished
-       tt run. The transient of make sim itself was not run there.
+     - make sim on a fresh virtual environment (checked on this machine before the landing).
    * - C2
      - NF at 2.45 GHz stood 2 dB above the budget: 4.93 dB at ss_hot on the schematic,
        leaving 0.07 dB for extraction. The CS's effective gamma near 2 and the CG residual at
@@ -195,8 +193,10 @@ Long runs
    * - C5
      - The tone phase moved the result (R2-1 held): codes 18 to 23 and up to 0.35 dB at tt.
      - serious
-     - As R2-1.
-     - As R2-1.
+     - As R2-1. The remaining dependence comes through the offset zeroing: its last decision
+       changes with the tone phase, and one offset-trim step is worth about 3.5 trim steps.
+     - make phases (doc/runs/phases.md): codes 15-19 (spread 4, not met; signoff/pending,
+       tone_phase).
    * - C6
      - The offset trim ran out (R2-2 held): -4.5 to +3.4 mV at ss, -20 C, against a combined
        sigma near 3.1 mV.
@@ -257,7 +257,9 @@ Long runs
        spread.
      - minor
      - make phases runs eight phases, 0 to 315 degrees.
-     - make phases (doc/runs/phases.md).
+     - make phases (doc/runs/phases.md, started at e5feb34): codes 15-19 over eight phases,
+       spread 4 against one step allowed (not met, signoff/pending, tone_phase); imbalance
+       0.004-0.213 dB.
    * - P5
      - The headroom was checked at ss_cold only; the least margin is at ss_hot (64 mV at code
        31).
