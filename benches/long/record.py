@@ -109,6 +109,7 @@ def main(argv=None):
     parser.add_argument("name", choices=sorted(COLUMNS))
     parser.add_argument("command", help="the make command that made the run")
     parser.add_argument("--commit", help="the commit the runs started from (default: HEAD now)")
+    parser.add_argument("--note", default="", help="a sentence on how the runs went, printed under the table")
     parser.add_argument("spec", nargs="+", help="the spec/ folders of the signoff sim outputs")
     args = parser.parse_args(argv)
 
@@ -152,7 +153,7 @@ def main(argv=None):
             continue
         cells = [f"{values[c]:.4g}" if c in values else "" for c in columns]
         out.append(f"| {bench} | {case} | " + " | ".join(cells) + " |")
-    out += [""] + summary(args.name, rows)
+    out += [""] + summary(args.name, rows) + ([args.note] if args.note else [])
     print("\n".join(out))
     return 0
 
