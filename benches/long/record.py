@@ -15,7 +15,7 @@ COLUMNS = {
     "phases": ["code", "os_code", "imbalance_db", "signed_db", "imbalance_before_db", "cal_time_us", "code_margin"],
     "mismatch": ["code", "os_code", "imbalance_db", "signed_db", "imbalance_before_db", "worse_than_untrimmed_db",
                  "cal_time_us", "code_margin"],
-    "reenable": ["code", "os_code", "imbalance_db", "signed_db", "cal_time_us", "code_margin", "strobes"],
+    "reenable": ["code", "os_code", "imbalance_db", "signed_db", "cal_time_us", "code_margin"],
     "crossings": ["s11_max_db", "cx_max_ff", "gain_min_db", "nf_db", "nf_0p4_db", "code", "os_code", "imbalance_db",
                   "code_margin", "cal_time_us"],
 }
