@@ -100,8 +100,9 @@ Long runs
      - en low clears every controller flop at once; the controller gates its own clock after
        done.
      - Bench ctrl (Icarus): en pulses, en with the clock stopped, re-enable, failures = 0.
-       make reenable (doc/runs/reenable.md): hydrant_lna on transistors with en low for 100
-       ns in the trim search.
+       make reenable (doc/runs/reenable.md): hydrant_lna on transistors, en low for 100 ns in
+       the trim search; the second calibration ends at code 16, as an uninterrupted run,
+       2.326 us after the second rise.
    * - DR8
      - The CS bias replica ran at another Vds than the CS device, so the search sat near code
        31.
@@ -176,7 +177,8 @@ Long runs
        coupling still follow the passives' corner and are bounded, not removed.
      - Balance codes at 1b7a782 (rf bench and .ac): 13 (ss_cold) to 25 (ss_hot) over the
        corners and crossings. R4: codes 12-22 over the corners, 15-25 over eight samples.
-       make mismatch and make crossings (doc/runs/).
+       make crossings (doc/runs/crossings.md): codes 14-23 at the four crossings, least
+       margin 8. make mismatch (doc/runs/mismatch.md).
    * - C4
      - A systematic calibration error: over 24 mismatch samples at tt outp ended below outn
        in 23, by 0.22 dB on average.
@@ -216,8 +218,10 @@ Long runs
      - minor
      - The post script measures the calibration that follows the last rise of en; the make
        target reenable drops en for 100 ns mid-calibration.
-     - tests/test_main.py (re-enable mid-calibration, done only before the last rise of en);
-       make reenable (doc/runs/reenable.md).
+     - tests/test_main.py (re-enable mid-calibration, done only before the last rise of en).
+       make reenable (doc/runs/reenable.md): en low for 100 ns at 1.2 us; the second
+       calibration ends at code 16, as an uninterrupted run at tt, done 2.326 us after the
+       second rise.
    * - C9
      - Several files opened with a summary of ports, steps or timing, and the review table
        had no failing-case or severity column.
@@ -265,5 +269,5 @@ Long runs
        31).
      - minor
      - Headroom at every code, every corner and crossing.
-     - benches/blocks/headroom.sp over the four corners and four crossings at codes 0, 16, 31
-       (DR9).
+     - benches/blocks/headroom.sp over the four corners and four crossings at codes 0, 16,
+       31, commit 1b7a782 (DR9): least 68.5 mV, at ss_cold.
