@@ -125,8 +125,11 @@ What you should know about these margins:
   5.04 dB. The goal of 4.5 dB on the schematic is not met (4.69 dB); `signoff/pending`
   gives the attempts and the next lever.
 - At tt the calibration ends two to three codes below the amplifier's own balance (code 16
-  against about 19): 0.148 dB is left, 0.08 dB more than the untrimmed part. The first zero
-  strobe falls while the bias still settles after en; `signoff/pending` lists it.
+  against about 19): 0.148 dB is left, 0.08 dB more than the untrimmed part. Over the
+  mismatch samples of `make mismatch` the calibrated part is worse than the untrimmed one by
+  more than a code step in 5 of 24, by up to 0.30 dB, because one offset-trim step is worth
+  about 3.5 trim steps. The code also moves by up to 4 steps with the tone phase.
+  `signoff/pending` lists both.
 - One offset-trim step is worth about 0.37 dB at ss_hot (estimated), above the 0.3 dB target.
 
 The long runs (tone phases, mismatch, re-enable, crossings) are recorded in `doc/runs/`, and
