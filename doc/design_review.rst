@@ -188,10 +188,10 @@ Long runs
        calibration); the zeroing search's one-sided residue (half a trim step on the outp
        detector during the search). The detectors' load differs by 0.01 dB between the search
        and after done, so C_eq was not changed.
-     - R4, eight samples at tt: signed mean +0.01 dB. make mismatch (doc/runs/mismatch.md, 16
-       samples at tt and 8 at ss_cold): signed mean +0.043 dB at tt and +0.005 dB at ss_cold,
+     - R4, eight samples at tt: signed mean +0.01 dB. make mismatch (doc/runs/mismatch.md, 24
+       samples at tt and 8 at ss_cold): signed mean +0.047 dB at tt and +0.005 dB at ss_cold,
        worst 0.373 dB. The calibrated part is worse than the untrimmed one by more than one
-       0.07 dB step in 5 of 24 samples, most by 0.304 dB: not met (signoff/pending,
+       0.07 dB step in 7 of 32 samples, most by 0.304 dB: not met (signoff/pending,
        cal_accuracy).
    * - C5
      - The tone phase moved the result (R2-1 held): codes 18 to 23 and up to 0.35 dB at tt.

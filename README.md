@@ -127,7 +127,7 @@ What you should know about these margins:
 - At tt the calibration ends two to three codes below the amplifier's own balance (code 16
   against about 19): 0.148 dB is left, 0.08 dB more than the untrimmed part. Over the
   mismatch samples of `make mismatch` the calibrated part is worse than the untrimmed one by
-  more than a code step in 5 of 24, by up to 0.30 dB, because one offset-trim step is worth
+  more than a code step in 7 of 32, by up to 0.30 dB, because one offset-trim step is worth
   about 3.5 trim steps. The code also moves by up to 4 steps with the tone phase.
   `signoff/pending` lists both.
 - One offset-trim step is worth about 0.37 dB at ss_hot (estimated), above the 0.3 dB target.

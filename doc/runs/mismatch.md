@@ -21,6 +21,14 @@ Failed runs stay in the table with the reason.
 | cal | tt_sample_14 | 15 | 14 | 0.1661 | 0.1661 | 0.02441 | 0.1417 | 2.326 | 15 |
 | cal | tt_sample_15 | 18 | 19 | 0.1764 | -0.1764 | 0.1219 | 0.05444 | 2.326 | 13 |
 | cal | tt_sample_16 | 12 | 9 | 0.3447 | 0.3447 | 0.04109 | 0.3036 | 2.326 | 12 |
+| cal | tt_sample_17 | 19 | 17 | 0.07174 | -0.07175 | 0.05553 | 0.01621 | 2.326 | 12 |
+| cal | tt_sample_18 | 17 | 14 | 0.06819 | 0.06819 | 0.05656 | 0.01163 | 2.326 | 14 |
+| cal | tt_sample_19 | 18 | 15 | 0.2036 | 0.2036 | 0.2814 | -0.07774 | 2.326 | 13 |
+| cal | tt_sample_20 | 21 | 19 | 0.1218 | -0.1218 | 0.1227 | -0.000824 | 2.326 | 10 |
+| cal | tt_sample_21 | 18 | 11 | 0.0801 | 0.0801 | 0.1508 | -0.07072 | 2.326 | 13 |
+| cal | tt_sample_22 | 21 | 22 | 0.1523 | -0.1523 | 0.1258 | 0.02649 | 2.326 | 10 |
+| cal | tt_sample_23 | 14 | 16 | 0.1747 | 0.1747 | 0.04637 | 0.1283 | 2.326 | 14 |
+| cal | tt_sample_24 | 14 | 15 | 0.277 | 0.277 | 0.05682 | 0.2201 | 2.326 | 14 |
 | cal | ss_cold_sample_1 | 9 | 22 | 0.1306 | 0.1307 | 0.5072 | -0.3766 | 2.326 | 9 |
 | cal | ss_cold_sample_2 | 14 | 16 | 0.1118 | 0.1118 | 0.1552 | -0.04339 | 2.326 | 14 |
 | cal | ss_cold_sample_3 | 19 | 17 | 0.2453 | -0.2453 | 0.1677 | 0.07766 | 2.326 | 12 |
@@ -30,7 +38,6 @@ Failed runs stay in the table with the reason.
 | cal | ss_cold_sample_7 | 11 | 16 | 0.08422 | 0.08418 | 0.4261 | -0.3418 | 2.326 | 11 |
 | cal | ss_cold_sample_8 | 17 | 16 | 0.03999 | -0.04001 | 0.1114 | -0.07136 | 2.326 | 14 |
 
-Runs: 24; with figures: 24.
+Runs: 32; with figures: 32.
 ss_cold: 8 samples; mean signed imbalance +0.005 dB (within 0.1 dB of zero: met); outp below outn in 4; worst |imbalance| 0.245 dB; most lost against the untrimmed part +0.078 dB (one code step 0.07 dB: NOT MET); least code margin 8 (at least 3: met).
-tt: 16 samples; mean signed imbalance +0.043 dB (within 0.1 dB of zero: met); outp below outn in 5; worst |imbalance| 0.373 dB; most lost against the untrimmed part +0.304 dB (one code step 0.07 dB: NOT MET); least code margin 5 (at least 3: met).
-Samples 17 to 24 at tt were still running when these records were taken at the end of the session, so 16 of the 24 samples at tt are recorded.
+tt: 24 samples; mean signed imbalance +0.047 dB (within 0.1 dB of zero: met); outp below outn in 8; worst |imbalance| 0.373 dB; most lost against the untrimmed part +0.304 dB (one code step 0.07 dB: NOT MET); least code margin 5 (at least 3: met).
