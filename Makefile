@@ -13,12 +13,21 @@ LONG := $(BUILD)/long
 RECORD := $(PYTHON) benches/long/record.py
 COMMIT := git describe --always --dirty=' with uncommitted changes'
 
-.PHONY: all netlists layout python sim test pytest signoff pending clean phases mismatch reenable crossings
-all: netlists cosim layout
+MODEL := $(BUILD)/model/hydrant_lna.osdi
+
+.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings
+all: netlists cosim layout model
 
 include rtl/Makefile.inc
 
 netlists: $(NETLISTS)
+
+# Compile the Verilog-A model for ngspice's OSDI
+model: $(MODEL)
+
+$(MODEL): model/hydrant_lna.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
 
 # xschem needs its user folder; 'undo_type memory' lets parallel runs coexist.
 $(BUILD)/netlist/%.spice: xschem/%.sch
