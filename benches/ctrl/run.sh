@@ -1,14 +1,18 @@
 #!/bin/sh
-# Builds and runs the cal_ctrl self-checking bench and reset test in Icarus and prints
-#   failures = N          (tb_cal_ctrl: checks failed)
-#   unknown_outputs = N   (tb_cal_ctrl_reset: output bits X or Z after reset)
-# Exits non-zero if a tool fails or a bench prints no result.
-# ROOT: project root (default: two levels up); CTRL_BUILD: work folder for the runs.
+# Builds and runs the cal_ctrl self-checking bench and reset test in Icarus, then runs the
+# controller in d_cosim around the Verilog-A model, and prints
+#   failures = N            (tb_cal_ctrl: checks failed)
+#   unknown_outputs = N     (tb_cal_ctrl_reset: output bits X or Z after reset)
+#   model_cal_misses = N    (model_cal.py: runs ending more than one code from the model's
+#                            balance code, runs without a code included)
+# Exits non-zero if a tool fails, a bench prints no result or a model run gives no code.
+# ROOT: project root (default: two levels up); CTRL_BUILD: work folder for the runs
+# (default: signoff's run folder, else build/ctrl). Needs make all (build/cosim, build/model).
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=${ROOT:-$(cd "$here/../.." && pwd)}
-out=${CTRL_BUILD:-$root/build/ctrl}
+out=${CTRL_BUILD:-${SIGNOFF_DIR:-$root/build/ctrl}}
 mkdir -p "$out" || exit 1
 
 rtl="$root/rtl/cal_ctrl.sv"
@@ -16,6 +20,7 @@ status=0
 
 run_bench() {
     # $1: top module; $2: result name
+    echo "ctrl: $1 in Icarus" >&2
     iverilog -g2012 -Wall -Wno-timescale -o "$out/$1.vvp" -s "$1" "$rtl" "$here/$1.sv" \
         > "$out/$1.build.log" 2>&1 || { cat "$out/$1.build.log" >&2; return 1; }
     vvp -n "$out/$1.vvp" > "$out/$1.log" 2>&1 || { tail -20 "$out/$1.log" >&2; return 1; }
@@ -25,4 +30,9 @@ run_bench() {
 
 run_bench tb_cal_ctrl failures || status=1
 run_bench tb_cal_ctrl_reset unknown_outputs || status=1
+
+# Calibrate around the Verilog-A model
+echo "ctrl: cal_ctrl in d_cosim around the Verilog-A model" >&2
+rm -rf "$out/model_cal"
+python3 "$here/model_cal.py" short --root "$root" --out "$out/model_cal" || status=1
 exit $status
