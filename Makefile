@@ -15,7 +15,7 @@ COMMIT := git describe --always --dirty=' with uncommitted changes'
 
 MODEL := $(BUILD)/model/hydrant_lna.osdi
 
-.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings
+.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal
 all: netlists cosim layout model
 
 include rtl/Makefile.inc
@@ -91,6 +91,15 @@ crossings: all python
 	-signoff sim benches/long/long.toml s11 cal --corner x_ss_cold,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc -j $(JOBS) --out $(LONG)/crossings
 	@mkdir -p doc/runs
 	$(RECORD) crossings "make crossings" --commit "$$(cat $(LONG)/crossings.commit)" $(LONG)/crossings/spec > doc/runs/crossings.md
+
+# The controller in d_cosim around the Verilog-A model, over path imbalance and detector
+# offset, three ngspice processes at once
+model-cal: all
+	rm -rf $(LONG)/model_cal
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/model_cal.commit
+	-$(PYTHON) benches/ctrl/model_cal.py sweep --jobs 3 --out $(LONG)/model_cal
+	@mkdir -p doc/runs
+	$(PYTHON) benches/ctrl/model_cal_record.py "make model-cal" --commit "$$(cat $(LONG)/model_cal.commit)" $(LONG)/model_cal > doc/runs/model_cal.md
 
 clean:
 	rm -rf $(BUILD)
