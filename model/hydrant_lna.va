@@ -42,6 +42,7 @@ module hydrant_lna(rfin, outp, outn, code4, code3, code2, code1, code0,
     parameter real imbalance_db = 0.0;
     parameter real det_offset = 0.0;
     parameter real os_lsb = 0.8e-3 from (0:inf);
+    parameter real os_release = 0.5 from [0:1];
     parameter real det_gain = 0.5 from (0:inf);
     parameter real det_tau = 10e-9 from (0:inf);
     parameter real det_floor = 1e-3 from (0:inf);
@@ -89,7 +90,11 @@ module hydrant_lna(rfin, outp, outn, code4, code3, code2, code1, code0,
         V(detn, vss) <+ (1 - V(clamp, vss)/vdd)*V(en, vss);
 
         // comparator decision, smooth
-        diff = V(detp, vss) - V(detn, vss) + det_offset - os_lsb*(os - 16);
+        // Zeroing keeps the largest os code that the comparator accepts, so it leaves the outp
+        // side up to one step high. os_release steps on that side while the gates are released
+        // (the outp detector's half unit) centre the residue for the trim search.
+        diff = V(detp, vss) - V(detn, vss) + det_offset
+             - os_lsb*(os - 16 + os_release*(1 - V(clamp, vss)/vdd));
         V(cmp, vss) <+ 0.5*vdd*(1 + tanh(diff/cmp_vs));
     end
 endmodule

@@ -14,7 +14,8 @@ import model_cal  # noqa: E402
 import model_cal_record  # noqa: E402
 
 PARAMS = {"g1": 0.02, "rcg": 250.0, "acs": 5.0, "code_ref": 16.0, "dac_fixed": 31.0, "gm_law": 0.5,
-          "fcg": 3e9, "fcs": 3e9, "ftone": 400e6, "imbalance_db": 0.0, "det_offset": 0.0, "os_lsb": 0.8e-3}
+          "fcg": 3e9, "fcs": 3e9, "ftone": 400e6, "imbalance_db": 0.0, "det_offset": 0.0, "os_lsb": 0.8e-3,
+          "os_release": 0.5}
 
 LOG = """Circuit: * model_cal
 t_done              =  2.425510e-06
@@ -94,11 +95,15 @@ def test_evaluate_and_residual(tmp_path):
     print("model_cal: one case judged against its own deck")
     near = model_cal.evaluate(_case(tmp_path / "near", LOG.format(code=17, os=12), det_offset=-2.6e-3))
     assert not near["miss"] and near["steps"] == 1 and near["seconds"] == 1.25
-    assert near["residual"] == pytest.approx(0.6e-3)
+    # 0.6 mV above the threshold after zeroing, half a 0.8 mV step less in the search
+    assert near["residual"] == pytest.approx(0.2e-3)
     far = model_cal.evaluate(_case(tmp_path / "far", LOG.format(code=14, os=16), det_offset=0.3e-3))
     assert far["miss"] and far["steps"] == -2
     lost = model_cal.evaluate(_case(tmp_path / "lost"))
     assert lost["miss"] and "no log" in lost["error"]
+    bare = _case(tmp_path / "bare", LOG.format(code=17, os=12))
+    (bare / model_cal.DECK_NAME).write_text(_deck().replace(".param os_release", "* os_release"))
+    assert "os_release" in model_cal.evaluate(bare)["error"]
     gone = model_cal.evaluate(tmp_path / "gone")
     assert gone["miss"] and gone["error"]
 
@@ -171,7 +176,7 @@ def test_record_known_answer(tmp_path):
     assert "Runs: 4; with a code: 2; without a code: 2." in text
     assert "Misses: 3 (1 of 2 runs with the offset inside the trim range, 0 of 0 beyond it, 2 without a code)." in text
     assert "Farthest: +3 steps (imbalance_+0.00_offset_+0.30)." in text
-    assert "| +0.00 | +0.30 | 19 | 16 | 16.00 | +3 | 16 | +0.30 | 2.325 | 1.2 | MISS |" in text
+    assert "| +0.00 | +0.30 | 19 | 16 | 16.00 | +3 | 16 | -0.10 | 2.325 | 1.2 | MISS |" in text
     assert "| +1.50 | +0.30 | | | | | | | | failed: not run |" in text
     assert "failed: no done_us line" in text
     assert "12 s in all with 3 ngspice processes at once" in text

@@ -140,12 +140,13 @@ def evaluate(folder):
     try:
         with open(os.path.join(folder, DECK_NAME)) as handle:
             params = deck_params(handle.read())
-        for name in ("det_offset", "os_lsb"):
+        for name in ("det_offset", "os_lsb", "os_release"):
             if name not in params:
                 raise RunError(f"deck lacks .param {name}")
         result["imbalance_db"] = params.get("imbalance_db")
         result["det_offset"] = params["det_offset"]
         result["os_lsb"] = params["os_lsb"]
+        result["os_release"] = params["os_release"]
         result["in_trim"] = in_trim_range(params["det_offset"], params["os_lsb"])
         result["balance_exact"], result["balance_code"] = balance(params)
         try:
@@ -162,7 +163,7 @@ def evaluate(folder):
         result["error"] = str(error)
         result["miss"] = True
         return result
-    result["residual"] = result["det_offset"] - result["os_lsb"]*(result["os"] - 16)
+    result["residual"] = result["det_offset"] - result["os_lsb"]*(result["os"] - 16 + result["os_release"])
     result["steps"] = result["code"] - result["balance_code"]
     result["miss"] = abs(result["steps"]) > MAX_STEPS
     return result

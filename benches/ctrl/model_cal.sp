@@ -15,11 +15,12 @@
 .param fcg=3.2e9
 .param fcs=2.8e9
 .param os_lsb=0.8e-3
+.param os_release=0.5
 .param ftone=400e6
 .csparam vdd={vdd}
 
 .model hl hydrant_lna vdd={vdd} g1={g1} rcg={rcg} acs={acs} code_ref={code_ref}
-+ dac_fixed={dac_fixed} gm_law={gm_law} fcg={fcg} fcs={fcs} os_lsb={os_lsb}
++ dac_fixed={dac_fixed} gm_law={gm_law} fcg={fcg} fcs={fcs} os_lsb={os_lsb} os_release={os_release}
 + imbalance_db={imbalance_db} det_offset={det_offset}
 
 * clock, enable and tone

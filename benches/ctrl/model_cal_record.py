@@ -11,7 +11,8 @@ import model_cal
 RESIDUAL_BINS = 4
 MODEL_PARAMS = [
     ("g1", "S", 1.0), ("rcg", "ohm", 1.0), ("acs", "", 1.0), ("code_ref", "", 1.0), ("dac_fixed", "", 1.0),
-    ("gm_law", "", 1.0), ("fcg", "GHz", 1e-9), ("fcs", "GHz", 1e-9), ("os_lsb", "mV", 1e3), ("ftone", "MHz", 1e-6),
+    ("gm_law", "", 1.0), ("fcg", "GHz", 1e-9), ("fcs", "GHz", 1e-9), ("os_lsb", "mV", 1e3), ("os_release", "", 1.0),
+    ("ftone", "MHz", 1e-6),
 ]
 
 
@@ -120,15 +121,17 @@ def record(command, commit, out, imbalances, offsets):
                      f"{statistics.median(timed):.1f} s), {sweep.get('seconds', float('nan')):.0f} s in all "
                      f"with {int(sweep.get('jobs', 0))} ngspice processes at once.")
 
-    # Split the misses inside the trim range by the comparator residual after zeroing
-    lines += ["", "Inside the trim range, by the comparator's residual offset after zeroing "
-              "(det_offset - os_lsb (os - 16), between 0 and one trim step):", "",
+    # Split the misses inside the trim range by the comparator's residue in the trim search
+    release = params["os_release"]
+    lines += ["", "Inside the trim range, by the comparator's residual offset in the trim search, "
+              f"det_offset - os_lsb (os - 16 + os_release), between {-release*lsb*1e3:+.2f} and "
+              f"{(1 - release)*lsb*1e3:+.2f} mV:", "",
               "| Residual (mV) | Runs | Misses |", "|---|---|---|"]
     width = lsb/RESIDUAL_BINS
     for index in range(RESIDUAL_BINS):
-        low, high = index*width, (index + 1)*width
+        low, high = (index - release*RESIDUAL_BINS)*width, (index + 1 - release*RESIDUAL_BINS)*width
         members = [r for r in inside if low < r["residual"] <= high + 1e-12]
-        lines.append(f"| {low*1e3:.2f} to {high*1e3:.2f} | {len(members)} | {sum(r['miss'] for r in members)} |")
+        lines.append(f"| {low*1e3:+.2f} to {high*1e3:+.2f} | {len(members)} | {sum(r['miss'] for r in members)} |")
 
     lines += ["", "## Misses", ""]
     if misses:
