@@ -159,3 +159,23 @@ One short note each, in the order met. Where a note gives a figure, it names the
   mismatch spread the code. Fix: the CS cascode change, replicas of 6 (CS) and 8 (CG)
   units, and the DAC re-centred; the code found is now 13-25 over the corners and
   crossings (the amplifier's own balance code).
+
+## Verilog-A model
+
+- **The model's calibration view lacked the outp detector's half trim step.** With the
+  zeroing residue left one-sided (0 to +0.8 mV), the controller around the model ended two
+  or three codes above the model's balance code in 85 of 900 cases inside the offset trim's
+  range (make model-cal at 64a3009). Fix: the comparator takes os_release (0.5) trim steps
+  off the outp side while the gates are released, as the product does.
+- **One offset-trim step is worth two to three trim-DAC steps, so the controller around the
+  model misses its balance code by two steps in 52 of 900 cases inside the trim's range**
+  (make model-cal at 033c050; 66 more beyond the range, where the trim cannot zero the
+  offset). Cause: at the -25 dBm tone the model's held difference moves 0.45 mV a code at
+  code 0, 0.30 mV at code 16 and 0.23 mV at code 31, against a 0.8 mV trim step. The
+  centred residue (-0.4 to +0.4 mV) is worth up to 1.7 codes, and the trim search, which
+  keeps the largest code that the comparator accepts, ends up to one code below the
+  crossing.
+  Every miss inside the range has a residue of -0.25 or -0.35 mV and ends two codes low.
+  Not fixed: an offset-trim step no larger than one code's held difference (about 0.25 mV)
+  is the fix that the model points to. The same cause stands behind the calibration
+  accuracy and tone-phase items of the pending list.
