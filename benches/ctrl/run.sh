@@ -1,13 +1,5 @@
 #!/bin/sh
-# Builds and runs the cal_ctrl self-checking bench and reset test in Icarus, then runs the
-# controller in d_cosim around the Verilog-A model, and prints
-#   failures = N            (tb_cal_ctrl: checks failed)
-#   unknown_outputs = N     (tb_cal_ctrl_reset: output bits X or Z after reset)
-#   model_cal_misses = N    (model_cal.py: runs ending more than one code from the model's
-#                            balance code, runs without a code included)
-# Exits non-zero if a tool fails, a bench prints no result or a model run gives no code.
-# ROOT: project root (default: two levels up); CTRL_BUILD: work folder for the runs
-# (default: signoff's run folder, else build/ctrl). Needs make all (build/cosim, build/model).
+# Controller benches
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
