@@ -15,7 +15,7 @@ COMMIT := git describe --always --dirty=' with uncommitted changes'
 
 MODEL := $(BUILD)/model/hydrant_lna.osdi
 
-.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal
+.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal model-sweep
 all: netlists cosim layout model
 
 include rtl/Makefile.inc
@@ -100,6 +100,17 @@ model-cal: all
 	-$(PYTHON) benches/ctrl/model_cal.py sweep --jobs 3 --out $(LONG)/model_cal
 	@mkdir -p doc/runs
 	$(PYTHON) benches/ctrl/model_cal_record.py "make model-cal" --commit "$$(cat $(LONG)/model_cal.commit)" $(LONG)/model_cal > doc/runs/model_cal.md
+
+# The model at every corner: IIP3 and gain against trim code and input level
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+model-sweep: all python
+	rm -rf $(LONG)/model
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/model.commit
+	-signoff sim signoff/hydrant_lna.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(LONG)/model
+	-$(PYTHON) -m hydrant.model sweep $(LONG)/model/sweep.csv $(MODEL_CORNERS:%=$(LONG)/model/spec/model/%)
+	@mkdir -p doc/runs
+	$(PYTHON) -m hydrant.model record $(LONG)/model/sweep.csv "make model-sweep" "$$(cat $(LONG)/model.commit)" > doc/runs/model_sweep.md
+	$(PYTHON) doc/plot_iip3.py $(LONG)/model/sweep.csv doc/iip3.png
 
 clean:
 	rm -rf $(BUILD)

@@ -334,7 +334,7 @@ wrdata model_va_tone2.txt v(rfin) v(outp) v(outn)
 
 
 SWEEP_CODES = tuple(range(32))
-SWEEP_DBM = (-45.0, -40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0, -5.0)
+SWEEP_DBM = (-45.0, -40.0, -35.0, -30.0, -25.0, -20.0, -15.0)
 
 
 def _model_deck(card, vdd, osdi, runs):
@@ -411,6 +411,51 @@ def sweep(folders, out_csv):
     return rows
 
 
+def record(csv_path, command, commit):
+    """The sweep as a markdown record: IIP3 and gain against trim code, and the output
+    fundamental and IM3 against input level at the balance code, at each corner."""
+    rows = [line.split(",") for line in open(csv_path).read().strip().split("\n")]
+    names, rows = rows[0], [dict(zip(rows[0], r)) for r in rows[1:]]
+    corners = list(dict.fromkeys(r["corner"] for r in rows))
+    lines = ["# Model sweep: IIP3 and gain against trim code and input level", "",
+             f"Made by `{command}` at commit {commit}. Each corner's model comes from that corner's `model` bench",
+             "(block runs on the extracted core with the rest on schematic). Tones at 2.40 and 2.41 GHz through",
+             "50 ohm; the input level is the available power of each tone; gain is at 2.45 GHz. The model's",
+             "paths are cubic fits from two levels at -30 and -20 dBm, so the level sweep stops at -15 dBm,",
+             "short of compression, where a cubic no longer describes the transistors.", ""]
+    failed = [r for r in rows if r["kind"] == "failed"]
+    for r in failed:
+        lines.append(f"- {r['corner']}: failed, {r['note']}")
+    if failed:
+        lines.append("")
+    good = [c for c in corners if c not in {r["corner"] for r in failed}]
+    codes = [r for r in rows if r["kind"] == "code"]
+    lines += ["## Against trim code (-30 dBm a tone)", "",
+              "| Code | " + " | ".join(f"{c} IIP3 (dBm) | {c} gain (dB)" for c in good) + " |",
+              "|---|" + "---|---|" * len(good)]
+    for code in sorted({int(r["code"]) for r in codes}):
+        cells = []
+        for c in good:
+            r = next(x for x in codes if x["corner"] == c and int(x["code"]) == code)
+            mark = " (balance)" if r["note"] else ""
+            cells += [f"{float(r['iip3_dbm']):.2f}{mark}", f"{float(r['gain_db']):.2f}"]
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    lines += ["", "## Against input level at the balance code", "",
+              "| Corner | Code | Level (dBm) | Fundamental (dBV) | IM3 (dBV) | IIP3 (dBm) |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        if r["kind"] == "level":
+            lines.append(f"| {r['corner']} | {r['code']} | {float(r['p_dbm']):.0f} | {float(r['fund_dbv']):.2f} | "
+                         f"{float(r['im3_dbv']):.2f} | {float(r['iip3_dbm']):.2f} |")
+    lines += ["", "## Summary", ""]
+    for c in good:
+        at = [r for r in codes if r["corner"] == c]
+        worst = min(at, key=lambda r: float(r["iip3_dbm"]))
+        balance = next(r for r in at if r["note"])
+        lines.append(f"- {c}: balance code {balance['code']}, IIP3 {float(balance['iip3_dbm']):.2f} dBm there; "
+                     f"least {float(worst['iip3_dbm']):.2f} dBm at code {worst['code']}.")
+    return "\n".join(lines) + "\n"
+
+
 def _keyvalues(path):
     """`name = number` lines of a bench's output."""
     values = {}
@@ -432,6 +477,9 @@ def main():
             print(f"model sweep: {row['corner']} failed: {row['note']}", file=sys.stderr)
         print(f"model sweep: {len(rows) - len(failed)} points, {len(failed)} corners failed, in {sys.argv[2]}")
         return 1 if failed or not rows else 0
+    if len(sys.argv) == 5 and sys.argv[1] == "record":
+        print(record(sys.argv[2], sys.argv[3], sys.argv[4]), end="")
+        return 0
     folder = os.environ.get("SIGNOFF_DIR")
     env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
            "root": os.path.abspath("."), "vdd": os.environ.get("SIGNOFF_VDD")}
