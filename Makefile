@@ -13,7 +13,7 @@ LONG := $(BUILD)/long
 RECORD := $(PYTHON) benches/long/record.py
 COMMIT := git describe --always --dirty=' with uncommitted changes'
 
-.PHONY: all netlists layout python sim test pytest signoff pending clean phases mismatch reenable crossings
+.PHONY: all netlists layout python sim test pytest signoff pending clean phases mismatch reenable crossings curves
 all: netlists cosim layout
 
 include rtl/Makefile.inc
@@ -82,6 +82,17 @@ crossings: all python
 	-signoff sim benches/long/long.toml s11 cal --corner x_ss_cold,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc -j $(JOBS) --out $(LONG)/crossings
 	@mkdir -p doc/runs
 	$(RECORD) crossings "make crossings" --commit "$$(cat $(LONG)/crossings.commit)" $(LONG)/crossings/spec > doc/runs/crossings.md
+
+# The rf and s11 benches at every sign-off corner: the datasheet's curves, and their record
+curves: all python
+	rm -rf $(LONG)/curves
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/curves.commit; date +%s > $(LONG)/curves.start
+	-signoff sim signoff/hydrant_lna.toml rf s11 --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out $(LONG)/curves
+	@mkdir -p doc/runs
+	$(RECORD) curves "make curves" --commit "$$(cat $(LONG)/curves.commit)" \
+	  --note "The simulations took $$(( ($$(date +%s) - $$(cat $(LONG)/curves.start) + 30) / 60 )) minutes on $(JOBS) cores." \
+	  $(LONG)/curves/spec > doc/runs/curves.md
+	$(PYTHON) doc/plot_curves.py $(LONG)/curves/spec doc/curves.png "make curves, started at commit $$(cat $(LONG)/curves.commit)"
 
 clean:
 	rm -rf $(BUILD)

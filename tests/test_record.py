@@ -77,3 +77,47 @@ def test_unknown_record_name_is_refused(tmp_path):
     print("record: an unknown record name is refused")
     with pytest.raises(SystemExit):
         record.main(["sweep", "make sweep", str(tmp_path)])
+
+
+def _corners(spec_folder, gains, s11s):
+    for corner, gain, s11 in zip(("tt", "ss_cold", "ss_hot", "ff_cold"), gains, s11s):
+        _run(spec_folder / "rf" / corner, {"gain_min_db": gain, "gain_2g45_db": gain + 0.5, "nf_db": 4.0,
+                                           "nf_0p4_db": 4.2}, deck_lines=["code_at_done = 16"])
+        _run(spec_folder / "s11" / corner, {"s11_max_db": s11, "s11_worst_code": 31, "cx_max_ff": 750})
+
+
+def test_curves_known_answer(tmp_path, capsys):
+    print("record: curves, code read from the deck's log and the worst of each figure")
+    spec_folder = tmp_path / "spec"
+    _corners(spec_folder, (14.7, 14.9, 13.4, 16.0), (-10.2, -10.2, -9.9, -10.4))
+    assert record.main(["curves", "make curves", "--commit", "abc1234", str(spec_folder)]) == 0
+    out = capsys.readouterr().out
+    assert "started at commit abc1234" in out
+    assert "| rf | ss_hot | 16 | 13.4 | 13.9 | 4 | 4.2 |  |  |  |" in out
+    assert "| s11 | ff_cold |  |  |  |  |  | -10.4 | 31 | 750 |" in out
+    assert "Least gain over 0.4-2.45 GHz: 13.40 dB at ss_hot (at least 12: met)." in out
+    assert "Greatest S11 over the band and codes 0, 16, 31: -9.90 dB at ss_hot (at most -8: met)." in out
+
+
+def test_curves_worst_both_orders(tmp_path, capsys):
+    print("record: curves, the worst corner found in either order")
+    for gains, s11s, gain_at, s11_at in (((11.5, 13.0, 14.0, 15.0), (-7.5, -9.0, -9.5, -10.0), "tt", "tt"),
+                                         ((15.0, 14.0, 13.0, 11.5), (-10.0, -9.5, -9.0, -7.5), "ff_cold", "ff_cold")):
+        spec_folder = tmp_path / f"spec_{gain_at}"
+        _corners(spec_folder, gains, s11s)
+        assert record.main(["curves", "make curves", str(spec_folder)]) == 0
+        out = capsys.readouterr().out
+        assert f"Least gain over 0.4-2.45 GHz: 11.50 dB at {gain_at} (at least 12: NOT MET)." in out
+        assert f"Greatest S11 over the band and codes 0, 16, 31: -7.50 dB at {s11_at} (at most -8: NOT MET)." in out
+
+
+def test_curves_failed_corner_is_named(tmp_path, capsys):
+    print("record: curves, a corner without figures is named under the table")
+    spec_folder = tmp_path / "spec"
+    _corners(spec_folder, (14.7, 14.9, 13.4, 16.0), (-10.2, -10.2, -9.9, -10.4))
+    broken = spec_folder / "rf" / "ss_hot"
+    (broken / "post.log").write_text("hydrant rf: rf_noise.txt: cannot read\n")
+    assert record.main(["curves", "make curves", str(spec_folder)]) == 0
+    out = capsys.readouterr().out
+    assert "| rf | ss_hot | failed: hydrant rf: rf_noise.txt: cannot read |" in out
+    assert "Least gain over 0.4-2.45 GHz: 14.70 dB at tt (at least 12: met); no figure at ss_hot." in out

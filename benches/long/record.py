@@ -18,17 +18,28 @@ COLUMNS = {
     "reenable": ["code", "os_code", "imbalance_db", "signed_db", "cal_time_us", "code_margin"],
     "crossings": ["s11_max_db", "cx_max_ff", "gain_min_db", "nf_db", "nf_0p4_db", "code", "os_code", "imbalance_db",
                   "code_margin", "cal_time_us"],
+    "curves": ["code_at_done", "gain_min_db", "gain_2g45_db", "nf_db", "nf_0p4_db", "s11_max_db", "s11_worst_code",
+               "cx_max_ff"],
 }
+
+# Curves: the sign-off corners, and each figure's worst over them with its limit
+CURVES_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CURVES_WORST = [
+    ("Least gain over 0.4-2.45 GHz", "rf", "gain_min_db", min, "at least", 12.0),
+    ("Greatest NF at 2.45 GHz", "rf", "nf_db", max, "at most", 5.0),
+    ("Greatest NF at 0.4 GHz (stretch)", "rf", "nf_0p4_db", max, "at most", 5.0),
+    ("Greatest S11 over the band and codes 0, 16, 31", "s11", "s11_max_db", max, "at most", -8.0),
+]
 
 # One trim code step at the outputs at tt, dB (0.065-0.080 over codes 14-19, .ac at 400 MHz on
 # the extracted core): the most that a calibrated part may lose against the untrimmed one
 CODE_STEP_DB = 0.07
 
 
-def figures_of(folder):
+def figures_of(folder, logs=("run.log", "post.log")):
     """Every `name = number` line that the deck and its post script printed in one run folder."""
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in logs:
         path = os.path.join(folder, log)
         if not os.path.exists(path):
             continue
@@ -101,6 +112,25 @@ def summary(name, rows):
             time = values.get("cal_time_us", float("nan"))
             lines.append(f"Second calibration: done {time:.3f} us after the second rise of en "
                          f"(at most 2.5: {'met' if time <= 2.5 else 'NOT MET'}), code {values.get('code', float('nan')):g}.")
+    if name == "curves":
+        lines += curves_summary(rows)
+    return lines
+
+
+def curves_summary(rows):
+    """The worst of each curves figure over the corners, and the corners that left no figure."""
+    lines = []
+    for label, bench, figure, pick, sense, limit in CURVES_WORST:
+        found = {case: values[figure] for run_bench, case, values, _ in rows
+                 if run_bench == bench and values is not None and figure in values}
+        missing = [corner for corner in CURVES_CORNERS if corner not in found]
+        if not found:
+            lines.append(f"{label}: no figure at any corner.")
+            continue
+        worst = pick(found, key=found.get)
+        held = found[worst] >= limit if sense == "at least" else found[worst] <= limit
+        lines.append(f"{label}: {found[worst]:.2f} dB at {worst} ({sense} {limit:g}: {'met' if held else 'NOT MET'})"
+                     + (f"; no figure at {', '.join(missing)}." if missing else "."))
     return lines
 
 
@@ -121,6 +151,9 @@ def main(argv=None):
             return 1
     for bench, case, folder in (run for spec in args.spec for run in run_folders(spec)):
         values = figures_of(folder)
+        # A deck's own lines (the rf bench's code) stand in no table when its post script failed.
+        if not figures_of(folder, logs=("post.log",)):
+            values = {}
         if not values:
             rows.append((bench, case, None, failure_of(folder)))
         else:

@@ -51,6 +51,7 @@ into `doc/runs/`:
 | `make mismatch` | the cal bench over 24 fixed-seed mismatch samples at tt and 8 at ss_cold |
 | `make reenable` | the cal bench at tt with en low for 100 ns in the middle of the trim search |
 | `make crossings` | the s11 and cal benches at the crossings of the ranges (slow and cold; fast and hot at 1.62 V; slow with low R and C, fast with high) |
+| `make curves` | the rf and s11 benches at the four sign-off corners; redraws the datasheet's gain, noise-figure and S11 curves (`doc/curves.png`) |
 
 You need these tools: xschem, ngspice 45 (with XSPICE, d_cosim and `vlnggen`), Verilator,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic and
