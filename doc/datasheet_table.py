@@ -121,6 +121,18 @@ def load_values(spec):
     return values
 
 
+def load_listed(spec):
+    """The first cells of the rows of a run's table.md: the rows that the run judged."""
+    path = os.path.join(spec, "table.md")
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as err:
+        raise Failed(f"{path}: cannot read ({err.strerror})") from err
+    if not lines or not lines[0].startswith("| Row | Limit |"):
+        raise Failed(f"{path}: no table of rows")
+    return [line for line in lines[2:] if line.startswith("| ")]
+
+
 def load_printed(spec, name, corners):
     """[(corner, value)] of a printed figure BENCH.NAME from the post logs of the corner runs."""
     bench, figure = name.split(".")
@@ -158,10 +170,11 @@ def spread(found):
 
 def table(specs, run, config):
     rows, corners, cornerless = load_config(config)
-    values, benches = {}, set()
+    values, benches, listed = {}, set(), []
     for spec in specs:
         for name, found in load_values(spec).items():
             values.setdefault(name, []).extend(found)
+        listed += load_listed(spec)
         benches |= {name for name in os.listdir(spec) if os.path.isdir(os.path.join(spec, name))}
         for name in PRINTED:
             values.setdefault(name, []).extend(load_printed(spec, name, corners))
@@ -179,10 +192,13 @@ def table(specs, run, config):
         bench = row["figure"].split(".")[0]
         label = LABELS.get(name, row.get("about", name))
         unit = row.get("unit", "")
+        # A row that the run judged without a value failed; one it left out was not run.
+        cell = (row.get("about") or name).replace("|", "\\|")
+        judged = name in PRINTED or any(line.startswith(f"| {cell} |") for line in listed)
         if values.get(name):
             cells = spread(values[name])
             print(f"datasheet_table: {name}: {len(values[name])} values", file=sys.stderr)
-        elif bench in benches:
+        elif bench in benches and judged:
             cells = ("failed in this run",) * 3
             print(f"datasheet_table: {name}: bench {bench} ran and gave no value", file=sys.stderr)
         else:

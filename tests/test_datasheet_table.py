@@ -47,6 +47,8 @@ def test_rows_without_values(capsys):
     assert _row(out, "IIP3, tones at 2.40 and 2.41 GHz")[1:4] == ["not in this run"] * 3
     assert _row(out, "Noise figure at 2.45 GHz")[1:4] == ["failed in this run"] * 3
     assert _row(out, "Controller bench, failed checks")[1:6] == ["not in this run"] * 3 + ["", "at most 0"]
+    # the cal bench ran, but without samples: its sample row was left out, not failed
+    assert _row(out, "Trim code, codes left to either end, mismatch samples")[1:4] == ["not in this run"] * 3
 
 
 def test_both_orders(tmp_path, capsys):
@@ -68,20 +70,29 @@ def test_two_folders(tmp_path, capsys):
     second.mkdir()
     (first / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,14.0,dB,schematic\n")
     (second / "values.csv").write_text("row,where,value,unit,netlist\ngain,ss_hot,12.5,dB,schematic\n")
+    for folder in (first, second):
+        shutil.copy(CASE / "spec" / "table.md", folder)
     code, out = _table([first, second], capsys)
     assert code == 0
     assert _row(out, "Voltage gain, least over 0.4-2.45 GHz")[1:4] == ["12.5", "14", "14"]
 
 
 def test_missing_or_garbled_fails(tmp_path, capsys):
-    print("datasheet_table: a missing or garbled values.csv fails")
+    print("datasheet_table: a missing or garbled values.csv or table.md fails")
     assert _table([tmp_path / "absent"], capsys)[0] == 1
+    for name, text in (("no_table", None), ("garbled_table", "Row, Limit\n")):
+        folder = tmp_path / name
+        shutil.copytree(CASE / "spec", folder)
+        (folder / "table.md").unlink()
+        if text is not None:
+            (folder / "table.md").write_text(text)
+        assert _table([folder], capsys)[0] == 1, name
     header = "row,where,value,unit,netlist\n"
     for name, text in (("empty", ""), ("header", "row,value\ngain,14\n"), ("word", header + "gain,tt,high,dB,schematic\n"),
                        ("short", header + "gain,tt,14.7\n"), ("nan", header + "gain,tt,nan,dB,schematic\n"),
                        ("bare", header)):
         folder = tmp_path / name
-        folder.mkdir()
+        shutil.copytree(CASE / "spec", folder)
         (folder / "values.csv").write_text(text)
         assert _table([folder], capsys)[0] == 1, name
 

@@ -48,3 +48,9 @@ figure = "cal.imbalance_db"
 max = 1.0
 unit = "dB"
 samples = 2
+
+[[spec]]
+name = "code_margin_mismatch"
+figure = "cal.code_margin"
+min = 3
+samples = 2
