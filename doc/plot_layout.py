@@ -44,7 +44,7 @@ def main():
 
     # Save the picture
     view.zoom_fit()
-    view.save_image(png, 900, 860)
+    view.save_image(png, 760, 726)
     print(f"plot_layout: wrote {png}")
 
 
