@@ -203,7 +203,7 @@ def table(specs, run, config):
             print(f"datasheet_table: {name}: bench {bench} ran and gave no value", file=sys.stderr)
         else:
             cells = ("not in this run",) * 3
-            print(f"datasheet_table: {name}: bench {bench} not in this run", file=sys.stderr)
+            print(f"datasheet_table: {name}: not in this run", file=sys.stderr)
         lines.append(f"| {label} | {' | '.join(cells)} | {unit} | {limit(row, cornerless)} | {SOURCES.get(bench, bench)} |")
     lines += ["", END]
     return "\n".join(lines)
