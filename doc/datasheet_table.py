@@ -204,7 +204,8 @@ def table(specs, run, config):
         else:
             cells = ("not in this run",) * 3
             print(f"datasheet_table: {name}: not in this run", file=sys.stderr)
-        lines.append(f"| {label} | {' | '.join(cells)} | {unit} | {limit(row, cornerless)} | {SOURCES.get(bench, bench)} |")
+        source = SOURCES.get(bench, bench)
+        lines.append(f"| {label} | {' | '.join(cells)} | {unit} | {limit(row, cornerless)} | {source} |")
     lines += ["", END]
     return "\n".join(lines)
 

@@ -37,7 +37,8 @@ def test_known_answer(capsys):
     # printed codes come from the corner folders only, not from the samples
     assert _row(out, "Trim code found")[1:4] == ["16", "16", "22"]
     assert _row(out, "Offset-trim code found")[1:4] == ["15", "15", "16"]
-    assert _row(out, "A printed figure with no short name")[1:7] == ["7", "no tt value", "7", "", "printed", "whole circuit"]
+    assert _row(out, "A printed figure with no short name")[1:7] == ["7", "no tt value", "7", "", "printed",
+                                                                     "whole circuit"]
 
 
 def test_rows_without_values(capsys):
@@ -88,9 +89,9 @@ def test_missing_or_garbled_fails(tmp_path, capsys):
             (folder / "table.md").write_text(text)
         assert _table([folder], capsys)[0] == 1, name
     header = "row,where,value,unit,netlist\n"
-    for name, text in (("empty", ""), ("header", "row,value\ngain,14\n"), ("word", header + "gain,tt,high,dB,schematic\n"),
-                       ("short", header + "gain,tt,14.7\n"), ("nan", header + "gain,tt,nan,dB,schematic\n"),
-                       ("bare", header)):
+    for name, text in (("empty", ""), ("header", "row,value\ngain,14\n"),
+                       ("word", header + "gain,tt,high,dB,schematic\n"), ("short", header + "gain,tt,14.7\n"),
+                       ("nan", header + "gain,tt,nan,dB,schematic\n"), ("bare", header)):
         folder = tmp_path / name
         shutil.copytree(CASE / "spec", folder)
         (folder / "values.csv").write_text(text)

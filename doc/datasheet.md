@@ -111,8 +111,8 @@ Each output drives a source-follower peak detector, and the StrongARM comparator
 the two held voltages at each strobe. An offset between the detectors, or in the
 comparator, would shift the balance point, so the controller first zeroes it. With both
 detector gates clamped to their bias, it searches the 5-bit offset trim in the gate bias
-of the `outp` detector until the held difference is as close to zero as the trim step
-allows. The `outn` detector's trim is fixed at mid code. The controller then searches the
+of the `outp` detector until the comparator sees the two held voltages as equal to within
+one trim step. The `outn` detector's trim is fixed at mid code. The controller then searches the
 5-bit trim code from 10000, keeping each trial bit when the `outp` amplitude is the
 greater, because more CS current raises the `outn` amplitude.
 
@@ -193,9 +193,9 @@ not in these runs.
 Gain and noise figure after calibration, and S11 (the greatest of trim codes 0, 16 and
 31 at each frequency), against frequency at the four corners, on the extracted core.
 `curves.png` is drawn by `doc/plot_curves.py` from the `make curves` run started at
-commit f03fef2, and the long-run record of `make curves` lists that run's figures. The Touchstone file
-`hydrant_lna_tt_code16.s2p` holds S11 and S21 at tt and code 16, as the s11 testbench's
-post script wrote it in the same run; its comment lines define S21.
+commit f03fef2, and the long-run record of `make curves` lists that run's figures. The
+Touchstone file `hydrant_lna_tt_code16.s2p` holds S11 and S21 at tt and code 16, as the
+s11 testbench's post script wrote it in the same run; its comment lines define S21.
 
 ![Calibration transient at tt](cal.png)
 
