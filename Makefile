@@ -15,7 +15,7 @@ COMMIT := git describe --always --dirty=' with uncommitted changes'
 
 MODEL := $(BUILD)/model/hydrant_lna.osdi
 
-.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal model-sweep
+.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal model-sweep curves
 all: netlists cosim layout model
 
 include rtl/Makefile.inc
@@ -111,6 +111,17 @@ model-sweep: all python
 	@mkdir -p doc/runs
 	$(PYTHON) -m hydrant.model record $(LONG)/model/sweep.csv "make model-sweep" "$$(cat $(LONG)/model.commit)" > doc/runs/model_sweep.md
 	$(PYTHON) doc/plot_iip3.py $(LONG)/model/sweep.csv doc/iip3.png
+
+# The rf and s11 benches at every sign-off corner: the datasheet's curves, and their record
+curves: all python
+	rm -rf $(LONG)/curves
+	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/curves.commit; date +%s > $(LONG)/curves.start
+	-signoff sim signoff/hydrant_lna.toml rf s11 --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out $(LONG)/curves
+	@mkdir -p doc/runs
+	$(RECORD) curves "make curves" --commit "$$(cat $(LONG)/curves.commit)" \
+	  --note "The simulations took $$(( ($$(date +%s) - $$(cat $(LONG)/curves.start) + 30) / 60 )) minutes on $(JOBS) cores." \
+	  $(LONG)/curves/spec > doc/runs/curves.md
+	$(PYTHON) doc/plot_curves.py $(LONG)/curves/spec doc/curves.png "make curves, started at commit $$(cat $(LONG)/curves.commit)"
 
 clean:
 	rm -rf $(BUILD)
