@@ -179,3 +179,14 @@ One short note each, in the order met. Where a note gives a figure, it names the
   Not fixed: an offset-trim step no larger than one code's held difference (about 0.25 mV)
   is the fix that the model points to. The same cause stands behind the calibration
   accuracy and tone-phase items of the pending list.
+- **The first planted faults meant to move a model figure were not caught.** Six designer's
+  slips were tried on copies at the four corners (model bench at 7b40288 and 061faa4): trim
+  DAC bits 2 and 4 swapped, bit 0 and bit 4 arrays swapped, bit 4's switch driven by the
+  wrong polarity, the CS cascode gate on the CG cascode bias or on the CS gate bias, and the
+  cascode-gate decoupling capacitor CCASS or CBCG left out. Each moved the model's
+  parameters and balance code, but the model followed the transistors within 0.16 to 0.50 dB
+  at 2.45 GHz, and IIP3 stayed at -2.9 dBm or above against the -10 dBm limit. Cause: the
+  model is characterised from the very circuit under the fault, so only a slip outside its
+  equations shows, and IIP3 has about 12 dB of margin. Fix: the planted fault is RCASS
+  entered 6.2 um long for 16.2 um, which puts the CS device at the edge of triode, where its
+  gain and pole depend on the code; model_gain reads 0.76 dB at ss_hot.
