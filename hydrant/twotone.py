@@ -81,10 +81,10 @@ def iip3_dbm(p_in_dbm, fund, im3):
     """IIP3 (dBm) from input levels p_in_dbm (available power of each tone, dBm) and the
     output fundamental and third-order amplitudes at each level.
 
-    One level gives P_in + 20 log10(fund / im3) / 2. Several levels are fitted with a line
-    of slope 1 through the fundamentals and one of slope 3 through the products (in dB),
-    and their crossing is returned, with the free least-squares slopes of both, which lie
-    near 1 and 3 only when the levels are on the small-signal slopes.
+    One level gives P_in + 20 log10(fund / im3) / 2, and no slopes. Several levels are
+    fitted with a line of slope 1 through the fundamentals and one of slope 3 through the
+    products (in dB), and their crossing is returned, with the free least-squares slopes of
+    both, which lie near 1 and 3 only when the levels are on the small-signal slopes.
     """
     p = np.atleast_1d(np.asarray(p_in_dbm, dtype=float))
     a_fund = np.atleast_1d(np.asarray(fund, dtype=float))
