@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import noise, tone, wave
+from . import noise, tone, twotone, wave
 
 CODES = (0, 8, 16, 24, 31)
 CODE_REF = 16
@@ -361,12 +361,9 @@ def _model_deck(card, vdd, osdi, runs):
 def _two_tone(path, p_dbm):
     """Fundamental and IM3 (worse side) of the differential output, and the IIP3 they give."""
     tw = wave.read(path, names=["time", "v(outp)", "v(outn)"], complex=False)
-    out = tw["v(outp)"] - tw["v(outn)"]
-    amp = {f: abs(tone.phasor(tw["time"], out, f, TWOTONE_SETTLE, round(f * TWOTONE_WINDOW)))
-           for f in (2 * F1 - F2, F1, F2, 2 * F2 - F1)}
-    fund = min(amp[F1], amp[F2])
-    im3 = max(amp[2 * F1 - F2], amp[2 * F2 - F1])
-    return fund, im3, iip3_dbm(p_dbm, fund, im3)
+    out = twotone.im3(tw["time"], tw["v(outp)"] - tw["v(outn)"], F1, F2, TWOTONE_SETTLE,
+                      TWOTONE_SETTLE + TWOTONE_WINDOW)
+    return out["fund"], out["im3"], iip3_dbm(p_dbm, out["fund"], out["im3"])
 
 
 def sweep(folders, out_csv):

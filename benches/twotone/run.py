@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from hydrant import tone, twotone, wave  # noqa: E402
+from hydrant import model, tone, twotone, wave  # noqa: E402
 
 CAL_TONE = 400e6
 CODES = range(32)
@@ -49,7 +49,7 @@ class Failed(Exception):
 
 def environment():
     """Run folder, header and netlist of this corner from signoff."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise Failed(f"{', '.join(missing)} not set: run through signoff")
@@ -229,7 +229,20 @@ def run():
         raise Failed(f"the numerical floor ({floor_dbc:.1f} dBc on resistors) is less than "
                      f"{MIN_FLOOR_MARGIN_DB:g} dB below the smallest product ({least_dbc:.1f} dBc)")
 
+    # characterise the model here and run it at the same code
+    began = time.monotonic()
+    env = {"header": header, "netlist": netlist, "root": str(ROOT), "vdd": float(os.environ["SIGNOFF_VDD"]),
+           "osdi": str(ROOT / "build" / "model" / "hydrant_lna.osdi")}
+    try:
+        params, _ = model.characterise(str(folder), env)
+        modelled = model.run_model(str(folder), env, params, code)
+    except model.Failed as err:
+        raise Failed(f"model: {err}") from err
+    print(f"twotone: model IIP3 {modelled['iip3_1_dbm']:.2f} dBm at code {code} "
+          f"({time.monotonic() - began:.0f} s)", file=sys.stderr)
+
     return {"code": code, "imbalance_400m_db": imbalance, "iip3_dbm": fit.iip3_dbm,
+            "model_iip3_dbm": modelled["iip3_1_dbm"], "iip3_error_db": abs(fit.iip3_dbm - modelled["iip3_1_dbm"]),
             "slope_fund": fit.slope_fund, "slope_im3": fit.slope_im3} | levels | {
             "floor_dbc": floor_dbc, "floor_margin_db": least_dbc - floor_dbc}
 

@@ -135,8 +135,9 @@ The figures come from three kinds of simulation, named in the Source column:
   cells on their schematics (the rf and s11 testbenches);
 - whole circuit: `hydrant_lna` on transistors, with the extracted core, the kit's
   sky130_fd_sc_hd buffers and `cal_ctrl` in d_cosim through Verilator (the cal testbench);
-- model: the Verilog-A model of the amplifier (IIP3 and the model's gain), which is not
-  built yet.
+- model: the Verilog-A model of the amplifier (`model/hydrant_lna.va`), characterised at
+  each corner from block runs on the extracted core and the other cells' schematics, and
+  run at its own balance code (IIP3 and the model's gain).
 
 The controller rows come from its RTL testbenches in Icarus and from the kit's stock
 OpenROAD flow. Min and Max are taken over the corners that the run simulated (and over the
@@ -205,7 +206,16 @@ difference v(holdp) - v(holdn) with its value at each comparator strobe, and `en
 the tt run folder of `signoff sim signoff/hydrant_lna.toml cal --corner tt --samples 0`
 at commit f03fef2.
 
-IIP3 curve: to come with the model
+![IIP3 of the model against trim code and input level](iip3.png)
+
+IIP3 of the Verilog-A model at each corner against the trim code at -30 dBm a tone (the dot
+marks the model's own balance code), and the output fundamental and third-order product
+against the input level at that code. The model's paths are cubic fits, so the level sweep
+stops at -15 dBm, short of compression. `iip3.png` is drawn by `doc/plot_iip3.py` from the
+`make model-sweep` run recorded in `doc/runs/model_sweep.md`. IIP3 barely moves with the
+code (at most 1.6 dB over the whole DAC, at tt): the third-order products come
+mostly from each path's own output side and the CS device, not from the input node, whose
+part the balance cancels.
 
 ![Layout of lna_core](lna_core_layout.png)
 
