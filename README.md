@@ -10,7 +10,8 @@ When you raise `en`, a SAR controller (SystemVerilog, run in ngspice through d_c
 Verilator) first zeroes the offset of a pair of source-follower peak detectors and their
 StrongARM comparator with a 5-bit trim, then searches a 5-bit current DAC on the CS bias
 until the two output amplitudes at a 400 MHz test tone are equal, and powers the detectors
-down. Calibration takes 47 clock cycles (2.35 us at 20 MHz).
+down. Calibration takes 47 clock cycles: done rises on the 47th clock edge after en, 2.30
+to 2.35 us at 20 MHz (2.326 us in the benches).
 
 ```
  rfin ─┬─ Cin ─ X ─────────── lna_core: CG ─ cascode ─ R_CG ─────────── outp ──┬─ 200 fF
@@ -138,6 +139,45 @@ What you should know about these margins:
 The long runs (tone phases, mismatch, re-enable, crossings) are recorded in `doc/runs/`, and
 `doc/design_review.rst` names the run that covers each review finding.
 
+## Verilog-A model
+
+`model/hydrant_lna.va` is the behavioural model of the amplifier. `make model` compiles it
+with OpenVAF into `build/model/hydrant_lna.osdi`, which ngspice loads with `pre_osdi`. It
+is continuous-time only, so the trim code is a static input (the code pins read as levels).
+
+| Part | Equation | Parameters |
+|---|---|---|
+| Input | i = g1 v + g3 v^3, beside cin | g1, g3, cin |
+| CG path | outp = vcm + rcg i + b3cg v^3, through one pole | rcg, b3cg, fcg |
+| CS path | outn = vcm - (gcs v + a3cs (gcs/acs) v^3), through one pole | acs, gm_law, a3cs, fcs |
+| CS gain | gcs = acs ((31 + code)/(31 + 16))^gm_law, since the CS bias is 31 + code DAC steps | code_ref, dac_fixed |
+| Noise | white noise at each output | ncg, ncs |
+| Calibration view | detected amplitude of each path, a smooth comparator, the offset trim | imbalance_db, det_offset, os_lsb, os_release |
+
+Because the CG current flows both into the input and to `outp`, the distortion of the input
+node reaches the two outputs as the paths are balanced, and cancels there as it does in the
+circuit.
+
+The `model` bench (`python3 -m hydrant.model`) characterises the model at each corner from
+block runs through signoff's header and netlist, so the core is the extracted one:
+
+1. .ac at codes 0, 8, 16, 24 and 31 gives the input admittance, each path's gain and pole,
+   and the CS gain law;
+2. the model's balance code is where the two paths are equal at 400 MHz, as the calibration
+   balances them;
+3. at that code, .noise splits the output noise at 2.45 GHz between the paths, and
+   single-tone transients at 2.4 GHz at -30 and -20 dBm give the cubic terms from each
+   path's compression;
+4. the model then runs at that code: its gain at 2.45 GHz against the transistors'
+   (`model.gain_error_db`), and two tones at 2.40 and 2.41 GHz at -30 dBm a tone
+   (`model.iip3_dbm`).
+
+The `twotone` bench runs the same two tones on the transistors at tt at three levels and
+prints the difference from the model's IIP3 at the same code. `make model-sweep` records
+the model's IIP3 and gain over every code and over input level at each corner
+(`doc/runs/model_sweep.md`, `doc/iip3.png`), and `make model-cal` runs the controller around
+the model over a grid of path imbalances and detector offsets (`doc/runs/model_cal.md`).
+
 ## Drawn core
 
 ![lna_core layout](doc/lna_core_layout.png)
@@ -169,11 +209,13 @@ matches this netlist against the schematic, and its capacitance equals Magic's o
 - `spice/`: the hand-written levels above them
 - `layout/`: the drawn core (`lna_core.tcl`, Magic's device generators) and its merged
   extraction (`lna_core_extract.tcl`, `merge_devices.py`)
-- `rtl/`: the controller and its d_cosim wrapper; `benches/ctrl/`: its self-checking bench
-  and reset test; `flow/`: the controller through the kit's stock OpenROAD flow
-- `benches/`: ngspice decks `cal`, `s11`, `rf`, `core`; `benches/blocks/`: block benches;
+- `rtl/`: the controller and its d_cosim wrapper; `benches/ctrl/`: its self-checking bench,
+  reset test and the calibration around the model; `flow/`: the controller through the kit's stock OpenROAD flow
+- `benches/`: ngspice decks `cal`, `s11`, `rf`, `core`, the `twotone` bench; `benches/blocks/`: block benches;
   `benches/long/`: the long runs' configuration and recorder
-- `hydrant/`: the measurement package (tone phasors, S11, gain, noise figure, noise budget)
+- `model/`: the Verilog-A model; `hydrant/model.py` characterises and runs it
+- `hydrant/`: the measurement package (tone phasors, S11, gain, noise figure, noise budget,
+  two-tone IM3)
 - `signoff/`: the sign-off configurations, the locked limits and the pending list
 - `tests/`: pytest tests, test inputs (`tests/cases/`), planted faults (`tests/faults/`)
 - `doc/`: `design_review.rst` (every review finding, its fix and the run that covers it),
