@@ -4,7 +4,7 @@
 
 .param tone_phase=0
 .param en_drop=10u
-* Stop 0.77 us after done: the after-done window holds about 220 tone periods.
+* Stop 0.77 us after done: the after-done window holds about 230 tone periods.
 .param tstop=3.2u
 .csparam tstop={tstop}
 
