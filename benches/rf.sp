@@ -51,7 +51,7 @@ set filetype=ascii
 save v(vdd) v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 * Step at most 100 ps, 25 points a tone period: at tt every figure equals the 50 ps run's
 * within 0.002 dB and 0.03 mV, in half the time.
-tran 100p 2.9u 0 100p
+tran 100p 2.75u 0 100p
 let vhalf = 0.5*v(vdd)
 meas tran t_en when v(en)=vhalf rise=1
 meas tran t_done when v(done)=vhalf rise=1
