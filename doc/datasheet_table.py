@@ -41,6 +41,7 @@ LABELS = {
     "os_margin_mismatch": "Offset-trim code, codes left to either end, mismatch samples",
     "ctrl_failures": "Controller bench, failed checks",
     "ctrl_unknowns": "Controller reset test, unknown outputs",
+    "model_cal": "Controller around the model, runs ending more than one code off",
     "flow_violations": "Controller layout, routing DRC and antenna violations",
     "flow_setup_slow": "Controller setup slack, slow corner",
     "flow_hold_slow": "Controller hold slack, slow corner",
