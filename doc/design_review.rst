@@ -5,7 +5,9 @@ This table keeps every fault that a review of hydrant-lna found, with its failin
 its severity, the fix (or the reason for none) and the test or run that covers it. The
 plan was reviewed before the first circuit (DR1-DR9), read again (R2-1 to R2-3), the
 first circuit was reviewed by runs at further corners, tone phases and mismatch draws
-(C1-C9), and the changes that followed were reviewed before they were built (P1 onward).
+(C1-C9), the changes that followed were reviewed before they were built (P1-P5), and
+the six-bit offset-trim attempt was reviewed before it was measured (O1-O6; its block
+bench found O7).
 Severity is serious where a binding row could fail or the calibration could end wrong,
 moderate where a margin or a target was lost, and minor otherwise.
 
@@ -28,6 +30,12 @@ Block runs
    The detector and comparator block benches (benches/blocks/) and the amplifier's rf,
    s11 and headroom benches were run while the changes were made, at the commits named in
    each row.
+R5
+   ``.ci/run`` on a clean clone of commit 9057f4f (3601 s): ``signoff run`` on both
+   configurations, with the model, twotone and model-moving fault.
+Branch ostrim
+   The six-bit offset trim at 042f285 (not in this release): pkdet_tb at tt and ss 85 C, the
+   cal bench at the four corners with ``--samples 0``, and ``make phases``.
 Long runs
    ``make phases``, ``make mismatch``, ``make reenable`` and ``make crossings``, recorded in
    doc/runs/ with their commit.
@@ -271,4 +279,40 @@ Long runs
      - minor
      - Headroom at every code, every corner and crossing.
      - benches/blocks/headroom.sp over the four corners and four crossings at codes 0, 16,
-       31, commit 1b7a782 (DR9): least 68.5 mV, at ss_cold.
+       31, commit 1b7a782 (DR9): least 68.5 mV, at ss_cold; again after its port fix, on
+       9057f4f's circuit: least 68.5 mV at ss_cold, code 31.
+   * - O1
+     - The first zero strobe, taken while the bias still settles after en, errs by more than one LSB of a six-bit trim (about -0.45 mV at tt), so a part near the MSB decision ends 0.6 mV off.
+     - moderate
+     - Not fixed: a repeated or later first zero strobe is the next step; one spare cycle is left before 2.5 us.
+     - Branch ostrim: two of eight tone phases worse than untrimmed by 0.079 dB (signoff/pending, cal_accuracy).
+   * - O2
+     - A finer offset step alone cannot bring the tone-phase spread to one code: with the offset code fixed the trim code still moved by two.
+     - moderate
+     - Not fixed; the trim search's own phase dependence needs its own change.
+     - Branch ostrim make phases: codes 16-18 (signoff/pending, tone_phase).
+   * - O3
+     - Half and quarter trim units made by doubling the length do not scale over corners (0.54 and 0.28 of a unit at tt, 0.65 and 0.37 at ss -20 C), so the centring step turns one-sided at ss_cold.
+     - moderate
+     - Not adopted: taps of the trim resistor for the half and quarter steps.
+     - Operating-point run of the trim units at tt and ss -20 C; the six-bit trim is not in this release.
+   * - O4
+     - One unit's mismatch (W=0.42 L=2) makes the 31-to-32 step of a six-bit trim 0.6 to 1.4 LSB in sigma, at the code where the nominal zeroing lands.
+     - moderate (estimate)
+     - Not adopted; larger units or a redundant decision if the six-bit trim returns.
+     - Estimate from the kit's mismatch parameters; no mismatch run on the branch.
+   * - O5
+     - Six zeroing bits leave one cycle of the 2.5 us budget (about 2.451 us with en just after a clock edge).
+     - moderate
+     - Recorded: no further cycle fits without shortening another phase.
+     - Branch ostrim cal bench: 2.4255-2.4257 us at the bench's en phase.
+   * - O6
+     - The six-bit lna_analog takes a pin more, and the twotone and model benches written meanwhile instantiate the five-bit one.
+     - moderate
+     - Not merged; a later merge must update every instance.
+     - Read of the branch against main.
+   * - O7
+     - The large offset-trim bits weigh less than their unit counts (the 16-unit bit gives 15.4 units at tt), so the 31-to-32 step is 0.10 mV at tt and 0.02 mV at ss 85 C.
+     - serious for the attempt
+     - Not adopted: switches sized to each bit's current.
+     - Branch ostrim pkdet_tb (doc/failures.md).

@@ -66,32 +66,35 @@ prints.
 
 ## Results
 
-These figures come from the CI run of `.ci/run` on a clean clone of commit e5feb34
-(2026-12-22, 2808 s on 8 cores). `signoff run signoff/hydrant_lna.toml` ended SIGNOFF OPEN:
-21 of its 23 binding items are met, both planted faults are caught, and the two rows that
-wait for the Verilog-A model (iip3, model_gain) stand in `signoff/pending`. `signoff run
-signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and LVS, meets
-core_gain at every corner, and its planted layout fault is caught.
+These figures come from the CI run of `.ci/run` on a clean clone of commit 9057f4f
+(2026-12-22, 3601 s on 8 cores, which other simulations shared for most of the run).
+`signoff run signoff/hydrant_lna.toml` ended SIGNOFF OPEN: every row of the specification
+is met, IIP3 and the model's gain included, and the three planted faults are caught
+(cin_multiplier by s11, cs_cascode_bias by model_gain, trim_polarity by the controller
+bench). The one item open is the project's own row model_cal, listed in `signoff/pending`.
+`signoff run signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and
+LVS, meets core_gain at every corner, and its planted layout fault is caught.
 
-The gain, S11 and noise-figure rows run on the extracted core (C only), with the rest of
-the amplifier on its schematics, so signoff marks them "met on the schematic". The other
-rows run the whole circuit on transistors, with the extracted core inside it. Worst is
-over the corners tt, ss_cold, ss_hot and ff_cold, and over eight fixed-seed mismatch
-samples at tt where a row has them.
+The gain, S11 and noise-figure rows and the model bench run on the extracted core (C only),
+with the rest of the amplifier on its schematics, so signoff marks them "met on the
+schematic". The cal rows run the whole circuit on transistors, with the extracted core
+inside it. Worst is over the corners tt, ss_cold, ss_hot and ff_cold, and over eight
+fixed-seed mismatch samples at tt where a row has them. The table is signoff's own
+`spec/table.md` of that run, copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, after calibration (extracted core) | at least 12 | 13.429 | dB | ss_hot | 13.429 | 15.951 | met on the schematic |
 | S11, greatest over 0.4-2.45 GHz and over trim codes (extracted core) | at most -8 | -9.8887 | dB | ss_hot | -10.406 | -9.8887 | met on the schematic |
 | Noise figure at 2.45 GHz from .noise, after calibration (extracted core) | at most 5 | 4.9044 | dB | ss_hot | 2.9161 | 4.9044 | met on the schematic |
-| Path imbalance \|CG/CS amplitude\| at the 400 MHz tone after calibration (transistors, whole circuit) | at most 1 | 0.14784 | dB | tt | 0.020368 | 0.14784 | met on the schematic |
-| Path imbalance after calibration, eight fixed-seed mismatch samples at typical (transistors, whole circuit) | at most 1 | 0.30041 | dB | tt sample 3 | 0.0030828 | 0.30041 | met on the schematic |
+| Path imbalance \|CG/CS amplitude\| at the 400 MHz tone after calibration (transistors, whole circuit) | at most 1 | 0.14842 | dB | tt | 0.020504 | 0.14842 | met on the schematic |
+| Path imbalance after calibration, eight fixed-seed mismatch samples at typical (transistors, whole circuit) | at most 1 | 0.2998 | dB | tt sample 3 | 0.0036171 | 0.2998 | met on the schematic |
 | Calibration done, from enable to the done flag (transistors, whole circuit with its controller) | at most 2.5 | 2.3257 | us | ss_cold | 2.3255 | 2.3257 | met on the schematic |
-| IIP3, tones at 2.40 and 2.41 GHz, after calibration (model) | at least -10 |  | dBm |  |  |  | not measured |
-| Supply power with calibration finished and the detectors powered down (transistors) | at most 20 | 16.332 | mW | tt | 16.332 | 16.332 | met on the schematic |
-| Model gain against the extracted transistors at 2.45 GHz, absolute difference (model and extracted core) | at most 0.5 |  | dB |  |  |  | not measured |
+| IIP3, tones at 2.40 and 2.41 GHz, after calibration (model) | at least -10 | 2.4646 | dBm | ss_hot | 2.4646 | 5.0894 | met on the schematic |
+| Supply power with calibration finished and the detectors powered down (transistors) | at most 20 | 16.334 | mW | tt | 16.334 | 16.334 | met on the schematic |
+| Model gain against the extracted transistors at 2.45 GHz, absolute difference (model and extracted core) | at most 0.5 | 0.14914 | dB | ss_cold | 0.013136 | 0.14914 | met on the schematic |
 | Whole circuit calibrates and amplifies: differential gain at the 400 MHz tone after done (transistors) | at least 12 | 19.82 | dB | tt | 19.82 | 19.82 | met on the schematic |
-| Whole circuit calibrates and amplifies at every corner: gain at the 400 MHz tone after done (transistors) | at least 12 | 17.812 | dB | ss_hot | 17.812 | 21.606 | met on the schematic |
+| Whole circuit calibrates and amplifies at every corner: gain at the 400 MHz tone after done (transistors) | at least 12 | 17.813 | dB | ss_hot | 17.813 | 21.606 | met on the schematic |
 | Controller self-checking bench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow: routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -100,14 +103,15 @@ samples at tt where a row has them.
 | Controller setup slack at the fast corner, 5% derate | at least 0 | 4.9657 | ns | tt | 4.9657 | 4.9657 | met |
 | Controller hold slack at the fast corner, 5% derate | at least 0 | 0.1469 | ns | tt | 0.1469 | 0.1469 | met |
 | Noise figure at 2.45 GHz, stretch (extracted core, typical) | at most 4 | 3.8348 | dB | tt | 3.8348 | 3.8348 | met on the schematic (stretch) |
-| IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 |  | dB |  |  |  | not measured (stretch) |
+| IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 | 0.74301 | dB | tt | 0.74301 | 0.74301 | met on the schematic (stretch) |
 | Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.068459 | dB | tt | 0.068459 | 0.41415 | measured on the schematic (stretch) |
 | Noise figure from the noise-factor budget in Python, beside the .noise result (printed) | no limit | 3.5545 | dB | tt | 2.8593 | 4.4151 | measured on the schematic (stretch) |
 | Trim code found, codes left to either end of the DAC (transistors, whole circuit) | at least 3 | 9 |  | ss_hot | 9 | 15 | met on the schematic |
 | Trim code found, codes left to either end of the DAC, eight fixed-seed mismatch samples at typical | at least 3 | 6 |  | tt sample 3 | 6 | 15 | met on the schematic |
 | Offset trim code found, codes left to either end of the trim (transistors, whole circuit) | at least 1 | 15 |  | tt | 15 | 15 | met on the schematic |
 | Offset trim code found, codes left to either end, eight fixed-seed mismatch samples at typical | at least 1 | 7 |  | tt sample 1 | 7 | 15 | met on the schematic |
-| Path imbalance after calibration with the test tone at 135 degrees against the clock (transistors, whole circuit) | at most 1 | 0.062684 | dB | tt tone_phase=135 | 0.062684 | 0.062684 | met on the schematic |
+| Path imbalance after calibration with the test tone at 135 degrees against the clock (transistors, whole circuit) | at most 1 | 0.062117 | dB | tt tone_phase=135 | 0.062117 | 0.062117 | met on the schematic |
+| Controller in d_cosim around the Verilog-A model: runs ending more than one code from the model's balance code, over ten path imbalances and detector offsets | at most 0 | 1 |  | tt | 1 | 1 | missed |
 | Noise figure at 0.4 GHz, for the 402 MHz implant links (printed) | at most 5 | 5.0445 | dB | ss_hot | 3.3094 | 5.0445 | missed on the schematic (stretch) |
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
@@ -116,6 +120,9 @@ samples at tt where a row has them.
 | Offset trim code found | 16 | 15 | 16 | 15 |
 | NF at 0.4 GHz, extracted core (dB) | 4.07 | 3.47 | 5.04 | 3.31 |
 | Capacitance at X, extracted core, worst code (fF) | 752 | 768 | 737 | 771 |
+| Model's balance code | 20 | 17 | 27 | 21 |
+| Model IIP3 at that code (dBm) | 4.80 | 3.26 | 2.46 | 5.09 |
+| Model gain error at 2.45 GHz (dB) | 0.052 | 0.149 | 0.013 | 0.055 |
 
 The drawn core alone (`signoff/lna_core.toml`, same run):
 
@@ -128,8 +135,8 @@ What you should know about these margins:
 - NF at 2.45 GHz at ss_hot is 4.90 dB against the 5.0 dB limit, and NF at 0.4 GHz there is
   5.04 dB. The goal of 4.5 dB on the schematic is not met (4.69 dB); `signoff/pending`
   gives the attempts and the next lever.
-- At tt the calibration ends two to three codes below the amplifier's own balance (code 16
-  against about 19): 0.148 dB is left, 0.08 dB more than the untrimmed part. Over the
+- At tt the calibration ends three to four codes below the model's balance (code 16
+  against 20; the transistors' own .ac balance is code 19): 0.148 dB is left, 0.08 dB more than the untrimmed part. Over the
   mismatch samples of `make mismatch` the calibrated part is worse than the untrimmed one by
   more than a code step in 7 of 32, by up to 0.30 dB, because one offset-trim step is worth
   about 3.5 trim steps. The code also moves by up to 4 steps with the tone phase.

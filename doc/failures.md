@@ -46,6 +46,10 @@ One short note each, in the order met. Where a note gives a figure, it names the
 
 ## Benches
 
+- **The headroom block bench lost a port when the offset trim moved into the detectors**
+  (lna_analog took five os pins, benches/blocks/headroom.sp still gave four), so it could
+  not run after 1fcdaf9. Fix: the fifth pin; the bench runs again at every corner and
+  crossing.
 - **The source resistor is not at 290 K with `temp=16.85` in ngspice 45**: it makes the
   noise of 290 K plus tnom in C (317 K at tnom 27 C), overstating F by ~0.09. Fix: the rf
   bench makes the source resistor noiseless (`noisy=0`) and adds 4kT0Rs at 290 K exactly,
@@ -131,6 +135,23 @@ One short note each, in the order met. Where a note gives a figure, it names the
 - **An lvt comparator pair raised the offset about four times** (about 4 mV sigma). Not kept.
 - **A larger follower cut the gate swing and more bleed flattened the held slope** (2.9 to
   1.9 mV/dB). Fix: bleed back to about 6 uA and the clamp halved: 2.6 mV/dB at tt.
+- **A six-bit offset trim (attempt, kept on branch ostrim at 042f285 and 21cb97e, not in
+  this release).** A sixth bit of half a unit (W=0.42 L=4) below the five unit bits, the
+  centring step a quarter unit (L=8), six zeroing decisions, done 2.426 us after en. At
+  tt and ss 85 C the block bench pkdet_tb gives an LSB of 0.39 and 0.31 mV, 0.17 dB at
+  both, and the cal bench (--samples 0) ends at codes 17, 11, 26 and 18 (tt, ss_cold,
+  ss_hot, ff_cold) with at most 0.074 dB of imbalance; over eight tone phases at tt the code
+  spans 16 to 18 (make phases on the branch), against 15 to 19 with five bits. Two faults
+  keep it out of the release. The larger bits weigh less than their unit counts (the
+  16-unit bit gives 15.4 units at tt), because each bit's single W=0.42 switch works as a
+  follower and its units lose current to the lower drain voltage: the step from code 31 to
+  32, where the nominal zeroing lands at every corner, is 0.10 mV at tt and 0.02 mV at ss
+  85 C. And the half and quarter units do not scale with length over the corners (0.54 and
+  0.28 of a unit at tt, 0.65 and 0.37 at ss -20 C in an operating-point run), so the
+  centring step comes out one-sided again at ss_cold. The mismatch runs and the rf and model
+  benches were not run on the branch. Next: switches sized to each bit's current, the half
+  and quarter steps taken from taps of the trim resistor, and the first zero strobe
+  repeated after the bias settles (one spare cycle is left before 2.5 us).
 
 ## Layout
 
