@@ -5,6 +5,8 @@ from typing import NamedTuple
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from . import tone
+
 MIN_POINTS_PER_PERIOD = 20
 RESAMPLE_PER_PERIOD = 64
 # A window may miss a whole number of periods by this many cycles (rounding of the times).
@@ -108,12 +110,7 @@ def iip3_dbm(p_in_dbm, fund, im3):
 
 
 def _samples(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError(f"t and v must be 1-D, equal length, >= 2 points (got {t.shape}, {v.shape})")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("t or v holds NaN or inf")
+    t, v = tone._samples(t, v)
     if np.any(np.diff(t) <= 0):
         raise ValueError("t must increase at every point")
     return t, v

@@ -56,11 +56,6 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def emf_peak(p_dbm):
-    """Peak EMF of a 50-ohm source whose available power is p_dbm."""
-    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (p_dbm / 10))
-
-
 def includes(header, netlist):
     return "\n".join([f".include {header}", f".include {netlist}", f".include {ROOT}/spice/lna_analog.spice"])
 
@@ -120,7 +115,7 @@ let lo = 0*v(vdd)
 def tone_deck(header, netlist, code, level_dbm, name, linear=False):
     """Two tones at level_dbm each through 50 ohm into lna_analog at `code` (or, linear,
     into resistors), from the operating point, saving the window and a little before it."""
-    amplitude = emf_peak(level_dbm)
+    amplitude = model.emf_amplitude(level_dbm, SOURCE_OHMS)
     if linear:
         circuit = f"""{includes(header, netlist)}
 Vdd vdd 0 {{vdd}}
