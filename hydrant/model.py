@@ -137,7 +137,7 @@ def fit(ac, tran, noise_split):
     return params
 
 
-def _run(folder, name, text, outputs, minutes=20):
+def _run(folder, name, text, outputs, minutes=20, label="model"):
     """Write deck `name` in `folder`, run ngspice there, and check that it wrote `outputs`."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as out:
@@ -145,7 +145,7 @@ def _run(folder, name, text, outputs, minutes=20):
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
-    print(f"model: running {name}", flush=True)
+    print(f"{label}: running {name}", flush=True)
     try:
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True, errors="replace",
                                 timeout=minutes * 60)

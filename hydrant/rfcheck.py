@@ -1,0 +1,250 @@
+"""RF path on the core's RC extraction"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import noise, rf, wave
+from .model import Failed, SPICEINIT, _amplifier, _run
+
+CODES = tuple(range(32))
+F_BALANCE = 400e6
+BAND = (0.4e9, 2.45e9, 42)
+NOISE_MHZ = (2450, 400)
+
+# Poly sheet resistance (ohm/sq) at the kit's typical, low and high resistor corners, as
+# Magic's sky130A extraction styles give it
+POLY_SHEET = {"typ": 48.2, "low": 42.2, "high": 55.8}
+
+
+def read_gate_ends(path):
+    """{gate net: contacted ends} from the layout's gate file (`net ends` lines)."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as err:
+        raise Failed(f"{path}: cannot read ({err.strerror}); make layout writes it") from err
+    ends = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2 or parts[1] not in ("1", "2"):
+            raise Failed(f"{path}: garbled line {line!r}")
+        ends[parts[0]] = int(parts[1])
+    if not ends:
+        raise Failed(f"{path} names no gate")
+    return ends
+
+
+def _params(words):
+    return {k.lower(): v for k, _, v in (w.partition("=") for w in words if "=" in w)}
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+    if not match or match.group(2).lower() not in scale:
+        raise Failed(f"cannot read the number {text!r}")
+    return float(match.group(1)) * scale[match.group(2).lower()]
+
+
+def finger_gate_resistance(w, l, nf, ends, sheet):
+    """Intrinsic gate resistance (ohm) of a device of nf fingers, total width w and length
+    l: the poly over the channel, distributed, fed from `ends` ends of each finger:
+    sheet (w/nf)/l / (3 ends^2), the fingers in parallel."""
+    if not (w > 0 and l > 0 and nf >= 1 and ends in (1, 2) and sheet > 0):
+        raise Failed(f"gate resistance of w={w} l={l} nf={nf} ends={ends} sheet={sheet}")
+    return sheet * (w / nf) / l / (3.0 * ends ** 2) / nf
+
+
+def add_gate_resistance(text, ends, sheet, subckt="lna_core"):
+    """The netlist with a resistor Rgate_<device> in series with the gate of every
+    transistor of `subckt`, between the extracted gate node and a new node <device>_g,
+    and the lumped value on each gate net (the fingers on that net in parallel).
+
+    Magic's extraction stops at the gate edge, and the kit's models have rgatemod = 0, so
+    the poly over the channel is counted nowhere else. Dummies (gate on vss) get none."""
+    lines = text.split("\n")
+    out, inside, added, per_net = [], False, 0, {}
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+            inside = True
+        elif head == ".ends":
+            inside = False
+        model = next((w for w in words if w.startswith("sky130_fd_pr__") and "fet" in w), None)
+        if not (inside and head.startswith("x") and model):
+            out.append(line)
+            continue
+        name, drain, gate, source, body = words[:5]
+        net = gate.split("__")[0]
+        if net == "vss":
+            out.append(line)
+            continue
+        if net not in ends:
+            raise Failed(f"{name}: gate net {net} has no contacted-ends entry in the layout's gate file")
+        p = _params(words[6:])
+        try:
+            w, l, nf = _number(p["w"]), _number(p["l"]), int(float(p.get("nf", "1")))
+        except KeyError as err:
+            raise Failed(f"{name}: no {err.args[0]} on the device line") from None
+        r = finger_gate_resistance(w, l, nf, ends[net], sheet)
+        inner = f"{name}_g"
+        out.append(" ".join([name, drain, inner, source, body] + words[5:]))
+        out.append(f"Rgate_{name} {gate} {inner} {r:.6g}")
+        per_net[net] = per_net.get(net, 0.0) + 1.0 / r
+        added += 1
+    if not added:
+        raise Failed(f"no transistor found in subcircuit {subckt}")
+    return "\n".join(out), {net: 1.0 / g for net, g in per_net.items()}
+
+
+def balance(ratios_db):
+    """(code, fractional code) where |outp|/|outn| at the balance tone crosses 0 dB, from
+    the ratio in dB at each code. The code is the nearer of the two codes around the
+    crossing. Where the ratio does not cross inside the DAC, the code is the end nearer to
+    balance and the fractional code is extrapolated from the last two codes there, outside
+    0 to 31."""
+    codes = sorted(ratios_db)
+    r = np.array([ratios_db[c] for c in codes], dtype=float)
+    if len(codes) < 2 or not np.all(np.isfinite(r)):
+        raise Failed("the path ratios must be finite at two or more codes")
+    for k in range(len(codes) - 1):
+        if r[k] == 0 or (r[k] > 0) != (r[k + 1] > 0):
+            frac = codes[k] + r[k] / (r[k] - r[k + 1]) * (codes[k + 1] - codes[k])
+            return (codes[k] if abs(r[k]) <= abs(r[k + 1]) else codes[k + 1]), float(frac)
+    if r[-1] == 0:
+        return codes[-1], float(codes[-1])
+    k = 0 if abs(r[0]) < abs(r[-1]) else len(codes) - 2
+    frac = codes[k] + r[k] / (r[k] - r[k + 1]) * (codes[k + 1] - codes[k]) if r[k] != r[k + 1] else math.inf
+    return (codes[0] if k == 0 else codes[-1]), float(frac)
+
+
+def _header(env, netlist):
+    return f""".include {env['header']}
+.include {netlist}
+.include {env['root']}/spice/lna_analog.spice
+"""
+
+
+def codes_deck(env, netlist):
+    # KLU solves the RC netlist's operating points five times faster; it is kept out of .noise.
+    lines = ["* rfcheck: path gains and input match at every code", _header(env, netlist),
+             _amplifier(16, env["vdd"], "Vs src 0 dc 0 ac 1"), ".options klu", ".control", "set wr_singlescale",
+             "set wr_vecnames"]
+    for code in CODES:
+        lines += [f"alter vc{k} dc = {env['vdd'] if code >> k & 1 else 0}" for k in range(5)]
+        lines += [f"ac lin {BAND[2]} {BAND[0]} {BAND[1]}", f"wrdata rfcheck_c{code}.txt v(rfin) v(outp) v(outn)",
+                  "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def noise_deck(env, netlist, code, name):
+    lines = [f"* rfcheck: gain and noise at code {code}", _header(env, netlist),
+             _amplifier(code, env["vdd"], "Vs src 0 dc 0 ac 1"), ".options sparse", ".control", "set wr_singlescale",
+             "set wr_vecnames", "set filetype=ascii",
+             f"ac lin {BAND[2]} {BAND[0]} {BAND[1]}", f"wrdata {name}_ac.txt v(rfin) v(outp) v(outn)"]
+    for mhz in NOISE_MHZ:
+        lines += [f"noise v(outp,outn) vs lin 1 {mhz}e6 {mhz}e6 1", f"write {name}_noise_{mhz}.raw all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def _noise(folder, name, mhz):
+    """The device summary of one noise point, checked to be the noise densities at mhz."""
+    plot, vectors = wave.read_raw(os.path.join(folder, f"{name}_noise_{mhz}.raw"))
+    if plot != "Noise Spectral Density Curves":
+        raise Failed(f"{name}_noise_{mhz}.raw holds {plot!r}, not the noise spectral densities")
+    if round(float(vectors.get("frequency", [0])[0]) / 1e6) != mhz:
+        raise Failed(f"{name}_noise_{mhz}.raw is not at {mhz} MHz")
+    return vectors
+
+
+def _ac(path):
+    w = wave.read(path, names=["frequency", "v(rfin)", "v(outp)", "v(outn)"], complex=True)
+    return rf.band(w["frequency"].real, w["v(rfin)"], w["v(outp)"], w["v(outn)"])
+
+
+def measure(folder, env, netlist, reference):
+    """Figures of the RC netlist, and of the reference (C-only) netlist at the same code."""
+    _run(folder, "rfcheck_codes", codes_deck(env, netlist), [f"rfcheck_c{c}.txt" for c in CODES], label="rfcheck")
+    ratios, s11_worst = {}, {}
+    for code in CODES:
+        f, v_in, v_p, v_n = _ac(os.path.join(folder, f"rfcheck_c{code}.txt"))
+        if abs(f[0] / F_BALANCE - 1) > 1e-6:
+            raise Failed(f"rfcheck_c{code}.txt does not start at {F_BALANCE:g} Hz")
+        ratios[code] = 20 * math.log10(abs(v_p[0]) / abs(v_n[0]))
+        s11_worst[code] = float(rf.db(rf.s11(v_in)).max())
+    code, frac = balance(ratios)
+    worst_code = max(s11_worst, key=s11_worst.get)
+    figures = {"balance_code": code, "balance_code_exact": frac, "balance_margin": min(code, 31 - code),
+               "s11_max_db": s11_worst[worst_code], "s11_worst_code": worst_code}
+
+    for name, path in (("rfcheck", netlist), ("rfcheck_ref", reference)):
+        outputs = [f"{name}_ac.txt"] + [f"{name}_noise_{mhz}.raw" for mhz in NOISE_MHZ]
+        _run(folder, name, noise_deck(env, path, code, name), outputs, label="rfcheck")
+    gain, nf, vectors = {}, {}, {}
+    for name in ("rfcheck", "rfcheck_ref"):
+        f, v_in, v_p, v_n = _ac(os.path.join(folder, f"{name}_ac.txt"))
+        gain[name] = rf.gain_db(v_p, v_n, v_in)
+        for mhz in NOISE_MHZ:
+            vectors[name, mhz] = _noise(folder, name, mhz)
+            nf[name, mhz] = noise.nf_db_noiseless_source(float(vectors[name, mhz]["inoise_spectrum"][0]))
+    figures |= {"gain_min_db": float(gain["rfcheck"].min()), "gain_2g45_db": float(gain["rfcheck"][-1]),
+                "nf_db": nf["rfcheck", 2450], "nf_0p4_db": nf["rfcheck", 400],
+                "gain_min_conly_db": float(gain["rfcheck_ref"].min()), "nf_conly_db": nf["rfcheck_ref", 2450],
+                "nf_0p4_conly_db": nf["rfcheck_ref", 400],
+                "gain_loss_db": float(gain["rfcheck_ref"].min() - gain["rfcheck"].min()),
+                "nf_wiring_db": nf["rfcheck", 2450] - nf["rfcheck_ref", 2450],
+                "nf_0p4_wiring_db": nf["rfcheck", 400] - nf["rfcheck_ref", 400]}
+    for mhz in NOISE_MHZ:
+        figures |= split(vectors["rfcheck", mhz], "" if mhz == 2450 else "_0p4")
+    return figures
+
+
+def split(vectors, suffix):
+    """Shares of F - 1 of the wire resistors and the added gate resistors. The source
+    resistor is noiseless, so the output noise is the circuit's alone: F - 1."""
+    total = float(vectors["onoise_spectrum"][0]) ** 2
+    wires = sum(float(v[0]) ** 2 for k, v in vectors.items() if re.fullmatch(r"onoise_r\.xdut\.xcore\.rw\d+", k))
+    gates = sum(float(v[0]) ** 2 for k, v in vectors.items() if re.fullmatch(r"onoise_r\.xdut\.xcore\.rgate_\w+", k))
+    return {f"wiring_share{suffix}": wires / total, f"gate_share{suffix}": gates / total}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
+           "root": os.path.abspath("."), "vdd": os.environ.get("SIGNOFF_VDD"), "corner": os.environ.get("SIGNOFF_CORNER")}
+    if not folder or not all(env.values()):
+        print("rfcheck: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set",
+              file=sys.stderr)
+        return 1
+    env["vdd"] = float(env["vdd"])
+    print("rfcheck: " + " ".join(f"{k}={v}" for k, v in sorted(os.environ.items()) if k.startswith("SIGNOFF_")), flush=True)
+    try:
+        res = os.environ.get("SIGNOFF_RES")
+        if res not in POLY_SHEET:
+            raise Failed(f"SIGNOFF_RES is {res!r}, not one of {', '.join(POLY_SHEET)}")
+        ends = read_gate_ends(os.path.join(env["root"], "build", "layout", "lna_core_gates.txt"))
+        text, lumped = add_gate_resistance(open(env["netlist"]).read(), ends, POLY_SHEET[res])
+        netlist = os.path.join(folder, "rfcheck_netlist.spice")
+        with open(netlist, "w") as out:
+            out.write(text)
+        with open(os.path.join(folder, ".spiceinit"), "w") as out:
+            out.write(SPICEINIT)
+        reference = os.path.join(env["root"], "build", "layout", "lna_core_merged.spice")
+        figures = measure(folder, env, netlist, reference)
+    except (Failed, ValueError, OSError) as err:
+        print(f"rfcheck: {err}", file=sys.stderr)
+        return 1
+    figures |= {f"gate_ohm_{net}": r for net, r in sorted(lumped.items())}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

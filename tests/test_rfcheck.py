@@ -1,0 +1,112 @@
+"""RC check of the RF path: gate resistance, balance code, noise shares"""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from hydrant import rfcheck
+from hydrant.model import Failed
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# Gate resistance of one device
+def test_gate_resistance_one_end():
+    # 160 fingers of 2 um x 0.15 um at 48.2 ohm/sq, each fed from one end: 48.2 * 13.33 / 3 / 160
+    assert rfcheck.finger_gate_resistance(320, 0.15, 160, 1, 48.2) == pytest.approx(1.33889, rel=1e-4)
+
+
+def test_gate_resistance_both_ends_is_a_quarter():
+    one = rfcheck.finger_gate_resistance(96, 0.15, 48, 1, 48.2)
+    assert rfcheck.finger_gate_resistance(96, 0.15, 48, 2, 48.2) == pytest.approx(one / 4)
+
+
+def test_gate_resistance_bad_input():
+    with pytest.raises(Failed):
+        rfcheck.finger_gate_resistance(2, 0.15, 1, 3, 48.2)
+    with pytest.raises(Failed):
+        rfcheck.finger_gate_resistance(0, 0.15, 1, 1, 48.2)
+
+
+# Gate resistors in the netlist
+def _core():
+    return open(os.path.join(CASES, "rfcheck_core.spice")).read()
+
+
+def test_gate_resistors_in_series_with_each_gate():
+    text, lumped = rfcheck.add_gate_resistance(_core(), {"gcs": 2, "vbcg": 1}, 48.2)
+    lines = text.split("\n")
+    finger = 48.2 * 2 / 0.15 / 12
+    assert "X0 dcs__a_1t0 X0_g vss__label8xt1 vss__label8xt2 sky130_fd_pr__nfet_01v8" in text
+    assert any(line.startswith("Rgate_X0 gcs__label1xt6 X0_g ") for line in lines)
+    assert float(next(l for l in lines if l.startswith("Rgate_X2 ")).split()[3]) == pytest.approx(4 * finger, rel=1e-5)
+    assert lumped["gcs"] == pytest.approx(finger / 2, rel=1e-5)
+    assert lumped["vbcg"] == pytest.approx(4 * finger, rel=1e-5)
+    # the dummy and the load are left alone
+    assert "Rgate_X3" not in text and "Rgate_X4" not in text
+    assert sum(line.startswith("Rgate_") for line in lines) == 3
+
+
+def test_gate_net_without_an_entry_fails():
+    with pytest.raises(Failed, match="vbcg"):
+        rfcheck.add_gate_resistance(_core(), {"gcs": 2}, 48.2)
+
+
+def test_netlist_without_the_core_fails():
+    with pytest.raises(Failed, match="no transistor"):
+        rfcheck.add_gate_resistance(_core().replace("lna_core", "other"), {"gcs": 2, "vbcg": 1}, 48.2)
+
+
+# The layout's gate file
+def test_gate_ends_file(tmp_path):
+    path = tmp_path / "gates.txt"
+    path.write_text("gcs 2\nvbcg 1\n")
+    assert rfcheck.read_gate_ends(str(path)) == {"gcs": 2, "vbcg": 1}
+    path.write_text("gcs two\n")
+    with pytest.raises(Failed, match="garbled"):
+        rfcheck.read_gate_ends(str(path))
+    with pytest.raises(Failed, match="cannot read"):
+        rfcheck.read_gate_ends(str(tmp_path / "missing.txt"))
+
+
+# Balance code
+def test_balance_between_codes():
+    ratios = {c: 2.0 - 0.2 * c for c in range(32)}    # 0 dB at code 10
+    assert rfcheck.balance(ratios) == (10, pytest.approx(10.0))
+    ratios = {c: 2.1 - 0.2 * c for c in range(32)}    # 0 dB at 10.5, nearer code 11 by a hair
+    ratios[11] = -0.09
+    code, frac = rfcheck.balance(ratios)
+    assert code == 11 and 10 < frac < 11
+
+
+def test_balance_either_sign_order():
+    rising = {c: -3.0 + 0.25 * c for c in range(32)}   # 0 dB at code 12
+    assert rfcheck.balance(rising)[0] == 12
+
+
+def test_no_balance_gives_the_nearer_end():
+    ratios = {c: 3.27 - 0.07 * c for c in range(32)}   # still +1.1 dB at code 31
+    code, frac = rfcheck.balance(ratios)
+    assert code == 31 and frac > 31
+    ratios = {c: -0.5 - 0.1 * c for c in range(32)}
+    code, frac = rfcheck.balance(ratios)
+    assert code == 0 and frac < 0
+
+
+def test_balance_bad_input():
+    with pytest.raises(Failed):
+        rfcheck.balance({0: 1.0, 1: math.nan})
+    with pytest.raises(Failed):
+        rfcheck.balance({0: 1.0})
+
+
+# Noise shares
+def test_split_shares():
+    vectors = {"onoise_spectrum": np.array([2.0]), "onoise_r.xdut.xcore.rw0": np.array([1.0]),
+               "onoise_r.xdut.xcore.rw0_thermal": np.array([1.0]), "onoise_r.xdut.xcore.rw12": np.array([0.6]),
+               "onoise_r.xdut.xcore.rgate_x5": np.array([0.8]), "onoise_r.xdut.xin.xrx1.rbody": np.array([1.0])}
+    shares = rfcheck.split(vectors, "")
+    assert shares["wiring_share"] == pytest.approx((1.0 + 0.36) / 4.0)
+    assert shares["gate_share"] == pytest.approx(0.64 / 4.0)
