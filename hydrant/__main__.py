@@ -174,8 +174,8 @@ def _keyvalues(path):
 
 
 RF_OP = ("v_vdd", "v_outp", "v_outn", "v_x")
-RF_GROUPS = ("cg", "cg_cascode", "cs", "cs_cascode", "r_cg", "r_cs", "r_x", "r_b", "bias", "detectors",
-             "core_other", "other")
+# signoff's name for the deck that it ran in the run folder; it includes the cells simulated
+RUN_DECK = "run.sp"
 
 # Budget constants of the kit and the drawn core. GAMMA_CS and GAMMA_CG are the channel-noise
 # factors referred to the effective transconductance at the pins; the CS flicker noise is
@@ -237,7 +237,8 @@ def rf_figures(folder):
     """Gain and NF at the code found by the calibration, the noise of each device group
     beside the budget's terms (benches/rf.sp writes rf_ac.txt, rf_noise.txt, rf_op.txt,
     rf_pins.txt, rf_rcg.txt, rf_rcs.txt and the device noise rf_noise_2g45.raw and
-    rf_noise_0g4.raw)."""
+    rf_noise_0g4.raw). The groups are told from the core that the run simulated, read from
+    the run folder's deck (run.sp) and the cells it includes."""
     w = wave.read(os.path.join(folder, "rf_ac.txt"), names=["frequency", "v(rfin2)", "v(outp2)", "v(outn2)"], complex=True)
     f, v_in, v_p, v_n = rf.band(w["frequency"].real, w["v(rfin2)"], w["v(outp2)"], w["v(outn2)"])
     gain = rf.gain_db(v_p, v_n, v_in)
@@ -263,19 +264,23 @@ def rf_figures(folder):
     figures |= {f"budget_{name}": value for name, value in terms.items() if name not in ("F", "nf_db", "source")}
 
     # device groups at 2.45 GHz (thermal and flicker) and 0.4 GHz (together)
+    netlist = noise.deck_text(os.path.join(folder, RUN_DECK))
     for label, mhz in (("2g45", 2450), ("0g4", 400)):
         plot, vectors = wave.read_raw(os.path.join(folder, f"rf_noise_{label}.raw"))
         if plot != "Noise Spectral Density Curves":
             raise Failed(f"rf_noise_{label}.raw holds the plot {plot!r}, not the noise spectral densities")
         if round(float(vectors.get("frequency", [0])[0]) / 1e6) != mhz:
             raise Failed(f"rf_noise_{label}.raw is not at {mhz} MHz")
-        shares = noise.device_split(vectors, "xamp")
-        for group in RF_GROUPS:
+        split = noise.device_split(vectors, "xamp", netlist)
+        for group in split["thermal"]:
             if label == "2g45":
-                figures[f"noise_{group}_thermal"] = shares[f"{group}_thermal"]
-                figures[f"noise_{group}_flicker"] = shares[f"{group}_flicker"]
+                figures[f"noise_{group}_thermal"] = split["thermal"][group]
+                figures[f"noise_{group}_flicker"] = split["flicker"][group]
             else:
-                figures[f"noise_0p4_{group}"] = shares[f"{group}_thermal"] + shares[f"{group}_flicker"]
+                figures[f"noise_0p4_{group}"] = split["thermal"][group] + split["flicker"][group]
+        if label == "2g45":
+            figures |= {f"noise_wiring_{net}": share for net, share in split["wiring"].items()}
+            figures |= {f"noise_gate_{served}": share for served, share in split["gate"].items()}
     return figures
 
 

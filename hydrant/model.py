@@ -27,8 +27,10 @@ TWOTONE_DBM = (-30.0, -25.0)
 TWOTONE_SETTLE = 10e-9
 TWOTONE_WINDOW = 100e-9
 
-# .noise groups that sit on the CG side and reach outp; the rest reach outn
+# .noise groups that sit on the CG side and reach outp, with the wiring nets and gate
+# resistors of an RC netlist there; the rest reach outn
 CG_GROUPS = ("cg", "cg_cascode", "r_cg", "r_x")
+CG_WIRING_NETS = ("x", "vbcg", "vcascg", "dcg", "outp")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -240,9 +242,11 @@ wrdata model_tran2.txt v(src) v(rfin) v(outp) v(outn)
     plot, vectors = wave.read_raw(os.path.join(folder, "model_noise.raw"))
     if plot != "Noise Spectral Density Curves":
         raise Failed(f"model_noise.raw holds {plot!r}, not the noise spectral densities")
-    shares = noise.device_split(vectors, "xdut")
-    excess = sum(v for k, v in shares.items() if k.endswith(("_thermal", "_flicker")))
-    cg = sum(shares[f"{g}_{part}"] for g in CG_GROUPS for part in ("thermal", "flicker"))
+    split = noise.device_split(vectors, "xdut", noise.deck_text(env["netlist"]))
+    excess = sum(split["thermal"].values()) + sum(split["flicker"].values())
+    cg = sum(split[part][g] for g in CG_GROUPS for part in ("thermal", "flicker"))
+    cg += sum(split["wiring"].get(net, 0.0) for net in CG_WIRING_NETS)
+    cg += sum(split["gate"].get(served, 0.0) for served in ("cg", "cg_cascode"))
     total = float(vectors["onoise_spectrum"][0]) ** 2
     params = fit(ac, tran, (total, cg / excess))
     w = wave.read(os.path.join(folder, "model_gain.txt"), names=["frequency", "v(rfin)", "v(outp)", "v(outn)"],

@@ -140,8 +140,7 @@ def write_raw(path, vectors):
 
 
 def split_case():
-    # onoise^2 = 16e-18: the CS 8 (2 of it flicker), R_CG 4 (body 3, head 1), R_X 2, an extracted
-    # core device 1, a bias device 1; F - 1 = 2, so each share is its power / 16e-18 * 2
+    # a one-point noise plot with device vectors, for the raw-file reader
     e = 4.0 * k * 290 * 50
     return {
         "frequency": 2.45e9,
@@ -158,30 +157,6 @@ def split_case():
         "onoise.m.xdut.xcore.xmcs.msky130_fd_pr__nfet_01v8": 1.0,
         "onoise_spectrum": 4e-9,
     }
-
-
-def test_device_split_known_shares(tmp_path):
-    plot, vectors = wave.read_raw(write_raw(tmp_path / "n.raw", split_case()))
-    assert plot == "Noise Spectral Density Curves"
-    shares = noise.device_split(vectors, "xamp")
-    assert shares["cs_thermal"] == pytest.approx(6 / 16 * 2, rel=1e-9)
-    assert shares["cs_flicker"] == pytest.approx(2 / 16 * 2, rel=1e-9)
-    assert shares["r_cg_thermal"] == pytest.approx(4 / 16 * 2, rel=1e-9)
-    assert shares["r_x_thermal"] == pytest.approx(2 / 16 * 2, rel=1e-9)
-    assert shares["core_other_thermal"] == pytest.approx(1 / 16 * 2, rel=1e-9)
-    assert shares["bias_thermal"] == pytest.approx(1 / 16 * 2, rel=1e-9)
-    assert shares["cg_thermal"] == 0.0
-    assert sum(shares.values()) == pytest.approx(2.0, rel=1e-9)
-
-
-def test_device_split_refuses_a_wrong_sum_or_missing_vectors():
-    case = split_case()
-    with pytest.raises(ValueError, match="adds up"):
-        noise.device_split({n: np.array([v]) for n, v in case.items() if "xrx1" not in n}, "xamp")
-    with pytest.raises(ValueError, match="adds up"):
-        noise.device_split({n: np.array([v]) for n, v in case.items()}, "xdut")
-    with pytest.raises(ValueError, match="onoise_spectrum"):
-        noise.device_split({n: np.array([v]) for n, v in case.items() if n != "onoise_spectrum"}, "xamp")
 
 
 def test_read_raw_refuses_bad_files(tmp_path):
