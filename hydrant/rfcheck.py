@@ -103,6 +103,26 @@ def add_gate_resistance(text, ends, sheet, subckt="lna_core"):
     return "\n".join(out), {net: 1.0 / g for net, g in per_net.items()}
 
 
+def subckt_span(lines, name):
+    """(first, last) line index of subcircuit `name`, .subckt to .ends."""
+    first = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name.lower()]), None)
+    if first is None:
+        raise Failed(f"no subcircuit {name}")
+    last = next((i for i in range(first, len(lines)) if lines[i].lower().split()[:1] == [".ends"]), None)
+    if last is None:
+        raise Failed(f"subcircuit {name} has no .ends")
+    return first, last
+
+
+def swap_subckt(text, donor, name="lna_core"):
+    """`text` with its subcircuit `name` replaced by the one in `donor`."""
+    lines, other = text.split("\n"), donor.split("\n")
+    first, last = subckt_span(lines, name)
+    a, b = subckt_span(other, name)
+    return "\n".join(lines[:first] + other[a:b + 1] + lines[last + 1:])
+
+
 def balance(ratios_db):
     """(code, fractional code) where |outp|/|outn| at the balance tone crosses 0 dB, from
     the ratio in dB at each code. The code is the nearer of the two codes around the
@@ -147,6 +167,9 @@ def noise_deck(env, netlist, code, name):
     lines = [f"* rfcheck: gain and noise at code {code}", _header(env, netlist),
              _amplifier(code, env["vdd"], "Vs src 0 dc 0 ac 1"), ".options sparse", ".control", "set wr_singlescale",
              "set wr_vecnames", "set filetype=ascii",
+             "op", "let supply = -i(vdd)", f"echo \"supply_a $&supply\" > {name}_op.txt",
+             f"echo \"outn_v $&v(outn)\" >> {name}_op.txt", f"echo \"outp_v $&v(outp)\" >> {name}_op.txt",
+             f"echo \"dcs_v $&v(xdut.xcore.dcs)\" >> {name}_op.txt",
              f"ac lin {BAND[2]} {BAND[0]} {BAND[1]}", f"wrdata {name}_ac.txt v(rfin) v(outp) v(outn)"]
     for mhz in NOISE_MHZ:
         lines += [f"noise v(outp,outn) vs lin 1 {mhz}e6 {mhz}e6 1", f"write {name}_noise_{mhz}.raw all"]
@@ -168,7 +191,7 @@ def _ac(path):
     return rf.band(w["frequency"].real, w["v(rfin)"], w["v(outp)"], w["v(outn)"])
 
 
-def measure(folder, env, netlist, reference):
+def measure(folder, env, netlist, reference, wires=True):
     """Figures of the RC netlist, and of the reference (C-only) netlist at the same code."""
     _run(folder, "rfcheck_codes", codes_deck(env, netlist), [f"rfcheck_c{c}.txt" for c in CODES], label="rfcheck")
     ratios, s11_worst = {}, {}
@@ -200,18 +223,53 @@ def measure(folder, env, netlist, reference):
                 "gain_loss_db": float(gain["rfcheck_ref"].min() - gain["rfcheck"].min()),
                 "nf_wiring_db": nf["rfcheck", 2450] - nf["rfcheck_ref", 2450],
                 "nf_0p4_wiring_db": nf["rfcheck", 400] - nf["rfcheck_ref", 400]}
+    core = open(netlist).read()
     for mhz in NOISE_MHZ:
-        figures |= split(vectors["rfcheck", mhz], "" if mhz == 2450 else "_0p4")
+        shares = noise.device_split(vectors["rfcheck", mhz], "xdut", core)
+        figures |= split(shares, "" if mhz == 2450 else "_0p4", wires)
+    op = operating_point(os.path.join(folder, "rfcheck_op.txt"))
+    figures |= {"power_mw": op["supply_a"] * env["vdd"] * 1e3, "outn_v": op["outn_v"], "outp_v": op["outp_v"],
+                "dcs_v": op["dcs_v"]}
     return figures
 
 
-def split(vectors, suffix):
-    """Shares of F - 1 of the wire resistors and the added gate resistors. The source
-    resistor is noiseless, so the output noise is the circuit's alone: F - 1."""
-    total = float(vectors["onoise_spectrum"][0]) ** 2
-    wires = sum(float(v[0]) ** 2 for k, v in vectors.items() if re.fullmatch(r"onoise_r\.xdut\.xcore\.rw\d+", k))
-    gates = sum(float(v[0]) ** 2 for k, v in vectors.items() if re.fullmatch(r"onoise_r\.xdut\.xcore\.rgate_\w+", k))
-    return {f"wiring_share{suffix}": wires / total, f"gate_share{suffix}": gates / total}
+def split(shares, suffix, wires=True):
+    """Figures of one noise split (noise.device_split): each group's part of F - 1, and
+    the wire resistors' and gate resistors' shares as fractions of F - 1, the wiring
+    also net by net. A split with no gate resistors, or no wire resistors unless `wires`
+    is false, fails."""
+    if "gate" not in shares["thermal"]:
+        raise Failed("the noise split found no gate resistors")
+    if wires and "wiring" not in shares["thermal"]:
+        raise Failed("the noise split found no wire resistors in the RC netlist")
+    excess = shares["excess"]
+    figures = {f"noise{suffix}_{group}": shares["thermal"][group] + shares["flicker"][group]
+               for group in shares["thermal"]}
+    figures[f"wiring_share{suffix}"] = sum(shares.get("wiring", {}).values()) / excess
+    figures[f"gate_share{suffix}"] = sum(shares["gate"].values()) / excess
+    figures |= {f"wiring{suffix}_{net}": value / excess for net, value in shares.get("wiring", {}).items()}
+    return figures
+
+
+OP_NAMES = ("supply_a", "outn_v", "outp_v", "dcs_v")
+
+
+def operating_point(path):
+    """The `name value` lines that the noise deck echoes after its operating point."""
+    try:
+        lines = [line.split() for line in open(path).read().split("\n") if line.strip()]
+    except OSError as err:
+        raise Failed(f"{path}: cannot read ({err.strerror})") from err
+    values = {}
+    for words in lines:
+        try:
+            values[words[0]] = float(words[1])
+        except (IndexError, ValueError):
+            raise Failed(f"{path}: garbled line {' '.join(words)!r}") from None
+    missing = [name for name in OP_NAMES if name not in values]
+    if missing or len(values) != len(lines):
+        raise Failed(f"{path}: lacks {', '.join(missing)} or repeats a name")
+    return values
 
 
 def main():
@@ -235,8 +293,11 @@ def main():
             out.write(text)
         with open(os.path.join(folder, ".spiceinit"), "w") as out:
             out.write(SPICEINIT)
-        reference = os.path.join(env["root"], "build", "layout", "lna_core_merged.spice")
-        figures = measure(folder, env, netlist, reference)
+        merged = os.path.join(env["root"], "build", "layout", "lna_core_merged.spice")
+        reference = os.path.join(folder, "rfcheck_reference.spice")
+        with open(reference, "w") as out:
+            out.write(swap_subckt(open(env["netlist"]).read(), open(merged).read()))
+        figures = measure(folder, env, netlist, reference, wires="--no-wires" not in sys.argv[1:])
     except (Failed, ValueError, OSError) as err:
         print(f"rfcheck: {err}", file=sys.stderr)
         return 1

@@ -103,10 +103,51 @@ def test_balance_bad_input():
 
 
 # Noise shares
-def test_split_shares():
-    vectors = {"onoise_spectrum": np.array([2.0]), "onoise_r.xdut.xcore.rw0": np.array([1.0]),
-               "onoise_r.xdut.xcore.rw0_thermal": np.array([1.0]), "onoise_r.xdut.xcore.rw12": np.array([0.6]),
-               "onoise_r.xdut.xcore.rgate_x5": np.array([0.8]), "onoise_r.xdut.xin.xrx1.rbody": np.array([1.0])}
-    shares = rfcheck.split(vectors, "")
-    assert shares["wiring_share"] == pytest.approx((1.0 + 0.36) / 4.0)
-    assert shares["gate_share"] == pytest.approx(0.64 / 4.0)
+def test_split_figures():
+    shares = {"excess": 2.0, "thermal": {"cs": 0.8, "wiring": 0.3, "gate": 0.1}, "flicker": {"cs": 0.2, "wiring": 0.0,
+              "gate": 0.0}, "wiring": {"vss": 0.2, "gcs": 0.1}, "gate": {"cs": 0.1}}
+    figures = rfcheck.split(shares, "_0p4")
+    assert figures["noise_0p4_cs"] == pytest.approx(1.0)
+    assert figures["wiring_share_0p4"] == pytest.approx(0.15)
+    assert figures["wiring_0p4_vss"] == pytest.approx(0.1)
+    assert figures["gate_share_0p4"] == pytest.approx(0.05)
+
+
+def test_split_without_wires_fails():
+    shares = {"excess": 2.0, "thermal": {"cs": 0.8, "gate": 0.1}, "flicker": {"cs": 0.2, "gate": 0.0}, "gate": {"cs": 0.1}}
+    with pytest.raises(Failed, match="no wire"):
+        rfcheck.split(shares, "")
+
+
+# The C-only reference beside the RC netlist
+def test_swap_subckt_keeps_the_rest():
+    text = "* cells\n.subckt other a b\nR1 a b 1\n.ends\n.subckt lna_core vdd vss\nRw0 vdd vss 2\n.ends lna_core\n.subckt last c\n.ends\n"
+    donor = "* merged\n.subckt lna_core vdd vss\nXR0 vdd vss res\n.ends lna_core\n"
+    out = rfcheck.swap_subckt(text, donor)
+    assert "Rw0" not in out and "XR0 vdd vss res" in out
+    assert ".subckt other a b" in out and ".subckt last c" in out
+    with pytest.raises(Failed, match="no subcircuit"):
+        rfcheck.swap_subckt(text, "* empty\n")
+    with pytest.raises(Failed, match="no .ends"):
+        rfcheck.swap_subckt(".subckt lna_core a\nR1 a 0 1\n", donor)
+
+
+# Operating point lines
+def test_operating_point(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("supply_a 0.0096\noutn_v 1.07\noutp_v 1.37\ndcs_v 0.48\n")
+    assert rfcheck.operating_point(str(path))["supply_a"] == pytest.approx(0.0096)
+    path.write_text("supply_a 0.0096\noutn_v 1.07\noutp_v 1.37\n")
+    with pytest.raises(Failed, match="dcs_v"):
+        rfcheck.operating_point(str(path))
+    path.write_text("supply_a 0.0096\noutn_v\noutp_v 1.37\ndcs_v 0.48\n")
+    with pytest.raises(Failed, match="garbled"):
+        rfcheck.operating_point(str(path))
+
+
+def test_split_of_a_conly_netlist_on_request():
+    shares = {"excess": 2.0, "thermal": {"cs": 0.8, "gate": 0.1}, "flicker": {"cs": 0.2, "gate": 0.0}, "gate": {"cs": 0.1}}
+    figures = rfcheck.split(shares, "", wires=False)
+    assert figures["wiring_share"] == 0 and figures["gate_share"] == pytest.approx(0.05)
+    with pytest.raises(Failed, match="no gate"):
+        rfcheck.split({"excess": 1.0, "thermal": {}, "flicker": {}}, "", wires=False)
