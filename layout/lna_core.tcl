@@ -40,6 +40,13 @@ foreach name [lsearch -all -inline -regexp [dict keys $props] {^RC[GS][0-9]+$}] 
         error "load unit $name differs from RCG1"
     }
 }
+
+# Read the bias decaps
+set decaps [dict create vbcg MDBCG vcascg MDCASG vcascs MDCASS]
+dict for {net name} $decaps {
+    lassign [fingers $name] fingers_total finger_w finger_l
+    dict set decap_size $net [list $fingers_total $finger_w $finger_l]
+}
 set ceq_w [dict get $props CEQ W]
 set ceq_l [dict get $props CEQ L]
 puts "lna_core: from $sch_path, CG $cg_units, CS $cs_units, CGC $cgc_units, CSC $csc_units\
@@ -48,14 +55,13 @@ puts "lna_core: from $sch_path, CG $cg_units, CS $cs_units, CGC $cgc_units, CSC 
 # Floorplan
 set row_units_max 24
 set dummy_fingers 2
-set row_gap      0.48
-set trunk_w      1.2
-set vss_trunk_w  2.0
-set x_trunk_w    0.8
-set gate_trunk_w 0.6
 set trunk_space  0.8
 set res_space    1.4
 set ring_margin  1.5
+set diff_space   0.3
+set widths [dict create gcs 2.0 vbcg 1.6 x 2.4 vss 3.0 dcg 1.2 dcs 1.2 \
+    outp 2.4 outn 3.0 vcascg 1.6 vcascs 1.6]
+set m4_trunks {x vss outp outn}
 
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
@@ -81,12 +87,16 @@ proc contact_in {layer inset x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
 }
 
-# Stack m1, m2 and m3 on one rectangle, with via1 on its left half and via2 on its right half.
-proc stack_m1_m3 {x1 y1 x2 y2} {
-    foreach layer {m1 m2 m3} {rect $layer $x1 $y1 $x2 $y2}
+# Stack m1 to m3 (or m4) on one rectangle, via1 on its left half and the upper vias on its right half
+proc stack_metals {x1 y1 x2 y2 {top m3}} {
+    set layers [expr {$top eq "m4" ? {m1 m2 m3 m4} : {m1 m2 m3}}]
+    foreach layer $layers {rect $layer $x1 $y1 $x2 $y2}
     set xm [expr {($x1 + $x2) / 2.0}]
     rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$xm - 0.1}] [expr {$y2 - 0.1}]
     rect via2 [expr {$xm + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    if {$top eq "m4"} {
+        rect via3 [expr {$xm + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
 }
 
 # Symmetric interleave of two unit counts
@@ -151,18 +161,20 @@ puts "lna_core: rows of $row_units units (cascode [dict get $casc_units a] and\
 puts "lna_core: load units [join $res_order {}] (a = R_CG, b = R_CS)"
 
 # Draw the unit cells
+# Cover the source stripes of the main devices and the drain stripes of the cascodes with
+# metal1 over their full height, for low resistance, and the stripes of the inner nodes only
+# on the half next to their own track: full-height stripes side by side add about 0.2 fF
+# per finger between them.
 set mos {guard 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-# Cover each stripe with metal1 only on the half next to its own track, because full-height
-# stripes of source and drain side by side add about 0.2 fF per finger between them.
-set half_metal [dict create up {viadrn -40 viasrc +40} down {viadrn +40 viasrc -40}]
-foreach type {a b} side {up down} {
-    lassign [device_cell lna_core_main_$type nfet_01v8 [dict merge $mos [dict get $half_metal $side] \
+set metal_cover [dict create a {viasrc 100 viadrn -40} b {viadrn 100 viasrc -40} casc {viasrc 100 viadrn -40}]
+foreach type {a b} {
+    lassign [device_cell lna_core_main_$type nfet_01v8 [dict merge $mos [dict get $metal_cover $type] \
         [list w $unit_w l $unit_l nf $row_units]]] main_hx main_hy
 }
 lassign [device_cell lna_core_main_dummy nfet_01v8 [dict merge $mos \
     [list w $unit_w l $unit_l nf $dummy_fingers]]] main_dhx
 foreach type {a b} {
-    lassign [device_cell lna_core_casc_$type nfet_01v8_lvt [dict merge $mos [dict get $half_metal up] \
+    lassign [device_cell lna_core_casc_$type nfet_01v8_lvt [dict merge $mos [dict get $metal_cover casc] \
         [list w $casc_w l $casc_l nf [dict get $casc_units $type]]]] hx casc_hy
     dict set casc_half $type $hx
 }
@@ -190,7 +202,6 @@ set casc_pitch [finger_pitch nfet_01v8_lvt $casc_w $casc_l]
 puts "lna_core: finger pitch $pitch um (cascode $casc_pitch um)"
 
 # Size the dummy that fills the short cascode rows
-set diff_space 0.3
 set fill_room [expr {2.0 * ($casc_hx - [dict get $casc_half $casc_short]) - $diff_space}]
 set casc_end [expr {[dict get $casc_half $casc_short] - [dict get $casc_units $casc_short] * $casc_pitch / 2.0}]
 set fill_fingers [expr {int(floor(($fill_room - 2.0 * $casc_end) / $casc_pitch + 1e-6))}]
@@ -200,52 +211,103 @@ if {$fill_fingers > 0} {
 }
 puts "lna_core: short cascode rows filled with $fill_fingers dummy fingers"
 
+# Draw the decap cells, one per row length
+proc decap_rows {net per_row} {
+    global decap_size mos
+    lassign [dict get $decap_size $net] total finger_w finger_l
+    set rows {}
+    for {set left $total} {$left > 0} {incr left -$per_row} {
+        set n [expr {min($left, $per_row)}]
+        set name lna_core_decap_${net}_$n
+        if {![dict exists $::decap_cell $name]} {
+            lassign [device_cell $name nfet_01v8 [dict merge $mos [list w $finger_w l $finger_l nf $n]]] hx hy
+            dict set ::decap_cell $name [list $hx $hy]
+        }
+        lappend rows $name
+    }
+    return $rows
+}
+
+# Fit the vbcg decap beside the rows and the cascode decaps above C_eq
+set decap_cell [dict create]
+set w_row [expr {max($unit_w, $casc_w)}]
+set row_pitch [expr {$w_row + 2.0 * (0.84 + 0.17 + 0.1) + 0.3}]
+set y_band_top 0.9
+set y_top [expr {$y_band_top + 0.6 + ([llength $row_order] + 1.5) * $row_pitch + $w_row / 2.0 + 0.42}]
+lassign [dict get $decap_size vbcg] total decap_w decap_l
+set decap_pitch [expr {$decap_w + 2.0 * 0.44 + 0.8}]
+set y_decap0 [expr {$y_band_top + 0.6}]
+set y_decap_top [expr {$y_top - 2.4}]
+set rows_left [expr {int(floor(($y_decap_top - $y_decap0) / $decap_pitch))}]
+dict set decap_plan vbcg [decap_rows vbcg [expr {int(ceil(double($total) / $rows_left))}]]
+set y_ceq [expr {$y_band_top + 1.2 + $ceq_hy}]
+set y_right0 [expr {$y_ceq + $ceq_hy + 1.0}]
+set rows_right [expr {int(floor(($y_decap_top - $y_right0) / $decap_pitch)) - 1}]
+set total_right [expr {[lindex [dict get $decap_size vcascg] 0] + [lindex [dict get $decap_size vcascs] 0]}]
+foreach net {vcascg vcascs} {
+    dict set decap_plan $net [decap_rows $net [expr {int(ceil(double($total_right) / $rows_right))}]]
+}
+foreach net [dict keys $decaps] {
+    set widest [lindex [dict get $decap_cell [lindex [dict get $decap_plan $net] 0]] 0]
+    dict set decap_width $net [expr {2.0 * $widest}]
+    puts "lna_core: $net decap [dict get $decaps $net] in [llength [dict get $decap_plan $net]] rows,\
+        [format %.2f [expr {2.0 * $widest}]] um wide"
+}
+set decap_row_w [dict get $decap_width vbcg]
+set decap_right_w [expr {max([dict get $decap_width vcascg], [dict get $decap_width vcascs])}]
+
 # Start the top cell
 load lna_core -force
 box values 0 0 0 0
-set w_row [expr {max($unit_w, $casc_w)}]
-set row_pitch [expr {2.0 * max($main_hy, $casc_hy) + $row_gap}]
 
-# Place the columns
-set x_trunks_left 0
-set left_trunks {x vss vbcg gcs}
-set widths [dict create vss $vss_trunk_w vbcg $gate_trunk_w gcs $gate_trunk_w x $x_trunk_w \
-    dcg $trunk_w dcs $trunk_w outp $trunk_w vcascg $gate_trunk_w vcascs $gate_trunk_w outn $trunk_w]
-set x $x_trunks_left
-foreach net $left_trunks {
+# Gate bar geometry, above the diffusion edge: the generator's poly heads, a second row of
+# heads further out, and one li, metal1 and metal2 bar over both
+set bar_lo 0.16
+set bar_hi 1.04
+set far_licon 0.84
+
+# Place the columns, left to right
+set x 0.0
+set x_vss_left $x
+set x [expr {$x + 1.5 + 0.6}]
+set x_decap_left $x
+set x [expr {$x + $decap_row_w + 1.0}]
+foreach net {vbcg gcs x vss} {
     dict set trunk $net [list $x [expr {$x + [dict get $widths $net]}]]
     set x [expr {$x + [dict get $widths $net] + $trunk_space}]
 }
 set tap_half 0.25
 set tap_space 0.4
-set x_tap_main_left [expr {$x + 0.5 + $tap_half}]
+set x_tap_main_left [expr {$x + $tap_half}]
 set x_main_dummy_left [expr {$x_tap_main_left + $tap_half + $tap_space + $main_dhx}]
 set x_main [expr {$x_main_dummy_left + $main_dhx + $diff_space + $main_hx}]
 set x_main_dummy_right [expr {$x_main + $main_hx + $diff_space + $main_dhx}]
 set x_tap_main_right [expr {$x_main_dummy_right + $main_dhx + $tap_space + $tap_half}]
 set x [expr {$x_tap_main_right + $tap_half + 0.5}]
 foreach net {dcg dcs} {
-    dict set trunk $net [list $x [expr {$x + $trunk_w}]]
-    set x [expr {$x + $trunk_w + $trunk_space}]
+    dict set trunk $net [list $x [expr {$x + [dict get $widths $net]}]]
+    set x [expr {$x + [dict get $widths $net] + $trunk_space}]
 }
 set x_tap_casc_left [expr {$x - $trunk_space + 0.5 + $tap_half}]
 set x_casc_dummy_left [expr {$x_tap_casc_left + $tap_half + $tap_space + $casc_dhx}]
 set x_casc [expr {$x_casc_dummy_left + $casc_dhx + $diff_space + $casc_hx}]
 set x_casc_dummy_right [expr {$x_casc + $casc_hx + $diff_space + $casc_dhx}]
 set x_tap_casc_right [expr {$x_casc_dummy_right + $casc_dhx + $tap_space + $tap_half}]
-set x [expr {$x_tap_casc_right + $tap_half + 0.5 + $trunk_space}]
-set right_trunks {outp vcascg vcascs outn}
-foreach net $right_trunks {
+set x [expr {$x_tap_casc_right + $tap_half + 0.5}]
+foreach net {outp outn vcascg vcascs} {
     dict set trunk $net [list $x [expr {$x + [dict get $widths $net]}]]
     set x [expr {$x + [dict get $widths $net] + $trunk_space}]
 }
-set x_ceq [expr {$x + 1.0 + $ceq_hx}]
-set x_right_edge [expr {$x_ceq + $ceq_hx}]
+set x_gate_strap $x
+set x_right_column [expr {$x + 1.0 + 0.8}]
+set x_ceq [expr {$x_right_column + $ceq_hx}]
+set x_right_column_end [expr {max($x_ceq + $ceq_hx, $x_right_column + $decap_right_w)}]
+set x_vss_right [expr {$x_right_column_end + 0.6}]
+set x_right_edge [expr {$x_vss_right + 1.5}]
 
 # Place the rows
 set n_rows [llength $row_order]
-set y_band_top 0.9
-set y_row0 [expr {$y_band_top + 0.6 + max($main_hy, $casc_hy)}]
+set y_row0 [expr {$y_band_top + 0.6 + $row_pitch / 2.0}]
 proc row_y {j} {
     global y_row0 row_pitch
     return [expr {$y_row0 + $j * $row_pitch}]
@@ -262,55 +324,93 @@ proc columns {xc hx pitch} {
 }
 
 # Via1 from a source or drain stripe to a track
-proc stripe_via {xc yc} {
-    rect m1 [expr {$xc - 0.13}] [expr {$yc - 0.16}] [expr {$xc + 0.13}] [expr {$yc + 0.16}]
-    rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
+proc stripe_via {xc y1 y2} {
+    rect m1 [expr {$xc - 0.13}] [expr {$y1 - 0.03}] [expr {$xc + 0.13}] [expr {$y2 + 0.03}]
+    rect via1 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] $y2
 }
 
-# Via1 from every gate contact of a row to its two gate lines
+# Lower and upper edge of a band at offsets a and b beyond one diffusion edge
+proc side_span {yc side edge a b} {
+    set ya [expr {$yc + $side * ($edge + $a)}]
+    set yb [expr {$yc + $side * ($edge + $b)}]
+    return [list [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
+}
+
+# Contact every gate of a row at both ends and join the ends with li, metal1 and metal2 bars
 # Below L = 0.26 um the generator contacts the gates alternately at the top and the bottom,
-# so both gate lines are needed.
-proc gate_vias {cols yc w l} {
-    set lo [expr {$w / 2.0 + 0.16}]
-    set hi [expr {$w / 2.0 + 0.42}]
-    set n [expr {[llength $cols] - 1}]
-    for {set k 0} {$k < $n} {incr k} {
-        set g [expr {([lindex $cols $k] + [lindex $cols [expr {$k + 1}]]) / 2.0}]
-        set top [expr {$l >= 0.26 || $k % 2 == 1}]
-        set bottom [expr {$l >= 0.26 || $k % 2 == 0}]
-        foreach side {1 -1} on [list $top $bottom] {
-            if {!$on} continue
-            set y1 [expr {$yc + $side * $lo}]
-            set y2 [expr {$yc + $side * $hi}]
-            if {$side < 0} {lassign [list $y2 $y1] y1 y2}
-            rect m1 [expr {$g - 0.16}] $y1 [expr {$g + 0.16}] $y2
-            rect via1 [expr {$g - 0.13}] $y1 [expr {$g + 0.13}] $y2
+# so each gate gets a second head further out at its open end, reached by a poly stem
+# between the neighbours' heads.
+proc gate_bars {cols yc w l} {
+    global bar_lo bar_hi far_licon
+    set gates {}
+    for {set k 0} {$k < [llength $cols] - 1} {incr k} {
+        lappend gates [expr {([lindex $cols $k] + [lindex $cols [expr {$k + 1}]]) / 2.0}]
+    }
+    set g0 [lindex $gates 0]
+    set g1 [lindex $gates end]
+    set edge [expr {$w / 2.0}]
+    foreach side {1 -1} {
+        if {$l < 0.26} {
+            for {set k 0} {$k < [llength $gates]} {incr k} {
+                set open_top [expr {$k % 2 == 0}]
+                if {($side > 0) != $open_top} continue
+                set g [lindex $gates $k]
+                lassign [side_span $yc $side $edge 0.10 [expr {$far_licon - 0.06}]] ya yb
+                rect poly [expr {$g - $l / 2.0}] $ya [expr {$g + $l / 2.0}] $yb
+                lassign [side_span $yc $side $edge [expr {$far_licon - 0.06}] [expr {$far_licon + 0.25}]] ya yb
+                rect poly [expr {$g - 0.165}] $ya [expr {$g + 0.165}] $yb
+                lassign [side_span $yc $side $edge $far_licon [expr {$far_licon + 0.17}]] ya yb
+                rect pc [expr {$g - 0.085}] $ya [expr {$g + 0.085}] $yb
+            }
         }
+        lassign [side_span $yc $side $edge 0.19 [expr {$far_licon + 0.17}]] ya yb
+        rect li [expr {$g0 - 0.165}] $ya [expr {$g1 + 0.165}] $yb
+        lassign [side_span $yc $side $edge 0.55 [expr {$far_licon + 0.14}]] ya yb
+        rect mcon [expr {$g0 - 0.085}] $ya [expr {$g1 + 0.085}] $yb
+        lassign [side_span $yc $side $edge $bar_lo $bar_hi] ya yb
+        rect m1 [expr {$g0 - 0.145}] $ya [expr {$g1 + 0.145}] $yb
+        lassign [side_span $yc $side $edge 0.3 0.9] ya yb
+        rect via1 [expr {$g0 - 0.1}] $ya [expr {$g1 + 0.1}] $yb
     }
 }
 
-# Connect a horizontal metal2 line to a trunk
+# Connect a horizontal metal2 line to a metal3 trunk, or a metal3 strap to a metal4 trunk
 proc to_trunk {net y1 y2} {
-    global trunk
+    global trunk m4_trunks
     lassign [dict get $trunk $net] t1 t2
-    set grow [expr {max(0.0, (0.44 - ($y2 - $y1)) / 2.0)}]
-    set y1 [expr {$y1 - $grow}]
-    set y2 [expr {$y2 + $grow}]
-    rect m2 [expr {$t1 - 0.1}] $y1 [expr {$t2 + 0.1}] $y2
-    contact_in via2 0.08 $t1 $y1 $t2 $y2
+    if {$net in $m4_trunks} {
+        rect m3 $t1 $y1 $t2 $y2
+        contact_in via3 0.1 $t1 $y1 $t2 $y2
+    } else {
+        set grow [expr {max(0.0, (0.44 - ($y2 - $y1)) / 2.0)}]
+        set y1 [expr {$y1 - $grow}]
+        set y2 [expr {$y2 + $grow}]
+        rect m2 [expr {$t1 - 0.1}] $y1 [expr {$t2 + 0.1}] $y2
+        contact_in via2 0.08 $t1 $y1 $t2 $y2
+    }
     lappend ::trunk_span($net) $y1 $y2
 }
 
 # Draw a row's two gate lines, above and below its tracks, out to the gate's trunk
 proc gate_lines {net xl xr yc} {
-    global gate_lo gate_hi
+    global bar_lo bar_hi w_row
     foreach side {1 -1} {
-        set y1 [expr {$yc + $side * $gate_lo}]
-        set y2 [expr {$yc + $side * $gate_hi}]
+        set y1 [expr {$yc + $side * ($w_row / 2.0 + $bar_lo)}]
+        set y2 [expr {$yc + $side * ($w_row / 2.0 + $bar_hi)}]
         if {$side < 0} {lassign [list $y2 $y1] y1 y2}
         rect m2 $xl $y1 $xr $y2
         to_trunk $net $y1 $y2
     }
+}
+
+# Strap a source or drain track with metal3 out to its metal4 trunk
+proc track_strap {net x_row_end y1 y2} {
+    global trunk
+    lassign [dict get $trunk $net] t1 t2
+    set x1 [expr {min($x_row_end, $t1)}]
+    set x2 [expr {max($x_row_end, $t2)}]
+    rect m3 $x1 [expr {$y1 - 0.3}] $x2 [expr {$y2 + 0.2}]
+    to_trunk $net [expr {$y1 - 0.3}] [expr {$y2 + 0.2}]
 }
 
 # Draw the transistor rows
@@ -318,15 +418,13 @@ set nets_main [dict create a {vbcg x dcg} b {gcs vss dcs}]
 set nets_casc [dict create a {vcascg outp} b {vcascs outn}]
 set track_lo 0.2
 set track_hi [expr {$w_row / 2.0 - 0.3}]
-set gate_lo [expr {$w_row / 2.0 + 0.14}]
-set gate_hi [expr {$w_row / 2.0 + 0.44}]
 if {$track_hi - $track_lo < 0.4} {
     error "unit width $w_row leaves no room for two tracks"
 }
 
-# Narrow the tracks of the CG rows, which carry a third of the CS rows' current per row
+# Narrow the inner-node track of the CG rows, which carries a third of the CS rows' current
 set track_mid [expr {($track_lo + $track_hi) / 2.0}]
-set tracks [dict create a [list [expr {$track_mid - 0.15}] [expr {$track_mid + 0.15}]] \
+set inner_tracks [dict create a [list [expr {$track_mid - 0.15}] [expr {$track_mid + 0.15}]] \
     b [list $track_lo $track_hi]]
 for {set j 0} {$j <= $n_rows + 1} {incr j} {
     set yc [row_y $j]
@@ -366,46 +464,52 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
         continue
     }
     lassign [dict get $nets_main $type] gate source drain
-    lassign [dict get $tracks $type] lo hi
+    lassign [dict get $inner_tracks $type] inner_lo inner_hi
     lassign [dict get $nets_casc $type] cgate cdrain
+    set outer_y1 [expr {$yc - $track_hi}]
+    set outer_y2 [expr {$yc - $track_lo}]
 
     # Main device: source on the lower track, drain on the upper track
     set source_cols [expr {$type eq "a" ? 1 : 0}]
     for {set k 0} {$k < [llength $main_cols]} {incr k} {
         set xk [lindex $main_cols $k]
         if {$k % 2 == $source_cols} {
-            stripe_via $xk [expr {$yc - ($lo + $hi) / 2.0}]
+            stripe_via $xk $outer_y1 $outer_y2
         } else {
-            stripe_via $xk [expr {$yc + ($lo + $hi) / 2.0}]
+            stripe_via $xk [expr {$yc + ($inner_lo + $inner_hi) / 2.0 - 0.13}] \
+                [expr {$yc + ($inner_lo + $inner_hi) / 2.0 + 0.13}]
         }
     }
-    gate_vias $main_cols $yc $unit_w $unit_l
-    set xr [expr {[lindex $main_cols end] + 0.3}]
-    set xl [lindex [dict get $trunk $source] 0]
-    rect m2 $xl [expr {$yc - $hi}] $xr [expr {$yc - $lo}]
-    to_trunk $source [expr {$yc - $hi}] [expr {$yc - $lo}]
-    gate_lines $gate [lindex [dict get $trunk $gate] 0] $xr $yc
+    gate_bars $main_cols $yc $unit_w $unit_l
+    set x_left_end [expr {[lindex $main_cols 0] - 0.3}]
+    set x_right_end [expr {[lindex $main_cols end] + 0.3}]
+    rect m2 $x_left_end $outer_y1 $x_right_end $outer_y2
+    contact_in via2 0.0 [lindex $main_cols 0] [expr {$outer_y1 + 0.1}] [lindex $main_cols end] [expr {$outer_y2 - 0.1}]
+    track_strap $source $x_right_end $outer_y1 $outer_y2
+    gate_lines $gate [lindex [dict get $trunk $gate] 0] $x_right_end $yc
 
     # Cascode: source on the upper track, drain on the lower track
     for {set k 0} {$k < [llength $casc_cols]} {incr k} {
         set xk [lindex $casc_cols $k]
         if {$k % 2 == 0} {
-            stripe_via $xk [expr {$yc + ($lo + $hi) / 2.0}]
+            stripe_via $xk [expr {$yc + ($inner_lo + $inner_hi) / 2.0 - 0.13}] \
+                [expr {$yc + ($inner_lo + $inner_hi) / 2.0 + 0.13}]
         } else {
-            stripe_via $xk [expr {$yc - ($lo + $hi) / 2.0}]
+            stripe_via $xk $outer_y1 $outer_y2
         }
     }
-    gate_vias $casc_cols $yc $casc_w $casc_l
-    set xl [expr {[lindex $casc_cols 0] - 0.3}]
-    set xr [lindex [dict get $trunk $cdrain] 1]
-    rect m2 $xl [expr {$yc - $hi}] $xr [expr {$yc - $lo}]
-    to_trunk $cdrain [expr {$yc - $hi}] [expr {$yc - $lo}]
-    gate_lines $cgate $xl [lindex [dict get $trunk $cgate] 1] $yc
+    gate_bars $casc_cols $yc $casc_w $casc_l
+    set x_left_end [expr {[lindex $casc_cols 0] - 0.3}]
+    set x_right_end [expr {[lindex $casc_cols end] + 0.3}]
+    rect m2 $x_left_end $outer_y1 $x_right_end $outer_y2
+    contact_in via2 0.0 [lindex $casc_cols 0] [expr {$outer_y1 + 0.1}] [lindex $casc_cols end] [expr {$outer_y2 - 0.1}]
+    track_strap $cdrain $x_left_end $outer_y1 $outer_y2
+    gate_lines $cgate $x_left_end [lindex [dict get $trunk $cgate] 1] $yc
 
     # Internal cascode node on the upper track
-    rect m2 [expr {[lindex $main_cols 0] - 0.3}] [expr {$yc + $lo}] \
-        [expr {[lindex $casc_cols end] + 0.3}] [expr {$yc + $hi}]
-    to_trunk $drain [expr {$yc + $lo}] [expr {$yc + $hi}]
+    rect m2 [expr {[lindex $main_cols 0] - 0.3}] [expr {$yc + $inner_lo}] \
+        [expr {[lindex $casc_cols end] + 0.3}] [expr {$yc + $inner_hi}]
+    to_trunk $drain [expr {$yc + $inner_lo}] [expr {$yc + $inner_hi}]
 }
 
 # Tie the dummy columns to the dummy rows
@@ -431,15 +535,62 @@ foreach {xt xd hx} [list $x_tap_main_left $x_main_dummy_left $main_dhx \
 rect m1 [expr {$x_main_dummy_left - $main_dhx + 0.03}] -0.2 \
     [expr {$x_casc_dummy_right + $casc_dhx - 0.03}] $y_bottom
 
+# Draw a decap column: each row's stripes to a vss track and strap, its gate heads to two
+# gate lines that end on a metal3 strap of the gate net
+proc decap_column {net x_left y_start x_vss x_gate gate_w} {
+    global decap_plan decap_cell decap_pitch decap_size
+    set y $y_start
+    lassign [dict get $decap_size $net] total finger_w finger_l
+    foreach name [dict get $decap_plan $net] {
+        lassign [dict get $decap_cell $name] hx hy
+        set xc [expr {$x_left + $hx}]
+        set yc [expr {$y + $decap_pitch / 2.0}]
+        box values 0 0 0 0
+        getcell $name child 0 0 parent ${xc}um ${yc}um
+        set cols [columns $xc $hx [expr {$finger_l + 0.29}]]
+        set ty1 [expr {$yc - $finger_w / 2.0 + 0.3}]
+        set ty2 [expr {$yc + $finger_w / 2.0 - 0.3}]
+        foreach xk $cols {stripe_via $xk $ty1 $ty2}
+        set x1 [expr {min($x_vss, [lindex $cols 0] - 0.3)}]
+        set x2 [expr {max($x_vss + 1.5, [lindex $cols end] + 0.3)}]
+        rect m2 $x1 $ty1 $x2 $ty2
+        contact_in via2 0.1 $x_vss $ty1 [expr {$x_vss + 1.5}] $ty2
+        set g0 [expr {[lindex $cols 0] + ($finger_l + 0.29) / 2.0}]
+        set g1 [expr {[lindex $cols end] - ($finger_l + 0.29) / 2.0}]
+        foreach s {1 -1} {
+            set ya [expr {$yc + $s * ($hy - 0.28)}]
+            set yb [expr {$yc + $s * ($hy + 0.2)}]
+            lassign [list [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]] y1 y2
+            rect m1 [expr {$g0 - $finger_l / 2.0 + 0.02}] $y1 [expr {$g1 + $finger_l / 2.0 - 0.02}] $y2
+            rect via1 [expr {$g0 - $finger_l / 2.0 + 0.05}] [expr {$y1 + 0.05}] \
+                [expr {$g1 + $finger_l / 2.0 - 0.05}] [expr {$y2 - 0.05}]
+            set xa [expr {min($x_gate - 0.1, $g0 - $finger_l / 2.0)}]
+            set xb [expr {max($x_gate + $gate_w + 0.1, $g1 + $finger_l / 2.0)}]
+            rect m2 $xa [expr {$y1 - 0.02}] $xb [expr {$y2 + 0.02}]
+            contact_in via2 0.08 $x_gate [expr {$y1 - 0.02}] [expr {$x_gate + $gate_w}] [expr {$y2 + 0.02}]
+            lappend ::decap_gate_span($net) [expr {$y1 - 0.02}] [expr {$y2 + 0.02}]
+        }
+        set y [expr {$y + $decap_pitch}]
+    }
+    return $y
+}
+
+# Place the vbcg decap at the left, between the guard ring and its trunk
+lassign [dict get $trunk vbcg] t1 t2
+set y_left_top [decap_column vbcg $x_decap_left $y_decap0 $x_vss_left $t1 [expr {$t2 - $t1}]]
+set trunk_span(vbcg) [concat $trunk_span(vbcg) $decap_gate_span(vbcg)]
+rect m3 $x_vss_left -0.2 [expr {$x_vss_left + 1.5}] $y_left_top
+stack_metals $x_vss_left -0.2 [expr {$x_vss_left + 1.5}] $y_band_top
+
 # Place the load resistors above the rows
 set n_res [expr {[llength $res_order] + 2}]
 set res_pitch [expr {$res_w + $res_space}]
 set x_res0 [expr {($x_main + $x_casc) / 2.0 - ($n_res - 1) * $res_pitch / 2.0}]
-set y_bus_outn [list [expr {$y_top + 0.4}] [expr {$y_top + 1.2}]]
-set y_bus_outp [list [expr {$y_top + 1.6}] [expr {$y_top + 2.4}]]
+set y_bus_outn [list [expr {$y_top + 0.5}] [expr {$y_top + 1.7}]]
+set y_bus_outp [list [expr {$y_top + 2.1}] [expr {$y_top + 3.3}]]
 set head_in [expr {$res_l / 2.0 - 0.025}]
 set head_out [expr {$res_l / 2.0 + 2.02}]
-set y_res [expr {$y_top + 2.9 + $head_out}]
+set y_res [expr {$y_top + 3.8 + $head_out}]
 set res_nets [concat dummy [lmap t $res_order {expr {$t eq "a" ? "outp" : "outn"}}] dummy]
 set res_x {}
 for {set i 0} {$i < $n_res} {incr i} {
@@ -467,44 +618,77 @@ for {set i 0} {$i < $n_res} {incr i} {
 # Supply bus over the upper heads
 set x_vdd1 [expr {[lindex $res_x 1] - $res_w / 2.0 + 0.02}]
 set x_vdd2 [expr {[lindex $res_x end-1] + $res_w / 2.0 - 0.02}]
-rect m1 $x_vdd1 [expr {$y_res + $head_in}] $x_vdd2 [expr {$y_res + $head_out + 1.0}]
+set y_vdd [list [expr {$y_res + $head_in}] [expr {$y_res + $head_out + 1.5}]]
+rect m1 $x_vdd1 [lindex $y_vdd 0] $x_vdd2 [lindex $y_vdd 1]
+foreach layer {m2 m3} {rect $layer $x_vdd1 [lindex $y_vdd 0] $x_vdd2 [lindex $y_vdd 1]}
+contact_in via1 0.1 $x_vdd1 [lindex $y_vdd 0] $x_vdd2 [expr {[lindex $y_vdd 1] - 0.8}]
+contact_in via2 0.1 $x_vdd1 [expr {[lindex $y_vdd 1] - 0.7}] $x_vdd2 [lindex $y_vdd 1]
 
-# Output buses to their trunks
+# Output buses on metal2 and metal3, out to their trunks
 foreach net {outp outn} {
-    set bus [set y_bus_$net]
+    lassign [set y_bus_$net] y1 y2
     set x1 [expr {[lindex $res_x 1] - 0.6}]
-    set x2 [lindex [dict get $trunk $net] 1]
-    rect m2 $x1 [lindex $bus 0] $x2 [lindex $bus 1]
-    to_trunk $net [lindex $bus 0] [lindex $bus 1]
+    lassign [dict get $trunk $net] t1 t2
+    rect m2 $x1 $y1 $t2 $y2
+    rect m3 $x1 $y1 $t2 $y2
+    contact_in via2 0.1 $x1 $y1 [expr {$t1 - 0.2}] $y2
+    to_trunk $net $y1 $y2
 }
 
 # Place C_eq beside the right trunks
-set y_ceq [expr {$y_band_top + 1.2 + $ceq_hy}]
 box values 0 0 0 0
 getcell lna_core_ceq child 0 0 parent ${x_ceq}um ${y_ceq}um
 set x_top_plate [expr {$x_ceq - $ceq_hx + 1.0}]
 lassign [dict get $trunk outn] t1 t2
 rect m4 $t1 [expr {$y_ceq - 1.0}] $x_top_plate [expr {$y_ceq + 1.0}]
-rect m3 $t1 [expr {$y_ceq - 1.0}] $t2 [expr {$y_ceq + 1.0}]
-contact_in via3 0.1 $t1 [expr {$y_ceq - 1.0}] $t2 [expr {$y_ceq + 1.0}]
 lappend trunk_span(outn) [expr {$y_ceq - 1.0}] [expr {$y_ceq + 1.0}]
 rect m3 [expr {$x_ceq - 2.0}] -0.2 [expr {$x_ceq + 2.0}] [expr {$y_ceq - $ceq_hy + 0.1}]
-stack_m1_m3 [expr {$x_ceq - 2.0}] -0.2 [expr {$x_ceq + 2.0}] $y_band_top
+stack_metals [expr {$x_ceq - 2.0}] -0.2 [expr {$x_ceq + 2.0}] $y_band_top
 
-# Draw the trunks
+# Place the cascode decaps above C_eq
+# Tie the substrate beside the cascode decaps
+set x_tap [expr {$x_right_column - 0.55}]
+rect psd [expr {$x_tap - $tap_half}] $y_right0 [expr {$x_tap + $tap_half}] [expr {$y_decap_top - 0.2}]
+rect li [expr {$x_tap - 0.17}] [expr {$y_right0 + 0.1}] [expr {$x_tap + 0.17}] [expr {$y_decap_top - 0.3}]
+rect psc [expr {$x_tap - 0.085}] [expr {$y_right0 + 0.2}] [expr {$x_tap + 0.085}] [expr {$y_decap_top - 0.4}]
+rect mcon [expr {$x_tap - 0.085}] [expr {$y_right0 + 0.2}] [expr {$x_tap + 0.085}] [expr {$y_decap_top - 0.4}]
+rect m1 [expr {$x_tap - 0.17}] -0.2 [expr {$x_tap + 0.17}] [expr {$y_decap_top - 0.3}]
+
+# Join each cascode decap's gate lines on a strap and jump over the other trunk on metal4
+set y_right $y_right0
+foreach net {vcascs vcascg} {
+    set y_right [decap_column $net $x_right_column $y_right $x_vss_right $x_gate_strap 1.0]
+    set span [lsort -real $decap_gate_span($net)]
+    set y1 [lindex $span 0]
+    set y2 [lindex $span end]
+    rect m3 $x_gate_strap $y1 [expr {$x_gate_strap + 1.0}] $y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    lassign [dict get $trunk $net] t1 t2
+    rect m4 $t1 [expr {$ym - 1.0}] [expr {$x_gate_strap + 1.0}] [expr {$ym + 1.0}]
+    contact_in via3 0.1 $t1 [expr {$ym - 1.0}] $t2 [expr {$ym + 1.0}]
+    contact_in via3 0.1 $x_gate_strap [expr {$ym - 1.0}] [expr {$x_gate_strap + 1.0}] [expr {$ym + 1.0}]
+    lappend trunk_span($net) [expr {$ym - 1.0}] [expr {$ym + 1.0}]
+}
+if {$y_right > $y_top - 2.0 || $y_left_top > $y_top - 2.0} {
+    error "decaps reach the top dummy row: left to $y_left_top, right to $y_right, row at $y_top"
+}
+rect m3 $x_vss_right -0.2 [expr {$x_vss_right + 1.5}] $y_right
+stack_metals $x_vss_right -0.2 [expr {$x_vss_right + 1.5}] $y_band_top
+
+# Draw the trunks, vss down to the supply band
 lappend trunk_span(vss) -0.2 $y_band_top
-foreach net [concat $left_trunks dcg dcs $right_trunks] {
+foreach net [dict keys $trunk] {
     lassign [dict get $trunk $net] t1 t2
     set span [lsort -real $trunk_span($net)]
-    rect m3 $t1 [lindex $span 0] $t2 [lindex $span end]
+    rect [expr {$net in $m4_trunks ? "m4" : "m3"}] $t1 [lindex $span 0] $t2 [lindex $span end]
 }
 lassign [dict get $trunk vss] t1 t2
-stack_m1_m3 $t1 -0.2 $t2 $y_band_top
+stack_metals $t1 -0.2 $t2 $y_band_top m4
 
 # Surround everything with the guard ring
 set x_ring_right [expr {max($x_right_edge, [lindex $res_x end] + $res_w / 2.0) + $ring_margin}]
-set x_ring_left [expr {min($x_trunks_left, [lindex $res_x 0] - $res_w / 2.0) - $ring_margin}]
-set y_ring_top [expr {max($y_res + $head_out + 1.0, $y_ceq + $ceq_hy) + $ring_margin}]
+set x_ring_left [expr {min($x_vss_left, [lindex $res_x 0] - $res_w / 2.0) - $ring_margin}]
+set y_ring_top [expr {max([lindex $y_vdd 1], $y_ceq + $ceq_hy) + $ring_margin}]
 set y_ring_bottom -1.0
 set ring [dict merge $sky130::ruleset [dict create plus_diff_type psd plus_contact_type psc \
     sub_type psub viagb 90 viagt 90 viagl 90 viagr 90]]
@@ -514,31 +698,38 @@ box position [snap5 [expr {($x_ring_left + $x_ring_right) / 2.0}]]um \
 sky130::guard_ring [snap5 [expr {$x_ring_right - $x_ring_left}]] \
     [snap5 [expr {$y_ring_top - $y_ring_bottom}]] $ring
 rect m1 $x_ring_left [expr {$y_ring_bottom - 0.115}] $x_ring_right $y_band_top
+foreach layer {m2 m3} {rect $layer $x_ring_left -0.2 $x_ring_right $y_band_top}
+contact_in via1 0.1 $x_ring_left -0.2 $x_ring_right 0.3
+contact_in via2 0.1 $x_ring_left 0.35 $x_ring_right $y_band_top
 rect m1 [expr {$x_ring_left - 0.115}] $y_ring_bottom [expr {$x_ring_left + 0.4}] $y_ring_top
 rect m1 [expr {$x_ring_right - 0.4}] $y_ring_bottom [expr {$x_ring_right + 0.115}] $y_ring_top
 set y_dummy_top [row_y [expr {$n_rows + 1}]]
 rect m1 $x_ring_left [expr {$y_dummy_top - $w_row / 2.0 - 0.42}] $x_ring_right \
     [expr {$y_dummy_top + $w_row / 2.0 + 0.42}]
 
-# Label the ports
-foreach net {x gcs vbcg vcascg vcascs outp outn} {
+# Label the ports on their trunks
+foreach net {x vss gcs vbcg vcascg vcascs outp outn} {
     lassign [dict get $trunk $net] t1 t2
     set span [lsort -real $trunk_span($net)]
     set y [expr {([lindex $span 0] + [lindex $span end]) / 2.0}]
+    if {$net eq "vss"} {set y [expr {[row_y [expr {($n_rows + 1) / 2}]]}]}
     box values [snap5 $t1]um [snap5 [expr {$y - 0.2}]]um [snap5 $t2]um [snap5 [expr {$y + 0.2}]]um
-    label $net c met3
+    label $net c [expr {$net in $m4_trunks ? "met4" : "met3"}]
 }
-box values [snap5 $x_vdd1]um [snap5 [expr {$y_res + $head_out}]]um \
-    [snap5 $x_vdd2]um [snap5 [expr {$y_res + $head_out + 1.0}]]um
-label vdd c met1
-box values [snap5 $x_ring_left]um -0.2um [snap5 [expr {$x_ring_left + 2.0}]]um 0.4um
-label vss c met1
+box values [snap5 $x_vdd1]um [snap5 [expr {[lindex $y_vdd 1] - 0.6}]]um \
+    [snap5 $x_vdd2]um [snap5 [lindex $y_vdd 1]]um
+label vdd c met3
+
+# Record the contacted gate ends for the gate-resistance estimate
+file mkdir $out_dir
+set handle [open $out_dir/lna_core_gates.txt w]
+foreach net {gcs vbcg vcascg vcascs} {puts $handle "$net 2"}
+close $handle
 
 # Write the GDS
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "lna_core: %.2f x %.2f um" [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
-file mkdir $out_dir
 gds write $out_dir/lna_core.gds
 puts "lna_core: wrote $out_dir/lna_core.gds"
 quit -noprompt

@@ -82,3 +82,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -200 0 0 {name=CEQ model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 2200 -230 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2200 -170 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {C_eq: C(outn) = 3 C(outp) so both paths have one pole} 2240 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=MDBCG L=1 W=384 nf=96 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -230 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -170 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 -200 0 0 {name=l56 sig_type=std_logic lab=vbcg}
+C {lab_pin.sym} 2620 -200 0 1 {name=l57 sig_type=std_logic lab=vss}
+T {vbcg decap, ~3 pF of nfet held in inversion by vbcg: 30x the CG Cgs holds the CG gate at AC ground next to the fingers; L=1 keeps its ESR near 1 ohm} 2660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MDCASG L=1 W=128 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 30 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 0 0 0 {name=l60 sig_type=std_logic lab=vcascg}
+C {lab_pin.sym} 2620 0 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {vcascg decap, ~1 pF: 10x the CGC Cgs} 2660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MDCASS L=1 W=128 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 230 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 200 0 0 {name=l64 sig_type=std_logic lab=vcascs}
+C {lab_pin.sym} 2620 200 0 1 {name=l65 sig_type=std_logic lab=vss}
+T {vcascs decap, ~1 pF: twice the CSC Cgs, at the gates; the bias mirror's MIM decap is outside the core} 2660 180 0 0 0.2 0.2 {}
