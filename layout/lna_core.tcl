@@ -161,12 +161,12 @@ puts "lna_core: rows of $row_units units (cascode [dict get $casc_units a] and\
 puts "lna_core: load units [join $res_order {}] (a = R_CG, b = R_CS)"
 
 # Draw the unit cells
-# Cover the source stripes of the main devices and the drain stripes of the cascodes with
-# metal1 over their full height, for low resistance, and the stripes of the inner nodes only
-# on the half next to their own track: full-height stripes side by side add about 0.2 fF
-# per finger between them.
+# Cover the source stripes of the main devices with metal1 over their full height, for low
+# resistance, and the other stripes only on the half next to their own track: full-height
+# stripes side by side add about 0.2 fF per finger between them, and the outputs gain
+# nothing from lower resistance in series with their loads.
 set mos {guard 0 viasrc 100 viadrn 100 viagate 100 full_metal 1}
-set metal_cover [dict create a {viasrc 100 viadrn -40} b {viadrn 100 viasrc -40} casc {viasrc 100 viadrn -40}]
+set metal_cover [dict create a {viasrc 100 viadrn -40} b {viadrn 100 viasrc -40} casc {viasrc +40 viadrn -40}]
 foreach type {a b} {
     lassign [device_cell lna_core_main_$type nfet_01v8 [dict merge $mos [dict get $metal_cover $type] \
         [list w $unit_w l $unit_l nf $row_units]]] main_hx main_hy
@@ -392,13 +392,15 @@ proc to_trunk {net y1 y2} {
 }
 
 # Draw a row's two gate lines, above and below its tracks, out to the gate's trunk
-proc gate_lines {net xl xr yc} {
+# Narrow each line beyond the row's own bar: the gate current is small there, and the full
+# width would add capacitance to the gate nets all the way to the trunks.
+proc gate_lines {net x_bar1 x_bar2 x_trunk yc} {
     global bar_lo bar_hi w_row
     foreach side {1 -1} {
-        set y1 [expr {$yc + $side * ($w_row / 2.0 + $bar_lo)}]
-        set y2 [expr {$yc + $side * ($w_row / 2.0 + $bar_hi)}]
-        if {$side < 0} {lassign [list $y2 $y1] y1 y2}
-        rect m2 $xl $y1 $xr $y2
+        lassign [side_span $yc $side [expr {$w_row / 2.0}] $bar_lo $bar_hi] y1 y2
+        rect m2 $x_bar1 $y1 $x_bar2 $y2
+        lassign [side_span $yc $side [expr {$w_row / 2.0}] 0.4 0.84] y1 y2
+        rect m2 [expr {min($x_bar1, $x_trunk)}] $y1 [expr {max($x_bar2, $x_trunk)}] $y2
         to_trunk $net $y1 $y2
     }
 }
@@ -486,9 +488,9 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
     rect m2 $x_left_end $outer_y1 $x_right_end $outer_y2
     contact_in via2 0.0 [lindex $main_cols 0] [expr {$outer_y1 + 0.1}] [lindex $main_cols end] [expr {$outer_y2 - 0.1}]
     track_strap $source $x_right_end $outer_y1 $outer_y2
-    gate_lines $gate [lindex [dict get $trunk $gate] 0] $x_right_end $yc
+    gate_lines $gate $x_left_end $x_right_end [lindex [dict get $trunk $gate] 0] $yc
 
-    # Cascode: source on the upper track, drain on the lower track
+    # Cascode: source on the upper track, drain on the lower track to its trunk
     for {set k 0} {$k < [llength $casc_cols]} {incr k} {
         set xk [lindex $casc_cols $k]
         if {$k % 2 == 0} {
@@ -501,10 +503,11 @@ for {set j 0} {$j <= $n_rows + 1} {incr j} {
     gate_bars $casc_cols $yc $casc_w $casc_l
     set x_left_end [expr {[lindex $casc_cols 0] - 0.3}]
     set x_right_end [expr {[lindex $casc_cols end] + 0.3}]
-    rect m2 $x_left_end $outer_y1 $x_right_end $outer_y2
-    contact_in via2 0.0 [lindex $casc_cols 0] [expr {$outer_y1 + 0.1}] [lindex $casc_cols end] [expr {$outer_y2 - 0.1}]
-    track_strap $cdrain $x_left_end $outer_y1 $outer_y2
-    gate_lines $cgate $x_left_end [lindex [dict get $trunk $cgate] 1] $yc
+    lassign [dict get $trunk $cdrain] t1 t2
+    rect m2 $x_left_end $outer_y1 $t2 $outer_y2
+    contact_in via2 0.0 $t1 [expr {$outer_y1 + 0.1}] $t2 [expr {$outer_y2 - 0.1}]
+    track_strap $cdrain $t1 $outer_y1 $outer_y2
+    gate_lines $cgate $x_left_end $x_right_end [lindex [dict get $trunk $cgate] 1] $yc
 
     # Internal cascode node on the upper track
     rect m2 [expr {[lindex $main_cols 0] - 0.3}] [expr {$yc + $inner_lo}] \
@@ -624,14 +627,13 @@ foreach layer {m2 m3} {rect $layer $x_vdd1 [lindex $y_vdd 0] $x_vdd2 [lindex $y_
 contact_in via1 0.1 $x_vdd1 [lindex $y_vdd 0] $x_vdd2 [expr {[lindex $y_vdd 1] - 0.8}]
 contact_in via2 0.1 $x_vdd1 [expr {[lindex $y_vdd 1] - 0.7}] $x_vdd2 [lindex $y_vdd 1]
 
-# Output buses on metal2 and metal3, out to their trunks
+# Output buses out to their trunks
 foreach net {outp outn} {
     lassign [set y_bus_$net] y1 y2
     set x1 [expr {[lindex $res_x 1] - 0.6}]
     lassign [dict get $trunk $net] t1 t2
     rect m2 $x1 $y1 $t2 $y2
-    rect m3 $x1 $y1 $t2 $y2
-    contact_in via2 0.1 $x1 $y1 [expr {$t1 - 0.2}] $y2
+    contact_in via2 0.1 $t1 $y1 $t2 $y2
     to_trunk $net $y1 $y2
 }
 

@@ -47,3 +47,25 @@ def test_garbled_flat_netlist_fails(tmp_path):
     print("merge_devices: a finger without its sizes fails")
     run, _ = _merge(tmp_path, FLAT.replace(" w=2 l=0.15\nX1", " l=0.15\nX1"))
     assert run.returncode != 0
+
+
+DECAP_SCHEMATIC = SCHEMATIC.replace(".ends", "XMDBCG vss vbcg vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2\n.ends")
+
+# The CG fingers and two decap fingers on the same gate, channel ends on vss
+DECAP_FLAT = FLAT + """X3 vss vbcg vss vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=0.6 ps=4.3 w=4 l=1
+X4 vss vbcg vss vss sky130_fd_pr__nfet_01v8 ad=0.6 pd=4.3 as=1.16 ps=8.58 w=4 l=1
+"""
+
+
+def test_decap_fingers_merge_apart_from_the_transistor(tmp_path):
+    print("merge_devices: decap fingers on the CG gate become XMDBCG, apart from XMCG")
+    (tmp_path / "flat.spice").write_text(DECAP_FLAT)
+    (tmp_path / "sch.spice").write_text(DECAP_SCHEMATIC)
+    out = tmp_path / "merged.spice"
+    run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "flat.spice"), str(tmp_path / "sch.spice"),
+                          str(out)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = out.read_text().splitlines()
+    assert any(line.startswith("XMCG dcg vbcg x vss ") and "nf=2 w=4 " in line for line in lines)
+    assert ("XMDBCG vss vbcg vss vss sky130_fd_pr__nfet_01v8 l=1 nf=2 "
+            "w=8 ad=1.76 as=1.76 pd=12.88 ps=12.88") in lines
