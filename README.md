@@ -189,10 +189,10 @@ the model over a grid of path imbalances and detector offsets (`doc/runs/model_c
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The core is drawn by `layout/lna_core.tcl` (about 71 x 68 um) with Magic's device
-generators. The script reads the device counts and sizes from `xschem/lna_core.sch`, so
-the layout follows the schematic. `signoff/lna_core.toml` judges the core alone, with the
-rest of the amplifier on its schematics.
+The core is drawn by `layout/lna_core.tcl` (about 98 x 86 um) with Magic's device
+generators. The script reads the device counts and sizes from `xschem/lna_core.sch`, so the
+layout follows the schematic. `signoff/lna_core.toml` judges the core alone, with the rest
+of the amplifier on its schematics.
 
 The CG and CS devices are placed in 13 rows of 16 fingers, 3 CG and 10 CS in the
 common-centroid order bbbabbabbabbb (a = CG, b = CS, from the bottom), between a dummy row
@@ -200,6 +200,45 @@ at each end and two dummy fingers at each side. Each row carries its own cascode
 right of the dcg and dcs trunks: 16 fingers in a CG row, 24 in a CS row, and a 6-finger
 dummy fills the rest of a CG row. The load units are placed in the order bbabbbabb
 (a = R_CG, b = R_CS) with a dummy unit at each end.
+
+The RF path is drawn for low resistance. Every gate is contacted at both ends: at L = 0.15
+um the generator contacts the fingers alternately at the top and the bottom, so the script
+adds a second row of poly heads further out and joins both rows under one li, metal1 and
+metal2 bar at each end of a row. The source stripes of the CG and CS devices carry metal1
+over their full height, and each row's source track is strapped on metal3 to a metal4 trunk
+(x for the CG rows, vss for the CS rows). The cascode drains run on metal2 to the metal4
+output trunks, and the gate lines to metal3 trunks at the outer edges. The bias gates are
+decoupled inside the core by nfet capacitors held in inversion by their bias:
+
+| Device | Gate | Size | Capacitance |
+|---|---|---|---|
+| MDBCG | vbcg | 96 fingers of W = 4, L = 1 (left column) | 3.1 pF |
+| MDCASG | vcascg | 32 fingers of W = 4, L = 1 (above C_eq) | 1.0 pF |
+| MDCASS | vcascs | 32 fingers of W = 4, L = 1 (above C_eq) | 1.0 pF |
+
+The ports are labelled on their trunks (metal4 for x, vss, outp and outn, metal3 for gcs,
+vbcg, vcascg and vcascs) and vdd on the supply bus over the loads, where the level above
+joins them. `make layout` also writes `build/layout/lna_core_gates.txt`, the number of
+contacted ends of each gate net, for the gate-resistance estimate of the RC check.
+
+`layout/port_resistance.py` solves the RC extraction
+(`signoff extract signoff/lna_core_rc.toml lna_core`) as a resistor network from each port
+to the joined terminals of each device. Magic places each gate terminal at the middle of
+its channel and each source or drain terminal behind the stripe's diffusion contacts, so
+about 280 ohm per finger contacted at both ends and about 43 ohm per stripe are the
+fingers' own share (1.8 ohm on gcs, 5.8 ohm on vbcg and vcascg, 0.5 ohm on vss and 1.8
+ohm on x).
+
+| Port to terminals | Before the rework (ohm) | Drawn (ohm) |
+|---|---|---|
+| gcs to the CS gates | 4.05 | 2.33 |
+| vss to the CS sources | 3.31 | 0.72 |
+| vbcg to the CG gates | 12.7 | 7.59 |
+| x to the CG sources | 5.33 | 2.22 |
+| vcascg to the CGC gates | 13.0 | 7.62 |
+| vcascs to the CSC gates | 3.01 | 1.76 |
+| outp to the CGC drains | 4.60 | 3.66 |
+| outn to the CSC drains | 1.13 | 0.91 |
 
 `make layout` also writes `build/layout/lna_core_merged.spice`, the netlist that both
 configurations simulate (`extracted`). Magic extracts a flattened copy of the core
@@ -214,8 +253,9 @@ matches this netlist against the schematic, and its capacitance equals Magic's o
 
 - `xschem/`: leaf cells (schematic and symbol), netlisted by the Makefile into `build/netlist/`
 - `spice/`: the hand-written levels above them
-- `layout/`: the drawn core (`lna_core.tcl`, Magic's device generators) and its merged
-  extraction (`lna_core_extract.tcl`, `merge_devices.py`)
+- `layout/`: the drawn core (`lna_core.tcl`, Magic's device generators), its merged
+  extraction (`lna_core_extract.tcl`, `merge_devices.py`) and the port-resistance solver
+  (`port_resistance.py`)
 - `rtl/`: the controller and its d_cosim wrapper; `benches/ctrl/`: its self-checking bench,
   reset test and the calibration around the model; `flow/`: the controller through the kit's stock OpenROAD flow
 - `benches/`: ngspice decks `cal`, `s11`, `rf`, `core`, the `twotone` bench; `benches/blocks/`: block benches;
