@@ -228,10 +228,16 @@ proc decap_rows {net per_row} {
     return $rows
 }
 
+# Gate bar geometry, above the diffusion edge: the generator's poly heads, a second row of
+# heads further out, and one li, metal1 and metal2 bar over both
+set bar_lo 0.16
+set bar_hi 1.04
+set far_licon 0.84
+set w_row [expr {max($unit_w, $casc_w)}]
+set row_pitch [expr {$w_row + 2.0 * ($far_licon + 0.17 + 0.1) + 0.3}]
+
 # Fit the vbcg decap beside the rows and the cascode decaps above C_eq
 set decap_cell [dict create]
-set w_row [expr {max($unit_w, $casc_w)}]
-set row_pitch [expr {$w_row + 2.0 * (0.84 + 0.17 + 0.1) + 0.3}]
 set y_band_top 0.9
 set y_top [expr {$y_band_top + 0.6 + ([llength $row_order] + 1.5) * $row_pitch + $w_row / 2.0 + 0.42}]
 lassign [dict get $decap_size vbcg] total decap_w decap_l
@@ -259,12 +265,6 @@ set decap_right_w [expr {max([dict get $decap_width vcascg], [dict get $decap_wi
 # Start the top cell
 load lna_core -force
 box values 0 0 0 0
-
-# Gate bar geometry, above the diffusion edge: the generator's poly heads, a second row of
-# heads further out, and one li, metal1 and metal2 bar over both
-set bar_lo 0.16
-set bar_hi 1.04
-set far_licon 0.84
 
 # Place the columns, left to right
 set x 0.0
@@ -647,7 +647,6 @@ lappend trunk_span(outn) [expr {$y_ceq - 1.0}] [expr {$y_ceq + 1.0}]
 rect m3 [expr {$x_ceq - 2.0}] -0.2 [expr {$x_ceq + 2.0}] [expr {$y_ceq - $ceq_hy + 0.1}]
 stack_metals [expr {$x_ceq - 2.0}] -0.2 [expr {$x_ceq + 2.0}] $y_band_top
 
-# Place the cascode decaps above C_eq
 # Tie the substrate beside the cascode decaps
 set x_tap [expr {$x_right_column - 0.55}]
 rect psd [expr {$x_tap - $tap_half}] $y_right0 [expr {$x_tap + $tap_half}] [expr {$y_decap_top - 0.2}]
@@ -656,7 +655,8 @@ rect psc [expr {$x_tap - 0.085}] [expr {$y_right0 + 0.2}] [expr {$x_tap + 0.085}
 rect mcon [expr {$x_tap - 0.085}] [expr {$y_right0 + 0.2}] [expr {$x_tap + 0.085}] [expr {$y_decap_top - 0.4}]
 rect m1 [expr {$x_tap - 0.17}] -0.2 [expr {$x_tap + 0.17}] [expr {$y_decap_top - 0.3}]
 
-# Join each cascode decap's gate lines on a strap and jump over the other trunk on metal4
+# Place the cascode decaps above C_eq, join each one's gate lines on a strap, and jump over
+# the other gate trunk on metal4
 set y_right $y_right0
 foreach net {vcascs vcascg} {
     set y_right [decap_column $net $x_right_column $y_right $x_vss_right $x_gate_strap 1.0]
