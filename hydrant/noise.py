@@ -277,6 +277,9 @@ def _classify(device):
         return None, None
     if all(net == "vss" for net in nets):
         return "core_other", None
+    # a decoupling capacitor: a transistor whose drain and source both sit on vss
+    if kind.startswith("nfet_") and len(nets) == 4 and nets[0] == nets[2] == "vss":
+        return "core_other", None
     if kind.startswith("nfet_") and len(nets) == 4 and nets[1] in GATE_GROUPS:
         return GATE_GROUPS[nets[1]], None
     if kind.startswith("res_"):

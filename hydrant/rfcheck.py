@@ -15,9 +15,10 @@ F_BALANCE = 400e6
 BAND = (0.4e9, 2.45e9, 42)
 NOISE_MHZ = (2450, 400)
 
-# Poly sheet resistance (ohm/sq) at the kit's typical, low and high resistor corners, as
-# Magic's sky130A extraction styles give it
+# Poly sheet resistance (ohm/sq) and poly contact resistance (ohm a contact) at the kit's
+# typical, low and high resistor corners, as Magic's sky130A extraction styles give them
 POLY_SHEET = {"typ": 48.2, "low": 42.2, "high": 55.8}
+POLY_CONTACT = {"typ": 152.0, "low": 52.0, "high": 252.0}
 
 
 def read_gate_ends(path):
@@ -51,40 +52,61 @@ def _number(text):
     return float(match.group(1)) * scale[match.group(2).lower()]
 
 
-def finger_gate_resistance(w, l, nf, ends, sheet):
+def head_contacts(l):
+    """Poly contacts (0.17 um, 0.17 um apart, 0.05 um inside the poly) across a gate head
+    as wide as the gate is long; a short gate's head is widened to hold one."""
+    return max(1, int((l + 0.07) / 0.34 + 1e-9))
+
+
+def finger_gate_resistance(w, l, nf, ends, sheet, contact):
     """Intrinsic gate resistance (ohm) of a device of nf fingers, total width w and length
-    l: the poly over the channel, distributed, fed from `ends` ends of each finger:
-    sheet (w/nf)/l / (3 ends^2), the fingers in parallel."""
-    if not (w > 0 and l > 0 and nf >= 1 and ends in (1, 2) and sheet > 0):
-        raise Failed(f"gate resistance of w={w} l={l} nf={nf} ends={ends} sheet={sheet}")
-    return sheet * (w / nf) / l / (3.0 * ends ** 2) / nf
+    l (um): each finger's poly over the channel, distributed and fed from `ends` ends,
+    sheet (w/nf)/l / (3 ends^2), in series with the poly contacts of each contacted end,
+    contact/(ends head_contacts(l)); the fingers in parallel."""
+    if not (w > 0 and l > 0 and nf >= 1 and ends in (1, 2) and sheet > 0 and contact >= 0):
+        raise Failed(f"gate resistance of w={w} l={l} nf={nf} ends={ends} sheet={sheet} contact={contact}")
+    return (sheet * (w / nf) / l / (3.0 * ends ** 2) + contact / (ends * head_contacts(l))) / nf
 
 
-def add_gate_resistance(text, ends, sheet, subckt="lna_core"):
-    """The netlist with a resistor Rgate_<device> in series with the gate of every
-    transistor of `subckt`, between the extracted gate node and a new node <device>_g,
-    and the lumped value on each gate net (the fingers on that net in parallel).
+def gate_resistance(text, ends, res, subckt="lna_core"):
+    """Each transistor's gate resistance in `subckt`: (netlist, figures).
 
-    Magic's extraction stops at the gate edge, and the kit's models have rgatemod = 0, so
-    the poly over the channel is counted nowhere else. Dummies (gate on vss) get none."""
+    The kit's models have rgatemod = 0. On a netlist with no resistor at any gate (the
+    C-only extraction, the schematic), a resistor Rgate_<device> of the drawn fingers'
+    estimate is put in series with each gate, between the gate node and a new node
+    <device>_g. Magic's RC extraction instead joins each finger's gate at the middle of
+    its channel, through the poly contacts and the poly up to there, which is more than
+    the distributed estimate: that netlist is kept as it is, and each finger's resistance
+    at its gate node (the resistors there in parallel) must reach its estimate at the
+    typical sheet and contact values that the extraction uses at every corner, or the
+    check fails. The estimate added to a C-only netlist takes the corner's values (res:
+    typ, low or high). Dummies (gate on vss) are left out. Figures: gate_ohm_<net>, the
+    fingers on a gate net in parallel, and gate_est_ohm_<net>, the estimate."""
     lines = text.split("\n")
-    out, inside, added, per_net = [], False, 0, {}
-    for line in lines:
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
-            inside = True
-        elif head == ".ends":
-            inside = False
+    first, last = subckt_span(lines, subckt)
+    at_node, devices = {}, []
+    for k in range(first + 1, last):
+        words = lines[k].split()
+        if not words:
+            continue
+        if words[0].lower().startswith("r") and len(words) >= 4:
+            value = _number(words[3])
+            for node in words[1:3]:
+                at_node[node.lower()] = at_node.get(node.lower(), 0.0) + 1.0 / value
         model = next((w for w in words if w.startswith("sky130_fd_pr__") and "fet" in w), None)
-        if not (inside and head.startswith("x") and model):
-            out.append(line)
-            continue
-        name, drain, gate, source, body = words[:5]
-        net = gate.split("__")[0]
-        if net == "vss":
-            out.append(line)
-            continue
+        if words[0].lower().startswith("x") and model and words[2].split("__")[0].lower() != "vss":
+            devices.append(k)
+    if not devices:
+        raise Failed(f"no transistor found in subcircuit {subckt}")
+    extracted = [lines[k].split()[2].lower() in at_node for k in devices]
+    if any(extracted) and not all(extracted):
+        raise Failed("some gates have extracted resistance and some none: a partly extracted netlist")
+
+    estimate, actual, added = {}, {}, []
+    for k in devices:
+        words = lines[k].split()
+        name, gate = words[0], words[2]
+        net = gate.split("__")[0].lower()
         if net not in ends:
             raise Failed(f"{name}: gate net {net} has no contacted-ends entry in the layout's gate file")
         p = _params(words[6:])
@@ -92,15 +114,24 @@ def add_gate_resistance(text, ends, sheet, subckt="lna_core"):
             w, l, nf = _number(p["w"]), _number(p["l"]), int(float(p.get("nf", "1")))
         except KeyError as err:
             raise Failed(f"{name}: no {err.args[0]} on the device line") from None
-        r = finger_gate_resistance(w, l, nf, ends[net], sheet)
-        inner = f"{name}_g"
-        out.append(" ".join([name, drain, inner, source, body] + words[5:]))
-        out.append(f"Rgate_{name} {gate} {inner} {r:.6g}")
-        per_net[net] = per_net.get(net, 0.0) + 1.0 / r
-        added += 1
-    if not added:
-        raise Failed(f"no transistor found in subcircuit {subckt}")
-    return "\n".join(out), {net: 1.0 / g for net, g in per_net.items()}
+        r = finger_gate_resistance(w, l, nf, ends[net], POLY_SHEET[res], POLY_CONTACT[res])
+        estimate[net] = estimate.get(net, 0.0) + 1.0 / r
+        if all(extracted):
+            r = finger_gate_resistance(w, l, nf, ends[net], POLY_SHEET["typ"], POLY_CONTACT["typ"])
+            held = 1.0 / at_node[gate.lower()]
+            if held < r:
+                raise Failed(f"{name}: the extraction holds {held:.4g} ohm at its gate, less than the estimate "
+                             f"{r:.4g} ohm: it no longer carries the gate's own poly")
+            actual[net] = actual.get(net, 0.0) + 1.0 / held
+        else:
+            actual[net] = estimate[net]
+            lines[k] = " ".join([name, words[1], f"{name}_g"] + words[3:])
+            added.append(f"Rgate_{name} {gate} {name}_g {r:.6g}")
+    lines[last:last] = added
+    figures = {f"gate_ohm_{net}": 1.0 / g for net, g in sorted(actual.items())}
+    figures |= {f"gate_est_ohm_{net}": 1.0 / g for net, g in sorted(estimate.items())}
+    figures["gate_added"] = int(bool(added))
+    return "\n".join(lines), figures
 
 
 def subckt_span(lines, name):
@@ -233,21 +264,26 @@ def measure(folder, env, netlist, reference, wires=True):
     return figures
 
 
+GATE_NETS = ("gcs", "vbcg", "vcascg", "vcascs")
+
+
 def split(shares, suffix, wires=True):
-    """Figures of one noise split (noise.device_split): each group's part of F - 1, and
-    the wire resistors' and gate resistors' shares as fractions of F - 1, the wiring
-    also net by net. A split with no gate resistors, or no wire resistors unless `wires`
-    is false, fails."""
-    if "gate" not in shares["thermal"]:
-        raise Failed("the noise split found no gate resistors")
+    """Figures of one noise split (noise.device_split): each group's part of F - 1, the
+    wire resistors' share of F - 1 (also net by net), and the gate resistance's share. On
+    the RC netlist (`wires`) the gates' own poly lies in the wiring of the four gate nets,
+    which must be there; on a C-only netlist the added gate resistors must be there."""
     if wires and "wiring" not in shares["thermal"]:
         raise Failed("the noise split found no wire resistors in the RC netlist")
+    if not wires and "gate" not in shares["thermal"]:
+        raise Failed("the noise split found no gate resistors in the C-only netlist")
     excess = shares["excess"]
+    wiring = shares.get("wiring", {})
     figures = {f"noise{suffix}_{group}": shares["thermal"][group] + shares["flicker"][group]
                for group in shares["thermal"]}
-    figures[f"wiring_share{suffix}"] = sum(shares.get("wiring", {}).values()) / excess
-    figures[f"gate_share{suffix}"] = sum(shares["gate"].values()) / excess
-    figures |= {f"wiring{suffix}_{net}": value / excess for net, value in shares.get("wiring", {}).items()}
+    figures[f"wiring_share{suffix}"] = sum(wiring.values()) / excess
+    gate = sum(wiring.get(net, 0.0) for net in GATE_NETS) if wires else sum(shares["gate"].values())
+    figures[f"gate_share{suffix}"] = gate / excess
+    figures |= {f"wiring{suffix}_{net}": value / excess for net, value in wiring.items()}
     return figures
 
 
@@ -287,7 +323,7 @@ def main():
         if res not in POLY_SHEET:
             raise Failed(f"SIGNOFF_RES is {res!r}, not one of {', '.join(POLY_SHEET)}")
         ends = read_gate_ends(os.path.join(env["root"], "build", "layout", "lna_core_gates.txt"))
-        text, lumped = add_gate_resistance(open(env["netlist"]).read(), ends, POLY_SHEET[res])
+        text, gates = gate_resistance(open(env["netlist"]).read(), ends, res)
         netlist = os.path.join(folder, "rfcheck_netlist.spice")
         with open(netlist, "w") as out:
             out.write(text)
@@ -301,7 +337,7 @@ def main():
     except (Failed, ValueError, OSError) as err:
         print(f"rfcheck: {err}", file=sys.stderr)
         return 1
-    figures |= {f"gate_ohm_{net}": r for net, r in sorted(lumped.items())}
+    figures |= gates
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

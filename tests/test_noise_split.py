@@ -291,3 +291,13 @@ def test_split_of_ngspice_vectors():
     assert split["thermal"]["r_cs"] == pytest.approx(load * scale, rel=1e-9)
     gate = vectors["onoise_r.xamp.xcore.rgate_x0"][0] ** 2
     assert split["gate"]["cg"] == pytest.approx(gate * scale, rel=1e-9)
+
+
+# Decoupling capacitors on the bias gates
+def test_decap_on_a_bias_gate_is_no_transistor_of_the_paths():
+    print("decap on vbcg: drain and source on vss")
+    text = case("core_merged.spice").replace(
+        ".ends", "XMDBCG vss vbcg vss vss sky130_fd_pr__nfet_01v8 l=1 nf=96 w=384\n.ends", 1)
+    groups = {d["name"]: d["group"] for d in noise.core_devices(text)}
+    assert groups["XMDBCG"] == "core_other"
+    assert groups["XMCG"] == "cg"

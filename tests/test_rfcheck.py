@@ -14,49 +14,97 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 # Gate resistance of one device
 def test_gate_resistance_one_end():
-    # 160 fingers of 2 um x 0.15 um at 48.2 ohm/sq, each fed from one end: 48.2 * 13.33 / 3 / 160
-    assert rfcheck.finger_gate_resistance(320, 0.15, 160, 1, 48.2) == pytest.approx(1.33889, rel=1e-4)
+    # 160 fingers of 2 um x 0.15 um at 48.2 ohm/sq fed from one end, one 152 ohm contact each:
+    # (48.2 * 13.33 / 3 + 152) / 160
+    assert rfcheck.finger_gate_resistance(320, 0.15, 160, 1, 48.2, 152) == pytest.approx(2.2889, rel=1e-4)
 
 
-def test_gate_resistance_both_ends_is_a_quarter():
-    one = rfcheck.finger_gate_resistance(96, 0.15, 48, 1, 48.2)
-    assert rfcheck.finger_gate_resistance(96, 0.15, 48, 2, 48.2) == pytest.approx(one / 4)
+def test_gate_resistance_both_ends():
+    # the poly a quarter, the contacts a half
+    both = rfcheck.finger_gate_resistance(96, 0.15, 48, 2, 48.2, 152)
+    assert both == pytest.approx((48.2 * 2 / 0.15 / 12 + 76) / 48, rel=1e-6)
+    assert rfcheck.finger_gate_resistance(96, 0.15, 48, 2, 48.2, 0) == pytest.approx(
+        rfcheck.finger_gate_resistance(96, 0.15, 48, 1, 48.2, 0) / 4)
+
+
+def test_head_contacts():
+    assert rfcheck.head_contacts(0.15) == 1
+    assert rfcheck.head_contacts(0.5) == 1
+    assert rfcheck.head_contacts(1.0) == 3
+
+
+def test_gate_resistance_long_gate_has_three_contacts_a_head():
+    assert rfcheck.finger_gate_resistance(4, 1.0, 1, 2, 48.2, 152) == pytest.approx(48.2 * 4 / 12 + 152 / 6)
+
+
+def test_extracted_gates_checked_at_typical_values():
+    # at the high corner the estimate would exceed what the extraction (typical) holds
+    text, figures = rfcheck.gate_resistance(_core(), {"gcs": 2, "vbcg": 1}, "high")
+    assert figures["gate_added"] == 0
+    assert figures["gate_est_ohm_vbcg"] == pytest.approx(55.8 * 2 / 0.15 / 3 + 252, rel=1e-5)
 
 
 def test_gate_resistance_bad_input():
     with pytest.raises(Failed):
-        rfcheck.finger_gate_resistance(2, 0.15, 1, 3, 48.2)
+        rfcheck.finger_gate_resistance(2, 0.15, 1, 3, 48.2, 152)
     with pytest.raises(Failed):
-        rfcheck.finger_gate_resistance(0, 0.15, 1, 1, 48.2)
+        rfcheck.finger_gate_resistance(0, 0.15, 1, 1, 48.2, 152)
 
 
-# Gate resistors in the netlist
-def _core():
-    return open(os.path.join(CASES, "rfcheck_core.spice")).read()
+# Gate resistance in the netlist
+def _core(name="rfcheck_core.spice"):
+    return open(os.path.join(CASES, name)).read()
 
 
-def test_gate_resistors_in_series_with_each_gate():
-    text, lumped = rfcheck.add_gate_resistance(_core(), {"gcs": 2, "vbcg": 1}, 48.2)
+FINGER_BOTH = 48.2 * 2 / 0.15 / 12 + 76
+FINGER_ONE = 48.2 * 2 / 0.15 / 3 + 152
+
+
+def test_gate_resistors_added_where_the_netlist_has_none():
+    text, figures = rfcheck.gate_resistance(_core("rfcheck_core_conly.spice"), {"gcs": 2, "vbcg": 1}, "typ")
     lines = text.split("\n")
-    finger = 48.2 * 2 / 0.15 / 12
-    assert "X0 dcs__a_1t0 X0_g vss__label8xt1 vss__label8xt2 sky130_fd_pr__nfet_01v8" in text
-    assert any(line.startswith("Rgate_X0 gcs__label1xt6 X0_g ") for line in lines)
-    assert float(next(l for l in lines if l.startswith("Rgate_X2 ")).split()[3]) == pytest.approx(4 * finger, rel=1e-5)
-    assert lumped["gcs"] == pytest.approx(finger / 2, rel=1e-5)
-    assert lumped["vbcg"] == pytest.approx(4 * finger, rel=1e-5)
-    # the dummy and the load are left alone
+    assert "X0 dcs X0_g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15" in text
+    assert any(line.startswith("Rgate_X0 gcs X0_g ") for line in lines)
+    assert float(next(l for l in lines if l.startswith("Rgate_X2 ")).split()[3]) == pytest.approx(FINGER_ONE, rel=1e-5)
+    assert figures["gate_ohm_gcs"] == pytest.approx(FINGER_BOTH / 2, rel=1e-5)
+    assert figures["gate_est_ohm_vbcg"] == pytest.approx(FINGER_ONE, rel=1e-5)
+    assert figures["gate_added"] == 1
+    # the dummy and the load are left alone, and the resistors stay inside the subcircuit
     assert "Rgate_X3" not in text and "Rgate_X4" not in text
     assert sum(line.startswith("Rgate_") for line in lines) == 3
+    assert lines.index(next(l for l in lines if l.startswith("Rgate_"))) < lines.index(".ends lna_core")
+
+
+def test_extracted_gate_resistance_is_kept_and_checked():
+    text, figures = rfcheck.gate_resistance(_core(), {"gcs": 2, "vbcg": 1}, "typ")
+    assert text == _core() and figures["gate_added"] == 0
+    # each CS finger holds 300 ohm at its gate node, the CG finger 600 ohm
+    assert figures["gate_ohm_gcs"] == pytest.approx(150.0)
+    assert figures["gate_ohm_vbcg"] == pytest.approx(600.0)
+    assert figures["gate_est_ohm_gcs"] == pytest.approx(FINGER_BOTH / 2, rel=1e-5)
+
+
+def test_extraction_without_the_gate_poly_fails():
+    # one end: the estimate (366 ohm) is more than a bare contact and head (227 ohm)
+    text = _core().replace("Rw2 vbcg vbcg__label2xt1 600", "Rw2 vbcg vbcg__label2xt1 227")
+    with pytest.raises(Failed, match="less than the estimate"):
+        rfcheck.gate_resistance(text, {"gcs": 2, "vbcg": 1}, "typ")
+
+
+def test_partly_extracted_netlist_fails():
+    text = _core().replace("Rw2 vbcg vbcg__label2xt1 600\n", "")
+    with pytest.raises(Failed, match="partly extracted"):
+        rfcheck.gate_resistance(text, {"gcs": 2, "vbcg": 1}, "typ")
 
 
 def test_gate_net_without_an_entry_fails():
     with pytest.raises(Failed, match="vbcg"):
-        rfcheck.add_gate_resistance(_core(), {"gcs": 2}, 48.2)
+        rfcheck.gate_resistance(_core(), {"gcs": 2}, "typ")
 
 
 def test_netlist_without_the_core_fails():
-    with pytest.raises(Failed, match="no transistor"):
-        rfcheck.add_gate_resistance(_core().replace("lna_core", "other"), {"gcs": 2, "vbcg": 1}, 48.2)
+    with pytest.raises(Failed, match="no subcircuit"):
+        rfcheck.gate_resistance(_core().replace("lna_core", "other"), {"gcs": 2, "vbcg": 1}, "typ")
 
 
 # The layout's gate file
@@ -103,9 +151,9 @@ def test_balance_bad_input():
 
 
 # Noise shares
-def test_split_figures():
-    shares = {"excess": 2.0, "thermal": {"cs": 0.8, "wiring": 0.3, "gate": 0.1}, "flicker": {"cs": 0.2, "wiring": 0.0,
-              "gate": 0.0}, "wiring": {"vss": 0.2, "gcs": 0.1}, "gate": {"cs": 0.1}}
+def test_split_figures_rc():
+    shares = {"excess": 2.0, "thermal": {"cs": 0.8, "wiring": 0.3}, "flicker": {"cs": 0.2, "wiring": 0.0},
+              "wiring": {"vss": 0.2, "gcs": 0.06, "vbcg": 0.04}}
     figures = rfcheck.split(shares, "_0p4")
     assert figures["noise_0p4_cs"] == pytest.approx(1.0)
     assert figures["wiring_share_0p4"] == pytest.approx(0.15)
@@ -117,6 +165,14 @@ def test_split_without_wires_fails():
     shares = {"excess": 2.0, "thermal": {"cs": 0.8, "gate": 0.1}, "flicker": {"cs": 0.2, "gate": 0.0}, "gate": {"cs": 0.1}}
     with pytest.raises(Failed, match="no wire"):
         rfcheck.split(shares, "")
+
+
+def test_split_of_a_conly_netlist():
+    shares = {"excess": 2.0, "thermal": {"cs": 0.8, "gate": 0.1}, "flicker": {"cs": 0.2, "gate": 0.0}, "gate": {"cs": 0.1}}
+    figures = rfcheck.split(shares, "", wires=False)
+    assert figures["wiring_share"] == 0 and figures["gate_share"] == pytest.approx(0.05)
+    with pytest.raises(Failed, match="no gate"):
+        rfcheck.split({"excess": 1.0, "thermal": {}, "flicker": {}}, "", wires=False)
 
 
 # The C-only reference beside the RC netlist
@@ -144,10 +200,3 @@ def test_operating_point(tmp_path):
     with pytest.raises(Failed, match="garbled"):
         rfcheck.operating_point(str(path))
 
-
-def test_split_of_a_conly_netlist_on_request():
-    shares = {"excess": 2.0, "thermal": {"cs": 0.8, "gate": 0.1}, "flicker": {"cs": 0.2, "gate": 0.0}, "gate": {"cs": 0.1}}
-    figures = rfcheck.split(shares, "", wires=False)
-    assert figures["wiring_share"] == 0 and figures["gate_share"] == pytest.approx(0.05)
-    with pytest.raises(Failed, match="no gate"):
-        rfcheck.split({"excess": 1.0, "thermal": {}, "flicker": {}}, "", wires=False)
