@@ -121,3 +121,80 @@ def test_curves_failed_corner_is_named(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| rf | ss_hot | failed: hydrant rf: rf_noise.txt: cannot read |" in out
     assert "Least gain over 0.4-2.45 GHz: 14.70 dB at tt (at least 12: met); no figure at ss_hot." in out
+
+
+RC_FIGURES = {"balance_code": 21, "balance_code_exact": 20.8, "balance_margin": 10, "gain_min_db": 14.5,
+              "nf_db": 3.6, "nf_0p4_db": 3.7, "s11_max_db": -9.9, "s11_worst_code": 31, "wiring_share": 0.085,
+              "wiring_share_0p4": 0.073, "gain_loss_db": 0.2, "nf_wiring_db": 0.27, "power_mw": 15.4}
+
+
+def _rc_run(folder, figures, last=()):
+    folder.mkdir(parents=True)
+    lines = ["rfcheck: SIGNOFF_CORNER=" + folder.name, "rfcheck: running rfcheck_codes", *last]
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def _crossings(tmp_path):
+    spec_folder = tmp_path / "crossings" / "spec"
+    for corner in record.CROSSINGS:
+        _run(spec_folder / "s11" / corner, {"s11_max_db": -10.1, "s11_worst_code": 31, "cx_max_ff": 760})
+    return spec_folder
+
+
+def _rc_table(out):
+    start = out.index("| Crossing | Run |")
+    return [line for line in out[start:].split("\n") if line.startswith("| x_")]
+
+
+def test_crossings_rc_known_answer(tmp_path, capsys):
+    print("record: crossings, the RC check's figures in their columns and the worst against its rows")
+    rc_folder = tmp_path / "crossings_rc" / "spec"
+    for corner, code, loss in zip(record.CROSSINGS, (27, 14, 23, 17), (0.7, 0.1, 0.2, 0.25)):
+        _rc_run(rc_folder / "rfcheck" / corner, RC_FIGURES | {"balance_code": code, "gain_loss_db": loss},
+                last=["rfcheck: running rfcheck_ref"])
+    assert record.main(["crossings", "make crossings", "--rc", str(rc_folder), str(_crossings(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    assert "| s11 | x_ss_cold | -10.1 | 760 |" in out
+    assert "not the code that the calibration finds" in out
+    rows = _rc_table(out)
+    assert [row.split(" | ")[0] for row in rows] == [f"| {corner}" for corner in record.CROSSINGS]
+    assert rows[1] == "| x_ff_hot_lv | figures | 14 | 14.5 | 3.6 | 3.7 | -9.9 | 0.085 | 0.1 | 0.27 | 15.4 |"
+    assert "RC check: 4 runs; with figures: 4." in out
+    assert "- wiring_gain_loss (gain_loss_db at most 0.3): worst 0.7 at x_ss_cold, NOT MET." in out
+    assert "- balance_margin_rc (balance_margin at least 3): worst 10 at x_ss_cold, met." in out
+
+
+def test_crossings_rc_failures_are_named(tmp_path, capsys):
+    print("record: crossings, a failed, stopped, absent or short RC run is named, never blank")
+    rc_folder = tmp_path / "crossings_rc" / "spec"
+    _rc_run(rc_folder / "rfcheck" / "x_ss_cold", {}, last=["rfcheck: X6: the extraction holds 93.5 ohm at its gate"])
+    _rc_run(rc_folder / "rfcheck" / "x_ff_hot_lv", {}, last=["rfcheck: running rfcheck"])
+    short = dict(RC_FIGURES)
+    del short["power_mw"]
+    _rc_run(rc_folder / "rfcheck" / "x_ff_highrc", short)
+    assert record.main(["crossings", "make crossings", "--rc", str(rc_folder), str(_crossings(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    rows = _rc_table(out)
+    assert rows[0].startswith("| x_ss_cold | failed: rfcheck: X6: the extraction holds 93.5 ohm at its gate | failed |")
+    assert rows[1].startswith("| x_ff_hot_lv | failed: stopped during rfcheck, with no error printed | failed |")
+    assert rows[2].startswith("| x_ss_lowrc | failed: no run folder: the RC simulation did not run | failed |")
+    assert rows[3] == "| x_ff_highrc | figures missing: power_mw | 21 | 14.5 | 3.6 | 3.7 | -9.9 | 0.085 | 0.2 | 0.27 | missing |"
+    for row in rows:
+        assert "|  |" not in row and "| 0 |" not in row
+    assert "failed: x_ss_cold, x_ff_hot_lv, x_ss_lowrc." in out
+    assert "- nf_rc (nf_db at most 5): worst 3.6 at x_ff_highrc, met; no figure at x_ss_cold, x_ff_hot_lv, x_ss_lowrc." in out
+
+
+def test_crossings_rc_without_output(tmp_path, capsys):
+    print("record: crossings, an RC simulation that left no folder fails at every crossing")
+    assert record.main(["crossings", "make crossings", "--rc", str(tmp_path / "absent"), str(_crossings(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    assert len([row for row in _rc_table(out) if "| failed: no run folder:" in row]) == 4
+    assert "- gain_rc (gain_min_db at least 12): no figure at any crossing." in out
+
+
+def test_rc_belongs_to_crossings(tmp_path):
+    print("record: --rc is refused outside the crossings record")
+    with pytest.raises(SystemExit):
+        record.main(["phases", "make phases", "--rc", str(tmp_path), str(tmp_path)])

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -30,6 +31,14 @@ CURVES_WORST = [
     ("Greatest NF at 0.4 GHz (stretch)", "rf", "nf_0p4_db", max, "at most", 5.0),
     ("Greatest S11 over the band and codes 0, 16, 31", "s11", "s11_max_db", max, "at most", -8.0),
 ]
+
+# RC check of the RF path at the crossings: the corners that make crossings runs, the figures
+# recorded, and the configuration whose rows they are judged against
+CROSSINGS = ("x_ss_cold", "x_ff_hot_lv", "x_ss_lowrc", "x_ff_highrc")
+RC_BENCH = "rfcheck"
+RC_COLUMNS = ["balance_code", "gain_min_db", "nf_db", "nf_0p4_db", "s11_max_db", "wiring_share", "gain_loss_db",
+              "nf_wiring_db", "power_mw"]
+RC_LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "signoff", "lna_core_rc.toml")
 
 # One trim code step at the outputs at tt, dB (0.065-0.080 over codes 14-19, .ac at 400 MHz on
 # the extracted core): the most that a calibrated part may lose against the untrimmed one
@@ -60,6 +69,96 @@ def failure_of(folder):
         return "no post.log: the simulation did not finish"
     lines = [line.strip() for line in open(path, errors="replace") if line.strip()]
     return lines[-1] if lines else "empty post.log"
+
+
+def command_failure(folder):
+    """Why a command bench's run printed no figures: the last line of its log."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.exists(path):
+        return "no command.log: the run did not start"
+    lines = [line.strip() for line in open(path, errors="replace") if line.strip()]
+    if not lines:
+        return "empty command.log"
+    # A progress line last means that the command was stopped from outside.
+    stopped = re.search(r": running (\S+)$", lines[-1])
+    if stopped:
+        return f"stopped during {stopped.group(1)}, with no error printed"
+    return lines[-1]
+
+
+def rc_runs(spec):
+    """(crossing, values or None, failure) for each crossing, then any other run of the RC check."""
+    folder = os.path.join(spec, RC_BENCH) if spec else ""
+    found = sorted(os.listdir(folder)) if os.path.isdir(folder) else []
+    cases = list(CROSSINGS) + [case for case in found if case not in CROSSINGS and os.path.isdir(os.path.join(folder, case))]
+    for case in cases:
+        path = os.path.join(folder, case)
+        if case not in found:
+            yield case, None, "no run folder: the RC simulation did not run"
+            continue
+        values = figures_of(path, logs=("command.log",))
+        yield case, values or None, None if values else command_failure(path)
+
+
+def rc_limits(path=RC_LIMITS):
+    """(row, figure, sense, bound) for every judged row on the rfcheck bench."""
+    with open(path, "rb") as source:
+        rows = tomllib.load(source).get("spec", [])
+    limits = []
+    for row in rows:
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench != RC_BENCH or row.get("stretch"):
+            continue
+        limits += [(row["name"], figure, "at least", row["min"])] if "min" in row else []
+        limits += [(row["name"], figure, "at most", row["max"])] if "max" in row else []
+    return limits
+
+
+def rc_section(spec):
+    """The RC check's table at the crossings, its failures and its worst figures against the rows."""
+    runs = list(rc_runs(spec))
+    for case, values, _ in runs:
+        print(f"record: {RC_BENCH} {case}: {'figures' if values else 'no figures'}", file=sys.stderr)
+    lines = ["", "## RC check of the RF path", "",
+             "The RC check (`benches/long/long_rc.toml`, bench rfcheck) at the same crossings: signoff extracts "
+             "lna_core with its wiring resistance (parasitics \"rc\"), rfcheck adds each finger's gate resistance, "
+             "and the other cells are schematics. balance_code is the code that balances the two paths at 400 MHz "
+             "in .ac over all 32 codes on this RC extraction, not the code that the calibration finds (the cal runs "
+             "above), and the other figures are taken at that code. gain_loss_db and nf_wiring_db are against the "
+             "C-only merged netlist at the same code, and wiring_share is the wire resistors' share of F - 1 at "
+             "2.45 GHz. A failed run or a figure that a run did not print is named in its cell.", "",
+             "| Crossing | Run | " + " | ".join(RC_COLUMNS) + " |",
+             "|---|---|" + "---|" * len(RC_COLUMNS)]
+    for case, values, failure in runs:
+        if values is None:
+            lines.append(f"| {case} | failed: {failure} | " + " | ".join(["failed"] * len(RC_COLUMNS)) + " |")
+            continue
+        missing = [c for c in RC_COLUMNS if c not in values]
+        status = f"figures missing: {', '.join(missing)}" if missing else "figures"
+        cells = [f"{values[c]:.4g}" if c in values else "missing" for c in RC_COLUMNS]
+        lines.append(f"| {case} | {status} | " + " | ".join(cells) + " |")
+
+    # Judge the worst crossing against each row of the RC check
+    good = {case: values for case, values, _ in runs if values is not None}
+    failed = [case for case, values, _ in runs if values is None]
+    lines += ["", f"RC check: {len(runs)} runs; with figures: {len(good)}"
+              + (f"; failed: {', '.join(failed)}." if failed else "."),
+              "", "Worst over the crossings against the rows of `signoff/lna_core_rc.toml`:", ""]
+    try:
+        limits = rc_limits()
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        return lines + [f"- {RC_LIMITS}: cannot read its rows ({err})"]
+    for row, figure, sense, bound in limits:
+        found = {case: values[figure] for case, values in good.items() if figure in values}
+        lacking = [case for case, _, _ in runs if case not in found]
+        if not found:
+            lines.append(f"- {row} ({figure} {sense} {bound:g}): no figure at any crossing.")
+            continue
+        worst = (min if sense == "at least" else max)(found, key=found.get)
+        held = found[worst] >= bound if sense == "at least" else found[worst] <= bound
+        lines.append(f"- {row} ({figure} {sense} {bound:g}): worst {found[worst]:.4g} at {worst}, "
+                     f"{'met' if held else 'NOT MET'}" + (f"; no figure at {', '.join(lacking)}." if lacking else "."))
+    return lines
 
 
 def derive(values):
@@ -140,8 +239,11 @@ def main(argv=None):
     parser.add_argument("command", help="the make command that made the run")
     parser.add_argument("--commit", help="the commit the runs started from (default: HEAD now)")
     parser.add_argument("--note", default="", help="a sentence on how the runs went, printed under the table")
+    parser.add_argument("--rc", help="crossings: the spec/ folder of the RC check's signoff sim output")
     parser.add_argument("spec", nargs="+", help="the spec/ folders of the signoff sim outputs")
     args = parser.parse_args(argv)
+    if args.rc and args.name != "crossings":
+        parser.error("--rc belongs to the crossings record")
 
     # Read every run folder
     rows = []
@@ -187,6 +289,8 @@ def main(argv=None):
         cells = [f"{values[c]:.4g}" if c in values else "" for c in columns]
         out.append(f"| {bench} | {case} | " + " | ".join(cells) + " |")
     out += [""] + summary(args.name, rows) + ([args.note] if args.note else [])
+    if args.rc:
+        out += rc_section(args.rc)
     print("\n".join(out))
     return 0
 
