@@ -85,12 +85,16 @@ reenable: all python
 	@mkdir -p doc/runs
 	$(RECORD) reenable "make reenable" --commit "$$(cat $(LONG)/reenable.commit)" $(LONG)/reenable/spec > doc/runs/reenable.md
 
+# The s11 and cal benches at the crossings, then the RC check of the RF path there
+CROSSINGS := x_ss_cold,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc
 crossings: all python
-	rm -rf $(LONG)/crossings
+	rm -rf $(LONG)/crossings $(LONG)/crossings_rc
 	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/crossings.commit
-	-signoff sim benches/long/long.toml s11 cal --corner x_ss_cold,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc -j $(JOBS) --out $(LONG)/crossings
+	-signoff sim benches/long/long.toml s11 cal --corner $(CROSSINGS) -j $(JOBS) --out $(LONG)/crossings
+	-signoff sim benches/long/long_rc.toml rfcheck --corner $(CROSSINGS) -j $(JOBS) --out $(LONG)/crossings_rc
 	@mkdir -p doc/runs
-	$(RECORD) crossings "make crossings" --commit "$$(cat $(LONG)/crossings.commit)" $(LONG)/crossings/spec > doc/runs/crossings.md
+	$(RECORD) crossings "make crossings" --commit "$$(cat $(LONG)/crossings.commit)" --rc $(LONG)/crossings_rc/spec \
+	  $(LONG)/crossings/spec > doc/runs/crossings.md
 
 # The controller in d_cosim around the Verilog-A model, over path imbalance and detector
 # offset, three ngspice processes at once

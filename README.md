@@ -51,7 +51,7 @@ into `doc/runs/`:
 | `make phases` | the cal bench at tt with the test tone at eight phases against the clock, 0 to 315 degrees |
 | `make mismatch` | the cal bench over 24 fixed-seed mismatch samples at tt and 8 at ss_cold |
 | `make reenable` | the cal bench at tt with en low for 100 ns in the middle of the trim search |
-| `make crossings` | the s11 and cal benches at the crossings of the ranges (slow and cold; fast and hot at 1.62 V; slow with low R and C, fast with high) |
+| `make crossings` | the s11 and cal benches at the crossings of the ranges (slow and cold; fast and hot at 1.62 V; slow with low R and C, fast with high), and the RC check of the RF path at the same crossings (`benches/long/long_rc.toml`) |
 | `make model-cal` | the controller in d_cosim around the Verilog-A model, over 25 path imbalances (-3 to +3 dB) and 42 detector offsets (-14.35 to +14.35 mV) |
 | `make curves` | the rf and s11 benches at the four sign-off corners; redraws the datasheet's gain, noise-figure and S11 curves (`doc/curves.png`) |
 | `make model-sweep` | the model bench at the four sign-off corners, then the Verilog-A model over every trim code and over input levels: IIP3 and gain (`doc/runs/model_sweep.md`, `doc/iip3.png`) |
@@ -259,7 +259,7 @@ matches this netlist against the schematic, and its capacitance equals Magic's o
 - `rtl/`: the controller and its d_cosim wrapper; `benches/ctrl/`: its self-checking bench,
   reset test and the calibration around the model; `flow/`: the controller through the kit's stock OpenROAD flow
 - `benches/`: ngspice decks `cal`, `s11`, `rf`, `core`, the `twotone` bench; `benches/blocks/`: block benches;
-  `benches/long/`: the long runs' configuration and recorder
+  `benches/long/`: the long runs' configurations and recorder
 - `model/`: the Verilog-A model; `hydrant/model.py` characterises and runs it
 - `hydrant/`: the measurement package (tone phasors, S11, gain, noise figure, noise budget,
   two-tone IM3)
