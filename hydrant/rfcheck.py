@@ -175,6 +175,17 @@ def balance(ratios_db):
     return (codes[0] if k == 0 else codes[-1]), float(frac)
 
 
+# Steps in the path ratio smaller than this are numerical noise, not a rise
+RISE_DB = 0.005
+
+
+def rises(ratios_db):
+    """Code steps over which |outp|/|outn| rises by more than RISE_DB: the CS path must
+    gain on the CG path at every step up, or the search can end on a false crossing."""
+    codes = sorted(ratios_db)
+    return sum(ratios_db[b] - ratios_db[a] > RISE_DB for a, b in zip(codes, codes[1:]))
+
+
 def _header(env, netlist):
     return f""".include {env['header']}
 .include {netlist}
@@ -235,6 +246,7 @@ def measure(folder, env, netlist, reference, wires=True):
     code, frac = balance(ratios)
     worst_code = max(s11_worst, key=s11_worst.get)
     figures = {"balance_code": code, "balance_code_exact": frac, "balance_margin": min(code, 31 - code),
+               "ratio_rises": rises(ratios),
                "s11_max_db": s11_worst[worst_code], "s11_worst_code": worst_code}
 
     for name, path in (("rfcheck", netlist), ("rfcheck_ref", reference)):

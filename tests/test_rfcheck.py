@@ -200,3 +200,14 @@ def test_operating_point(tmp_path):
     with pytest.raises(Failed, match="garbled"):
         rfcheck.operating_point(str(path))
 
+
+
+# A path ratio that turns back up
+def test_rises_counts_each_step_up():
+    falling = {c: 1.0 - 0.08 * c for c in range(32)}
+    assert rfcheck.rises(falling) == 0
+    turning = dict(falling)
+    turning[29], turning[30], turning[31] = -1.1, -0.9, -0.6     # up from code 28 (-1.24)
+    assert rfcheck.rises(turning) == 3
+    flat = {c: -0.5 + (0.001 if c % 2 else 0.0) for c in range(32)}
+    assert rfcheck.rises(flat) == 0

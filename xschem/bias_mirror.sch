@@ -113,17 +113,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=CCASG model=cap_mim_m3_1 W
 C {lab_pin.sym} 1600 -330 0 0 {name=l57 sig_type=std_logic lab=vcascg}
 C {lab_pin.sym} 1600 -270 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {2 pF to vdd: tau 10 ns} 1640 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPCS[7:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPCS[9:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -270 0 1 {name=l59 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1920 -330 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -300 0 0 {name=l61 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1920 -300 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {8 units: 23 uA} 1960 -320 0 0 0.2 0.2 {}
+T {10 units: 28.6 uA} 1960 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -100 0 0 {name=RCASS W=0.35 L=16.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -130 0 0 {name=l63 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1900 -70 0 0 {name=l64 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 1880 -100 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {~16.5 kohm x 23 uA = 0.38 V: CS Vds ~0.35 V, room for the CS at code 31} 1940 -120 0 0 0.2 0.2 {}
+T {~16.5 kohm x 28.6 uA = 0.47 V: CS Vds 0.42-0.49 V at the balance; at 0.38 V the CS reached triode at the top codes at ss_hot} 1940 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MCASD L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 70 0 1 {name=l66 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 1920 130 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -134,18 +134,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CCASS model=cap_mim_m3_1 W
 C {lab_pin.sym} 2100 -130 0 0 {name=l70 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2100 -70 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {1 pF: tau ~17 ns} 2140 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MRCSC[5:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MRCSC[6:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l72 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 -70 0 1 {name=l73 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2380 -100 0 0 {name=l74 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2420 -100 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {replica of 6 CS cascode units (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MRCS[5:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica of 5 CS cascode units (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MRCS[6:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l76 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2420 130 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 100 0 0 {name=l78 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 100 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {replica of 6 CS units (1:26.7) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs. 6 units: 3-sigma mismatch within a quarter of the DAC range} 2460 80 0 0 0.2 0.2 {}
+T {replica of 5 CS units (1:32) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs. 1:32 puts the .ac balance codes at 6-13 on the C-only core and 10-18 on the RC one} 2460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MOFF3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 70 0 1 {name=l80 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2620 130 0 1 {name=l81 sig_type=std_logic lab=vss}

@@ -42,7 +42,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l15 sig_type=std_logic lab=dcs}
 C {lab_pin.sym} 1020 30 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l17 sig_type=std_logic lab=gcs}
 C {lab_pin.sym} 1020 0 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {160 units at ~7.5 mA (code 16, tt), gm/ID ~9: wider costs ~2.3 fF at X per unit} 1060 -20 0 0 0.2 0.2 {}
+T {160 units at ~7.6 mA at the balance (tt), gm/ID ~9: wider costs ~2.3 fF at X per unit} 1060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MCSC L=0.15 W=480 nf=240 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 -170 0 1 {name=l20 sig_type=std_logic lab=dcs}
@@ -53,7 +53,7 @@ C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RCS1 W=2.85 L=5.2 model=res
 C {lab_pin.sym} 1400 -430 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 -370 0 0 {name=l24 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1380 -400 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {R_CS = 7 units in parallel (~105 ohm) = R_CG/3.5: balance at ~7.5 mA (code 16, tt), where the CS noise is lower} 1440 -420 0 0 0.2 0.2 {}
+T {R_CS = 8 units in parallel (~92 ohm) = R_CG/4: the CS balances at more current, with less channel and R_CS noise; 9 units cost 2 mW more} 1440 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -400 0 0 {name=RCS2 W=2.85 L=5.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -430 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 -370 0 0 {name=l27 sig_type=std_logic lab=outn}
@@ -78,10 +78,14 @@ C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=RCS7 W=2.85 L=5.2 model=res
 C {lab_pin.sym} 2000 -430 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 -370 0 0 {name=l52 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1980 -400 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -200 0 0 {name=CEQ model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2100 -400 0 0 {name=RCS8 W=2.85 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -430 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 -370 0 0 {name=l55 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2080 -400 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -200 0 0 {name=CEQ model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -230 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2200 -170 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {C_eq: C(outn) = 3 C(outp) so both paths have one pole} 2240 -220 0 0 0.2 0.2 {}
+T {C_eq 9x9 um on outn: swept from 6 to 18 um, less C_eq gives more gain and less CG residual at 2.45 GHz, NF flat from 6 to 12 um} 2240 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=MDBCG L=1 W=384 nf=96 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 -170 0 1 {name=l55 sig_type=std_logic lab=vss}

@@ -16,9 +16,9 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=rfin}
 T {Cin: stacked m3_1 + m3_2, 2 x 10.9 pF = 21.8 pF: 18 ohm at 0.4 GHz} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 200 0 0 0 {name=CIN2 model=cap_mim_m3_2 W=30 L=30 MF=6 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=x}
-C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=rfin}
-T {stacked over CIN1: half the bottom-plate area} 240 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=x}
+T {stacked over CIN1 and turned over: x on the shared met4 plate, rfin on met3 and met5; half the bottom-plate area} 240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RX1 W=2.85 L=5.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l5 sig_type=std_logic lab=x}
 C {lab_pin.sym} 500 30 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -28,15 +28,19 @@ C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RX2 W=2.85 L=5.2 model=res_high
 C {lab_pin.sym} 600 -30 0 0 {name=l8 sig_type=std_logic lab=x}
 C {lab_pin.sym} 600 30 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 0 0 0 {name=CC2 model=cap_mim_m3_2 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l24 sig_type=std_logic lab=gcs}
+C {lab_pin.sym} 1000 30 0 0 {name=l25 sig_type=std_logic lab=x}
 C {lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=x}
 C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=gcs}
-T {Cc = 3.6 pF >> Cgg_CS (~0.3 pF): ~0.9 of v_x reaches the CS gate} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RB W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+T {Cc = 7.2 pF, stacked m3_1 + m3_2 (2 x 3.6 pF), against ~0.8 pF at the CS gate: ~0.90 of v_x reaches it (0.83 at 3.6 pF)} 940 -20 0 0 0.2 0.2 {}
+T {stacked over CC1 and turned over: x on the shared met4 plate, gcs on met3 and met5; the bottom-plate area of 3.6 pF} 1040 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RB W=0.35 L=2.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=gcs}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {R_B ~5 kohm: Rs/R_B ~0.01 in F; R_B*(Cc+Cgg) ~20 ns} 1240 -20 0 0 0.2 0.2 {}
+T {R_B ~2.7 kohm, halved with Cc doubled: R_B*(Cc+Cgg) ~22 ns, inside the 25 ns bias budget; Rs/R_B ~0.02 in F} 1240 -20 0 0 0.2 0.2 {}
 C {capa.sym} 0 300 0 0 {name=cw_cin_bp value=70f}
 C {lab_pin.sym} 0 270 0 0 {name=l16 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 0 330 0 0 {name=l17 sig_type=std_logic lab=vss}
