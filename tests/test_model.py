@@ -34,7 +34,8 @@ def test_gm_law_square_and_linear():
     print("fitting the gm law at exponents 0.5 and 1")
     codes = [0, 8, 16, 24, 31]
     for n in (0.5, 1.0):
-        gains = [4.0 * ((31 + c) / 47) ** n for c in codes]
+        floor = model.DAC_FIXED
+        gains = [4.0 * ((floor + c) / (floor + 16)) ** n for c in codes]
         a, law = model.fit_gm_law(codes, gains)
         assert a == pytest.approx(4.0, rel=1e-9)
         assert law == pytest.approx(n, rel=1e-9)
@@ -77,7 +78,7 @@ def test_fit_recovers_a_known_amplifier():
         points = {}
         for f in (model.F_LOW, model.F_HIGH):
             v_in = 1.0 / (1.0 + model.RS * g1)
-            gain_cs = acs * ((31 + code) / 47) ** law
+            gain_cs = acs * ((model.DAC_FIXED + code) / (model.DAC_FIXED + 16)) ** law
             points[f] = (v_in, one_pole(rcg * g1, fcg, f) * v_in, -one_pole(gain_cs, fcs, f) * v_in)
         ac[code] = points
     tran = []

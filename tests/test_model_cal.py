@@ -141,9 +141,10 @@ def test_short_run_known_answer(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
     assert model_cal.main(["short", "--root", str(tmp_path), "--out", str(tmp_path / "out")]) == 0
     out = capsys.readouterr().out
-    # balance codes 31 31 22 22 16 16 9 9 2 2 at fcg 3.2 GHz, fcs 2.8 GHz: only the 0 dB pair is near 16
+    # balance codes 31 31 24 24 16 16 7 7 0 0 at fcg 3.2 GHz, fcs 2.8 GHz (the +-1.5 dB pairs beyond the
+    # DAC, clamped): only the 0 dB pair is near 16
     assert "model_cal_misses = 8\n" in out
-    assert "model_cal_worst_steps = 15\n" in out
+    assert "model_cal_worst_steps = 16\n" in out
 
 
 def test_short_run_without_ngspice_fails(tmp_path, monkeypatch, capsys):
