@@ -7,7 +7,10 @@ plan was reviewed before the first circuit (DR1-DR9), read again (R2-1 to R2-3),
 first circuit was reviewed by runs at further corners, tone phases and mismatch draws
 (C1-C9), the changes that followed were reviewed before they were built (P1-P5), and
 the six-bit offset-trim attempt was reviewed before it was measured (O1-O6; its block
-bench found O7).
+bench found O7). The drawn core was then reviewed with its wiring resistance (R3-1 to
+R3-6; R3-3 to R3-5 belong to the calibration's next revision and are not in this table
+yet), and the changes for the RF path were read twice before they were committed (W1-W2
+on the first plan, W3-W7 on the revised one).
 Severity is serious where a binding row could fail or the calibration could end wrong,
 moderate where a margin or a target was lost, and minor otherwise.
 
@@ -39,6 +42,15 @@ Branch ostrim
 Long runs
    ``make phases``, ``make mismatch``, ``make reenable`` and ``make crossings``, recorded in
    doc/runs/ with their commit.
+
+R6
+   ``.ci/run`` on a clean clone of the release commit named in the README's Results,
+   with ``signoff run signoff/lna_core_rc.toml``: the RC check of the RF path at the four
+   corners.
+Design bench
+   ``hydrant.rfcheck`` run through a working copy of the sign-off configuration on the
+   C-only core (``--no-wires``), and through ``signoff sim signoff/lna_core_rc.toml
+   rfcheck`` on the RC extraction, at the four corners, while the changes were made.
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +328,81 @@ Long runs
      - serious for the attempt
      - Not adopted: switches sized to each bit's current.
      - Branch ostrim pkdet_tb (doc/failures.md).
+   * - R3-1
+     - The core's wiring resistance costs 0.7-0.8 dB of NF and 1.6-1.9 dB of gain on the RC
+       extraction (ss_hot: NF 5.71 dB, gain 11.81 dB); the CS sources see 3.3 ohm of vss.
+     - serious
+     - The core redrawn for low resistance (source straps to metal4 trunks, gates contacted
+       at both ends, bias decaps in the core), NF margin by design (W rows), and a
+       configuration of the project's own, signoff/lna_core_rc.toml, that holds gain, S11,
+       NF at 0.4 and 2.45 GHz and the balance code on signoff's RC extraction.
+     - R6 and the design bench: NF 3.86 / 3.37 / 4.90 / 3.04 dB at tt / ss_cold / ss_hot /
+       ff_cold, least gain 14.05 dB, S11 at most -9.10 dB. The gain lost to the wiring
+       (0.43-0.72 dB) and the 4.5 dB goal stay in signoff/pending.
+   * - R3-2
+     - No simulation carries a transistor's own gate resistance (rgatemod = 0).
+     - serious
+     - Magic's RC extraction already holds each finger's poly contact and poly up to the
+       middle of its channel, more than the distributed value; the RC check keeps it and
+       checks it finger by finger against the drawn estimate, and adds the estimate where
+       a netlist has none (C-only). Gates are contacted at both ends.
+     - tests/test_rfcheck.py (kept, added, a netlist without the gate poly fails); R6: every
+       finger at or above its estimate at every corner.
+   * - R3-6
+     - The noise split printed zero for the renamed load resistors of the extracted core.
+     - moderate
+     - Groups found from the netlist that was simulated, by model and nets; a group that
+       finds no device fails; wire resistors split by net.
+     - tests/test_noise_split.py (merged, RC, renamed and gate-resistor cores); the rf and
+       rfcheck benches in R6.
+   * - W1
+     - Cc 14.4 pF with R_CS 9 units: 19.4 mW at tt on the C-only netlist, under two codes from
+       20 mW, and about 21 mW on the real part, whose wiring needs higher codes.
+     - serious
+     - R_CS 8 units and Cc 7.2 pF: 17.3 mW at tt at the code found (cal bench), 17.3 mW at
+       the RC balance code.
+     - Cal bench at the four corners and the design bench; R6 (power row).
+   * - W2
+     - With Cc 14.4 pF, R_B (Cc + Cgg) is 82-105 ns, against 25 ns for the SAR's two-cycle
+       hold.
+     - serious
+     - Cc 7.2 pF with R_B halved: about 22 ns (25 ns at the high-resistor corner).
+     - Cal bench at the four corners: imbalance at most 0.14 dB, done 2.326 us.
+   * - W3
+     - At ss_cold the top codes ran the CS cascode out of headroom and |outp|/|outn| turned
+       back up to +0.94 dB at code 31: a search erring by 0.3 dB could run away to 31.
+     - serious
+     - A 7-unit replica and an 88-unit DAC floor (0.73x to 1.25x): the top current stays at
+       the onset. A row on both netlists counts rises that come within 0.6 dB of balance.
+     - Rows balance_monotonic (RC) and balance_monotonic_conly (C-only) at the four corners
+       in R6: none; at ss_cold on the C-only netlist the ratio turns up from code 26, 0.71 dB
+       below balance, and ratio_rises_all prints it.
+   * - W4
+     - The balance codes sat low (5.8 at ss_cold on the C-only netlist) and a 5-unit replica
+       raised its own mismatch by 10%.
+     - serious
+     - The replica kept above 6 units (7) and the DAC floor moved to re-centre: .ac balance
+       codes 7-18 on the C-only netlist and 14-24 on the RC one.
+     - Rows balance_margin_conly, balance_margin_rc and code_margin in R6. Mismatch at ss_cold
+       and ss_hot belongs to the calibration's next revision.
+   * - W5
+     - The 4.5 dB NF goal is missed on the RC extraction (4.90 dB at ss_hot), and the gain
+       lost to the wiring exceeds 0.3 dB.
+     - moderate
+     - Not met; listed with three attempts and the next lever (current bleeding into the
+       loads, more source contacts).
+     - signoff/pending (lna_core_rc nf_goal, nf_goal_0p4, wiring_gain_loss); R6.
+   * - W6
+     - Doubling Cc adds capacitance at X (the CS branch alone about 0.67 pF), and the stacked
+       MIMs were entered with met4 on both nets.
+     - moderate
+     - Stacked Cc and Cin turned so that X is the shared met4 plate, gcs and rfin on met3
+       and met5; S11 is held on both netlists over all codes.
+     - S11 at most -9.10 dB on the RC core over all 32 codes (R6, row s11_rc); row s11 in R6.
+   * - W7
+     - The smaller C_eq gives up the pole match without saying so.
+     - moderate
+     - Stated in the core schematic: C_eq 9 um puts the outn pole above the outp pole, chosen
+       by a sweep for NF at 2.45 GHz (flat from 6 to 12 um).
+     - Design bench sweep (doc/failures.md); make crossings (doc/runs/crossings.md) records
+       gain and NF at the crossings on the RC core.

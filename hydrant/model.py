@@ -11,7 +11,7 @@ from . import noise, tone, twotone, wave
 
 CODES = (0, 8, 16, 24, 31)
 CODE_REF = 16
-DAC_FIXED = 46.0        # fixed DAC units over the LSB's two: the CS bias is 46 + code LSBs
+DAC_FIXED = 44.0        # fixed DAC units over the LSB's two: the CS bias is 44 + code LSBs
 F_LOW, F_HIGH = 0.4e9, 2.45e9
 RS = 50.0
 

@@ -177,13 +177,18 @@ def balance(ratios_db):
 
 # Steps in the path ratio smaller than this are numerical noise, not a rise
 RISE_DB = 0.005
+# The calibration's whole error budget: a rise that ends further below balance than this
+# can't turn a search that errs within the budget onto a false crossing
+RISE_WINDOW_DB = 0.6
 
 
-def rises(ratios_db):
-    """Code steps over which |outp|/|outn| rises by more than RISE_DB: the CS path must
-    gain on the CG path at every step up, or the search can end on a false crossing."""
+def rises(ratios_db, window_db=math.inf):
+    """Code steps over which |outp|/|outn| rises by more than RISE_DB to a ratio above
+    -window_db: the CS path must gain on the CG path at every step up near balance, or
+    the search can end on a false crossing."""
     codes = sorted(ratios_db)
-    return sum(ratios_db[b] - ratios_db[a] > RISE_DB for a, b in zip(codes, codes[1:]))
+    return sum(ratios_db[b] - ratios_db[a] > RISE_DB and ratios_db[b] > -window_db
+               for a, b in zip(codes, codes[1:]))
 
 
 def _header(env, netlist):
@@ -246,7 +251,7 @@ def measure(folder, env, netlist, reference, wires=True):
     code, frac = balance(ratios)
     worst_code = max(s11_worst, key=s11_worst.get)
     figures = {"balance_code": code, "balance_code_exact": frac, "balance_margin": min(code, 31 - code),
-               "ratio_rises": rises(ratios),
+               "ratio_rises": rises(ratios, RISE_WINDOW_DB), "ratio_rises_all": rises(ratios),
                "s11_max_db": s11_worst[worst_code], "s11_worst_code": worst_code}
 
     for name, path in (("rfcheck", netlist), ("rfcheck_ref", reference)):

@@ -29,7 +29,7 @@ module hydrant_lna(rfin, outp, outn, code4, code3, code2, code1, code0,
     // CS path: gain at the reference code, its gm law over the DAC current, cubic, pole
     parameter real acs = 5.0 from (0:inf);
     parameter real code_ref = 16.0;
-    parameter real dac_fixed = 46.0 from (0:inf);
+    parameter real dac_fixed = 44.0 from (0:inf);
     parameter real gm_law = 0.5;
     parameter real a3cs = 0.0;
     parameter real fcs = 3e9 from (0:inf);

@@ -211,3 +211,10 @@ def test_rises_counts_each_step_up():
     assert rfcheck.rises(turning) == 3
     flat = {c: -0.5 + (0.001 if c % 2 else 0.0) for c in range(32)}
     assert rfcheck.rises(flat) == 0
+
+
+def test_rises_far_below_balance_are_not_counted_in_the_window():
+    turning = {c: -0.08 * c for c in range(32)}
+    turning[29], turning[30], turning[31] = -2.0, -0.9, -0.5     # from -2.24 at 28: two rises end below -0.6
+    assert rfcheck.rises(turning) == 3
+    assert rfcheck.rises(turning, 0.6) == 1

@@ -139,13 +139,13 @@ C {lab_pin.sym} 2420 -130 0 1 {name=l72 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 -70 0 1 {name=l73 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2380 -100 0 0 {name=l74 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2420 -100 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {replica of 5 CS cascode units (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
+T {replica of 7 CS cascode units (design review DR8)} 2460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MRCS[6:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l76 sig_type=std_logic lab=rcsd}
 C {lab_pin.sym} 2420 130 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 100 0 0 {name=l78 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 100 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {replica of 5 CS units (1:32) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs. 1:32 puts the .ac balance codes at 6-13 on the C-only core and 10-18 on the RC one} 2460 80 0 0 0.2 0.2 {}
+T {replica of 7 CS units (1:22.9) at the CS Vds; diode at the cascode drain; the trim DAC feeds vbcs. With the DAC's 88-unit floor it puts the .ac balance codes inside 3-28 on both the C-only and the RC-extracted core} 2460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MOFF3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 70 0 1 {name=l80 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2620 130 0 1 {name=l81 sig_type=std_logic lab=vss}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {trim_dac: CS reference current = (46 + code) x 5.7 uA into vbcs: code 16 is nominal, code 0..31 spans 0.74x..1.24x.} -400 -900 0 0 0.2 0.2 {}
+T {trim_dac: CS reference current = (44 + code) x 5.7 uA into vbcs: code 16 is nominal, code 0..31 spans 0.73x..1.25x.} -400 -900 0 0 0.2 0.2 {}
 T {PMOS unit W=2 L=1 at 2.86 uA (as in bias_mirror), one instance a unit: bit k is an array of 2^(k+1) units, switched at its drain.} -400 -870 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -580 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p_vss lab=vss}
@@ -15,12 +15,12 @@ C {ipin.sym} -400 -480 0 0 {name=p_code2 lab=code2}
 C {ipin.sym} -400 -460 0 0 {name=p_code1 lab=code1}
 C {ipin.sym} -400 -440 0 0 {name=p_code0 lab=code0}
 C {iopin.sym} -400 -420 0 0 {name=p_iout lab=iout}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MFIX[91:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MFIX[87:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {fixed 92 units = 262 uA: the 0.74x floor; the top stays under the CS cascode's headroom at ss_cold} 60 -320 0 0 0.2 0.2 {}
+T {fixed 88 units = 251 uA: the 0.73x floor; the top stays under the CS cascode's headroom at ss_cold} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MB4[31:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l5 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 320 -330 0 1 {name=l6 sig_type=std_logic lab=vdd}

@@ -10,7 +10,7 @@
 .param rcg=250
 .param acs=5
 .param code_ref=16
-.param dac_fixed=46
+.param dac_fixed=44
 .param gm_law=0.5
 .param fcg=3.2e9
 .param fcs=2.8e9

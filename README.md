@@ -27,7 +27,7 @@ to 2.35 us at 20 MHz (2.326 us in the benches).
 | `lna_core` | CG (48 units W=2 L=0.15) with a 48-unit lvt cascode and R_CG (2 load units); CS (160 units) with a 240-unit lvt cascode and R_CS (7 load units); C_eq. Drawn | `xschem/lna_core.sch`, `layout/lna_core.tcl` |
 | `lna_input` | Cin 21.8 pF (stacked MIM), R_X, Cc, R_B, bottom-plate and route estimates (`cw_*`) | `xschem/lna_input.sch` |
 | `bias_mirror` | every bias from iref: CG gate (8-unit replica of CG and R_X), cascode gates, cascoded 6-unit CS replica | `xschem/bias_mirror.sch` |
-| `trim_dac` | binary-weighted 5-bit PMOS current DAC into the CS reference, 0.74 to 1.24 of nominal | `xschem/trim_dac.sch` |
+| `trim_dac` | binary-weighted 5-bit PMOS current DAC into the CS reference, 0.73 to 1.25 of nominal | `xschem/trim_dac.sch` |
 | `pkdet` | source-follower peak detector with gate clamp, hold reset and the 5-bit offset trim in its gate bias (two instances; the outn one is held at mid code) | `xschem/pkdet.sch` |
 | `strongarm` | StrongARM comparator with SR latch | `xschem/strongarm.sch` |
 | `lna_analog` | all analog cells, control pins exposed | `spice/lna_analog.spice` |
@@ -157,7 +157,7 @@ is continuous-time only, so the trim code is a static input (the code pins read 
 | Input | i = g1 v + g3 v^3, beside cin | g1, g3, cin |
 | CG path | outp = vcm + rcg i + b3cg v^3, through one pole | rcg, b3cg, fcg |
 | CS path | outn = vcm - (gcs v + a3cs (gcs/acs) v^3), through one pole | acs, gm_law, a3cs, fcs |
-| CS gain | gcs = acs ((46 + code)/(46 + 16))^gm_law, since the CS bias is 46 + code DAC steps | code_ref, dac_fixed |
+| CS gain | gcs = acs ((44 + code)/(44 + 16))^gm_law, since the CS bias is 44 + code DAC steps | code_ref, dac_fixed |
 | Noise | white noise at each output | ncg, ncs |
 | Calibration view | detected amplitude of each path, a smooth comparator, the offset trim | imbalance_db, det_offset, os_lsb, os_release |
 

@@ -19,8 +19,8 @@ raise `en`, from a test tone that you apply at `rfin` during start-up.
 ```
 
 The input capacitor Cin (21.8 pF) blocks DC at `rfin`. The bias mirror derives every bias
-from the reference current at `iref`. The trim DAC sets the CS bias current from 0.74 to
-1.24 times its nominal value in 31 equal steps, with code 16 at nominal. Two source-follower
+from the reference current at `iref`. The trim DAC sets the CS bias current from 0.73 to
+1.25 times its nominal value in 31 equal steps, with code 16 at nominal. Two source-follower
 peak detectors, a StrongARM comparator and the SAR controller `cal_ctrl` serve the
 calibration alone. When it ends, the detectors are powered down and the controller stops
 its clock.

@@ -153,6 +153,37 @@ One short note each, in the order met. Where a note gives a figure, it names the
   and quarter steps taken from taps of the trim resistor, and the first zero strobe
   repeated after the bias settles (one spare cycle is left before 2.5 us).
 
+## RF path with its wiring
+
+- **The first gate-resistance estimate counted the gate twice.** It added Rsh W/(3 n^2 L)
+  in series with each finger on the RC netlist, taking Magic's extraction to stop at the
+  gate edge. It does not: each finger's gate node sits at the middle of its channel, behind
+  the poly contact and the poly up to there (548 ohm for a 2 um finger fed from one end).
+  Fix: the RC netlist keeps its own gate resistance and the bench checks it, finger by
+  finger, against the drawn estimate; only a C-only netlist gets the estimate added.
+- **The CS ran into triode at the top codes at ss_hot**: on the C-only netlist
+  |outp|/|outn| flattened (+0.08 dB at code 24, -0.04 dB at 31) with the CS drain at
+  0.29-0.36 V, so the wiring's degeneration left no balance in the DAC. Fix: the CS
+  cascode gate 0.09 V higher (10 PMOS units into its bias), CS Vds 0.42-0.49 V at balance.
+- **The higher cascode gate turned the ratio back up at ss_cold** (cascode Vds gone at the
+  top codes: -0.85 dB at code 20 back to +0.94 dB at 31, with the 62-unit DAC floor and a
+  5-unit replica), so a search that erred by a few tenths of a dB could run to code 31
+  (review W3). Fix: a 7-unit replica and an 88-unit DAC floor, so the top current stays
+  near the onset: the RC netlist is monotonic at every corner, and the C-only one turns
+  up from code 26 at ss_cold, 0.71 dB below balance, outside the calibration's error budget.
+- **Spending the power margin on R_CS cost the power limit on the real part.** Cc 14.4 pF
+  with R_CS 9 units gave NF 4.48 dB at ss_hot on the C-only netlist for 19.4 mW at tt,
+  21.0 mW on the RC one, and put R_B (Cc + Cgg) at 82 ns against the 25 ns bias budget
+  (review W1, W2). Fix: Cc 7.2 pF with R_B halved (22 ns) and R_CS 8 units: 17.3 mW.
+- **Pole matching with C_eq was not the best point for NF**: at R_CS 8 units the matching
+  value (18 um) left more CG residual at 2.45 GHz; a sweep from 6 to 18 um (design bench,
+  C-only) gave NF at ss_hot flat within 0.02 dB from 6 to 12 um and 0.1 dB worse at 18 um,
+  with more gain the smaller C_eq. Fix: 9 um, the outn pole above the outp pole on purpose.
+- **The stacked MIMs had met4 on both nets.** CIN2 and the new CC2 were entered with X on
+  their top plate, but the shared met4 is CIN1's and CC1's top plate and CIN2's and CC2's
+  bottom plate (review W6). Fix: CIN2 and CC2 turned over, X on met4, rfin and gcs on met3
+  and met5.
+
 ## Layout
 
 - **LVS split the cascode nodes by row**: each row's track joined only its own main and
@@ -170,6 +201,18 @@ One short note each, in the order met. Where a note gives a figure, it names the
 - **Magic counted some junction areas twice** in a hierarchical extraction, and
   `ext2spice merge` multiplies one finger's areas. Fix: extract a flattened copy and sum
   the areas in the merge script.
+
+- **The RC extraction lost 1.6-1.9 dB of gain and took the balance out of the DAC.** Extracted
+  with its wiring, the first drawn core had 3.3 ohm from vss to the CS sources, 4.1 ohm from
+  gcs to the CS gates and 5.3 ohm from x to the CG sources; the CS source resistance alone
+  degenerated the CS by about 20%. At tt |outp|/|outn| at 400 MHz stayed at +1.15 dB at
+  code 31 (rfcheck at acd2afc). Fix: the core redrawn for low resistance (gates contacted at
+  both ends, source straps on metal3 to metal4 trunks, bias decaps in the core): 0.72, 2.33
+  and 2.2 ohm, and the DAC re-centred for the RC balance codes. What is left (0.43-0.72 dB
+  against the C-only netlist) is mostly Magic's contact resistance and stays listed.
+- **Output metal cost more than it saved**: full-height metal on the cascode drains cut the
+  outp resistance to nothing but added enough capacitance to lose 0.2 dB of C-only gain,
+  against 0.01 dB that the resistance cost. Fix: half-height metal and plain tracks there.
 
 ## Whole circuit
 
@@ -211,3 +254,8 @@ One short note each, in the order met. Where a note gives a figure, it names the
   equations shows, and IIP3 has about 12 dB of margin. Fix: the planted fault is RCASS
   entered 6.2 um long for 16.2 um, which puts the CS device at the edge of triode, where its
   gain and pole depend on the code; model_gain reads 0.76 dB at ss_hot.
+- **The dropped-digit fault stopped moving the model once the cascode gate rose.** With the
+  CS cascode bias 0.09 V higher, RCASS at 6.2 um left the CS at 0.13-0.2 V of Vds and the
+  model followed it within 0.27 dB at ss_hot and 0.08 dB at tt (model bench on a patched
+  copy at 545e49b). Fix: the planted slip is now a misplaced decimal point, 1.62 um for
+  16.2 um, which the model misses by 0.35-0.73 dB at three of four corners (same copy run).
