@@ -121,8 +121,8 @@ def rc_section(spec):
         print(f"record: {RC_BENCH} {case}: {'figures' if values else 'no figures'}", file=sys.stderr)
     lines = ["", "## RC check of the RF path", "",
              "The RC check (`benches/long/long_rc.toml`, bench rfcheck) at the same crossings: signoff extracts "
-             "lna_core with its wiring resistance (parasitics \"rc\"), rfcheck adds each finger's gate resistance, "
-             "and the other cells are schematics. balance_code is the code that balances the two paths at 400 MHz "
+             "lna_core with its wiring resistance (parasitics \"rc\"), which holds each finger's gate resistance "
+             "(rfcheck checks it against the drawn estimate), and the other cells are schematics. balance_code is the code that balances the two paths at 400 MHz "
              "in .ac over all 32 codes on this RC extraction, not the code that the calibration finds (the cal runs "
              "above), and the other figures are taken at that code. gain_loss_db and nf_wiring_db are against the "
              "C-only merged netlist at the same code, and wiring_share is the wire resistors' share of F - 1 at "

@@ -24,9 +24,9 @@ to 2.35 us at 20 MHz (2.326 us in the benches).
 
 | Cell | What it is | Source |
 |---|---|---|
-| `lna_core` | CG (48 units W=2 L=0.15) with a 48-unit lvt cascode and R_CG (2 load units); CS (160 units) with a 240-unit lvt cascode and R_CS (7 load units); C_eq. Drawn | `xschem/lna_core.sch`, `layout/lna_core.tcl` |
-| `lna_input` | Cin 21.8 pF (stacked MIM), R_X, Cc, R_B, bottom-plate and route estimates (`cw_*`) | `xschem/lna_input.sch` |
-| `bias_mirror` | every bias from iref: CG gate (8-unit replica of CG and R_X), cascode gates, cascoded 6-unit CS replica | `xschem/bias_mirror.sch` |
+| `lna_core` | CG (48 units W=2 L=0.15) with a 48-unit lvt cascode and R_CG (2 load units); CS (160 units) with a 240-unit lvt cascode and R_CS (8 load units); C_eq; MOS decaps on the three bias gates. Drawn | `xschem/lna_core.sch`, `layout/lna_core.tcl` |
+| `lna_input` | Cin 21.8 pF and Cc 7.2 pF (stacked MIMs, X on the shared plate), R_X, R_B, bottom-plate and route estimates (`cw_*`) | `xschem/lna_input.sch` |
+| `bias_mirror` | every bias from iref: CG gate (8-unit replica of CG and R_X), cascode gates, cascoded 7-unit CS replica | `xschem/bias_mirror.sch` |
 | `trim_dac` | binary-weighted 5-bit PMOS current DAC into the CS reference, 0.73 to 1.25 of nominal | `xschem/trim_dac.sch` |
 | `pkdet` | source-follower peak detector with gate clamp, hold reset and the 5-bit offset trim in its gate bias (two instances; the outn one is held at mid code) | `xschem/pkdet.sch` |
 | `strongarm` | StrongARM comparator with SR latch | `xschem/strongarm.sch` |
@@ -146,6 +146,47 @@ What you should know about these margins:
 The long runs (tone phases, mismatch, re-enable, crossings) are recorded in `doc/runs/`, and
 `doc/design_review.rst` names the run that covers each review finding.
 
+## RF path with its wiring
+
+The sign-off and every whole-circuit run simulate the core's C-only extraction. The RC check
+counts the wiring: `signoff/lna_core_rc.toml` includes the core's locked limits and
+simulates signoff's own RC extraction of `lna_core` (about 17,000 wire resistors, one
+device a finger) with the rest of the amplifier on its schematics, at the four sign-off
+corners. It runs the locked `core` bench (code 16) and the bench `rfcheck`
+(`python3 -m hydrant.rfcheck`):
+
+1. an .ac over all 32 trim codes finds the balance code, the code nearer the 0 dB
+   crossing of |outp|/|outn| at 400 MHz. It is the amplifier's own balance, not the code
+   that a calibration finds, and every figure below is taken at it;
+2. at that code it measures the least gain over 0.4-2.45 GHz, NF at 0.4 and 2.45 GHz by
+   .noise, and the same on the C-only netlist at the same code, so that the gain and NF
+   that the wiring costs print beside them;
+3. S11 is the greatest over the band and over all 32 codes;
+4. the noise is split by device group from the simulated netlist, with the wire
+   resistors' share of F - 1 net by net.
+
+The kit's models carry no gate resistance (rgatemod = 0). Magic's RC extraction joins
+each finger's gate at the middle of its channel, behind the poly contacts and the poly up
+to there, which is more than the distributed value Rsh (W/nf)/(3 n^2 L) + R_contact/n of a
+finger contacted at n ends. The bench therefore adds nothing to the RC netlist, and fails
+if any finger holds less than that estimate. On a C-only netlist it adds the estimate in
+series with each gate.
+
+| Corner | Code C-only / RC | Gain C-only / RC (dB) | NF 2.45 GHz C-only / RC (dB) | NF 0.4 GHz C-only / RC (dB) | Wiring share of F - 1 |
+|---|---|---|---|---|---|
+| tt | 14 / 18 | 15.92 / 15.53 | 3.72 / 3.85 | 3.75 / 3.85 | 0.092 |
+| ss_cold | 7 / 14 | 16.13 / 15.66 | 3.26 / 3.37 | 3.26 / 3.33 | 0.095 |
+| ss_hot | 18 / 24 | 14.45 / 14.05 | 4.71 / 4.90 | 4.63 / 4.77 | 0.078 |
+| ff_cold | 14 / 14 | 17.16 / 16.74 | 2.94 / 3.04 | 3.13 / 3.19 | 0.106 |
+
+Gain and NF here are at the .ac balance code of each netlist, the C-only one with the
+drawn-finger gate estimate added (design bench at 7cae14d).
+The wiring's own noise stays under 0.1 of F - 1 but at ff_cold, and its gain loss
+(0.43-0.72 dB) is above the 0.3 dB target: most of it is the contact resistance that
+Magic puts behind every diffusion stripe. Both, and the 4.5 dB NF goal, are listed in
+`signoff/pending`. `make crossings` runs the same bench at the crossings
+(`doc/runs/crossings.md`).
+
 ## Verilog-A model
 
 `model/hydrant_lna.va` is the behavioural model of the amplifier. `make model` compiles it
@@ -189,7 +230,7 @@ the model over a grid of path imbalances and detector offsets (`doc/runs/model_c
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The core is drawn by `layout/lna_core.tcl` (about 98 x 86 um) with Magic's device
+The core is drawn by `layout/lna_core.tcl` (about 92 x 86 um) with Magic's device
 generators. The script reads the device counts and sizes from `xschem/lna_core.sch`, so the
 layout follows the schematic. `signoff/lna_core.toml` judges the core alone, with the rest
 of the amplifier on its schematics.
@@ -198,7 +239,7 @@ The CG and CS devices are placed in 13 rows of 16 fingers, 3 CG and 10 CS in the
 common-centroid order bbbabbabbabbb (a = CG, b = CS, from the bottom), between a dummy row
 at each end and two dummy fingers at each side. Each row carries its own cascode to the
 right of the dcg and dcs trunks: 16 fingers in a CG row, 24 in a CS row, and a 6-finger
-dummy fills the rest of a CG row. The load units are placed in the order bbabbbabb
+dummy fills the rest of a CG row. The load units are placed in the order bbabbbbabb
 (a = R_CG, b = R_CS) with a dummy unit at each end.
 
 The RF path is drawn for low resistance. Every gate is contacted at both ends: at L = 0.15
@@ -240,8 +281,8 @@ ohm on x).
 | outp to the CGC drains | 4.60 | 3.66 |
 | outn to the CSC drains | 1.13 | 0.91 |
 
-`make layout` also writes `build/layout/lna_core_merged.spice`, the netlist that both
-configurations simulate (`extracted`). Magic extracts a flattened copy of the core
+`make layout` also writes `build/layout/lna_core_merged.spice`, the netlist that
+`signoff/lna_core.toml` and `signoff/hydrant_lna.toml` simulate (`extracted`). Magic extracts a flattened copy of the core
 (capacitance only), and `layout/merge_devices.py` merges the fingers of each transistor
 into one device with the schematic's name, width, finger count and orientation, sums the
 drawn junction areas and perimeters, and drops the shorted dummies. The whole-circuit
