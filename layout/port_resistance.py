@@ -9,6 +9,8 @@ import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
+from merge_devices import read_lines
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -24,13 +26,7 @@ def base(node):
 
 
 def read_netlist(path):
-    lines = []
-    for line in open(path):
-        line = line.rstrip("\n")
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
+    lines = read_lines(path)
     ports, resistors, devices = None, [], []
     for line in lines:
         words = line.split()
