@@ -39,6 +39,8 @@ LABELS = {
     "cal.os_code": "Offset-trim code found",
     "os_margin": "Offset-trim code, codes left to either end",
     "os_margin_mismatch": "Offset-trim code, codes left to either end, mismatch samples",
+    "balance_margin_conly": "Balance code at 400 MHz by .ac, codes left to either end",
+    "balance_monotonic_conly": "Code steps where the path ratio turns up within 0.6 dB of balance",
     "ctrl_failures": "Controller bench, failed checks",
     "ctrl_unknowns": "Controller reset test, unknown outputs",
     "model_cal": "Controller around the model, runs ending more than one code off",
@@ -53,6 +55,7 @@ LABELS = {
 SOURCES = {
     "rf": "extracted core",
     "s11": "extracted core",
+    "rfcheck": "extracted core",
     "cal": "whole circuit",
     "model": "model",
     "twotone": "transistors and model",

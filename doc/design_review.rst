@@ -44,9 +44,9 @@ Long runs
    doc/runs/ with their commit.
 
 R6
-   ``.ci/run`` on a clean clone of the release commit named in the README's Results,
-   with ``signoff run signoff/lna_core_rc.toml``: the RC check of the RF path at the four
-   corners.
+   ``.ci/run`` on a clean clone of commit 2008924 (1531 s): ``signoff run`` on the three
+   configurations, among them ``signoff/lna_core_rc.toml``, the RC check of the RF path at
+   the four corners.
 Design bench
    ``hydrant.rfcheck`` run through a working copy of the sign-off configuration on the
    C-only core (``--no-wires``), and through ``signoff sim signoff/lna_core_rc.toml

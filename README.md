@@ -66,14 +66,16 @@ prints.
 
 ## Results
 
-These figures come from the CI run of `.ci/run` on a clean clone of commit 9057f4f
-(2026-12-22, 3601 s on 8 cores, which other simulations shared for most of the run).
-`signoff run signoff/hydrant_lna.toml` ended SIGNOFF OPEN: every row of the specification
-is met, IIP3 and the model's gain included, and the three planted faults are caught
-(cin_multiplier by s11, cs_cascode_bias by model_gain, trim_polarity by the controller
-bench). The one item open is the project's own row model_cal, listed in `signoff/pending`.
-`signoff run signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and
-LVS, meets core_gain at every corner, and its planted layout fault is caught.
+These figures come from the CI run of `.ci/run` on a clean clone of commit 2008924
+(2026-12-22, 1531 s on 8 cores, with an empty HOME). `signoff run
+signoff/hydrant_lna.toml` ended SIGNOFF OPEN: 25 of its 26 spec items are met, every row
+of the specification among them, and the three planted faults are caught (cin_multiplier
+by s11, cs_cascode_bias by model_gain, trim_polarity by the controller bench). The one item
+open is the project's own row model_cal, listed in `signoff/pending`. `signoff run
+signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and LVS, meets
+core_gain at every corner, and its planted layout fault is caught. `signoff run
+signoff/lna_core_rc.toml` ended SIGNOFF OPEN: every row on the RC extraction is met except
+the four listed in `signoff/pending` (see RF path with its wiring).
 
 The gain, S11 and noise-figure rows and the model bench run on the extracted core (C only),
 with the rest of the amplifier on its schematics, so signoff marks them "met on the
@@ -84,17 +86,17 @@ fixed-seed mismatch samples at tt where a row has them. The table is signoff's o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, after calibration (extracted core) | at least 12 | 13.429 | dB | ss_hot | 13.429 | 15.951 | met on the schematic |
-| S11, greatest over 0.4-2.45 GHz and over trim codes (extracted core) | at most -8 | -9.8887 | dB | ss_hot | -10.406 | -9.8887 | met on the schematic |
-| Noise figure at 2.45 GHz from .noise, after calibration (extracted core) | at most 5 | 4.9044 | dB | ss_hot | 2.9161 | 4.9044 | met on the schematic |
-| Path imbalance \|CG/CS amplitude\| at the 400 MHz tone after calibration (transistors, whole circuit) | at most 1 | 0.14842 | dB | tt | 0.020504 | 0.14842 | met on the schematic |
-| Path imbalance after calibration, eight fixed-seed mismatch samples at typical (transistors, whole circuit) | at most 1 | 0.2998 | dB | tt sample 3 | 0.0036171 | 0.2998 | met on the schematic |
+| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, after calibration (extracted core) | at least 12 | 14.527 | dB | ss_hot | 14.527 | 17.127 | met on the schematic |
+| S11, greatest over 0.4-2.45 GHz and over trim codes (extracted core) | at most -8 | -9.1476 | dB | ss_hot | -9.5639 | -9.1476 | met on the schematic |
+| Noise figure at 2.45 GHz from .noise, after calibration (extracted core) | at most 5 | 4.6455 | dB | ss_hot | 2.8835 | 4.6455 | met on the schematic |
+| Path imbalance \|CG/CS amplitude\| at the 400 MHz tone after calibration (transistors, whole circuit) | at most 1 | 0.18046 | dB | ss_hot | 0.013616 | 0.18046 | met on the schematic |
+| Path imbalance after calibration, eight fixed-seed mismatch samples at typical (transistors, whole circuit) | at most 1 | 0.32486 | dB | tt sample 1 | 0.045538 | 0.32486 | met on the schematic |
 | Calibration done, from enable to the done flag (transistors, whole circuit with its controller) | at most 2.5 | 2.3257 | us | ss_cold | 2.3255 | 2.3257 | met on the schematic |
-| IIP3, tones at 2.40 and 2.41 GHz, after calibration (model) | at least -10 | 2.4646 | dBm | ss_hot | 2.4646 | 5.0894 | met on the schematic |
-| Supply power with calibration finished and the detectors powered down (transistors) | at most 20 | 16.334 | mW | tt | 16.334 | 16.334 | met on the schematic |
-| Model gain against the extracted transistors at 2.45 GHz, absolute difference (model and extracted core) | at most 0.5 | 0.14914 | dB | ss_cold | 0.013136 | 0.14914 | met on the schematic |
-| Whole circuit calibrates and amplifies: differential gain at the 400 MHz tone after done (transistors) | at least 12 | 19.82 | dB | tt | 19.82 | 19.82 | met on the schematic |
-| Whole circuit calibrates and amplifies at every corner: gain at the 400 MHz tone after done (transistors) | at least 12 | 17.813 | dB | ss_hot | 17.813 | 21.606 | met on the schematic |
+| IIP3, tones at 2.40 and 2.41 GHz, after calibration (model) | at least -10 | 5.6133 | dBm | ss_hot | 5.6133 | 9.5227 | met on the schematic |
+| Supply power with calibration finished and the detectors powered down (transistors) | at most 20 | 17.292 | mW | tt | 17.292 | 17.292 | met on the schematic |
+| Model gain against the extracted transistors at 2.45 GHz, absolute difference (model and extracted core) | at most 0.5 | 0.11257 | dB | ss_cold | 0.0062146 | 0.11257 | met on the schematic |
+| Whole circuit calibrates and amplifies: differential gain at the 400 MHz tone after done (transistors) | at least 12 | 20.073 | dB | tt | 20.073 | 20.073 | met on the schematic |
+| Whole circuit calibrates and amplifies at every corner: gain at the 400 MHz tone after done (transistors) | at least 12 | 18.128 | dB | ss_hot | 18.128 | 21.739 | met on the schematic |
 | Controller self-checking bench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow: routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -102,49 +104,64 @@ fixed-seed mismatch samples at tt where a row has them. The table is signoff's o
 | Controller hold slack at the slow corner, 5% derate | at least 0 | 0.2225 | ns | tt | 0.2225 | 0.2225 | met |
 | Controller setup slack at the fast corner, 5% derate | at least 0 | 4.9657 | ns | tt | 4.9657 | 4.9657 | met |
 | Controller hold slack at the fast corner, 5% derate | at least 0 | 0.1469 | ns | tt | 0.1469 | 0.1469 | met |
-| Noise figure at 2.45 GHz, stretch (extracted core, typical) | at most 4 | 3.8348 | dB | tt | 3.8348 | 3.8348 | met on the schematic (stretch) |
-| IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 | 0.74301 | dB | tt | 0.74301 | 0.74301 | met on the schematic (stretch) |
-| Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.068459 | dB | tt | 0.068459 | 0.41415 | measured on the schematic (stretch) |
-| Noise figure from the noise-factor budget in Python, beside the .noise result (printed) | no limit | 3.5545 | dB | tt | 2.8593 | 4.4151 | measured on the schematic (stretch) |
-| Trim code found, codes left to either end of the DAC (transistors, whole circuit) | at least 3 | 9 |  | ss_hot | 9 | 15 | met on the schematic |
-| Trim code found, codes left to either end of the DAC, eight fixed-seed mismatch samples at typical | at least 3 | 6 |  | tt sample 3 | 6 | 15 | met on the schematic |
+| Noise figure at 2.45 GHz, stretch (extracted core, typical) | at most 4 | 3.6747 | dB | tt | 3.6747 | 3.6747 | met on the schematic (stretch) |
+| IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 | 4.6661 | dB | tt | 4.6661 | 4.6661 | missed on the schematic (stretch) |
+| Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.27632 | dB | tt | 0.011646 | 0.74163 | measured on the schematic (stretch) |
+| Noise figure from the noise-factor budget in Python, beside the .noise result (printed) | no limit | 3.2138 | dB | tt | 2.5953 | 4.0072 | measured on the schematic (stretch) |
+| Trim code found, codes left to either end of the DAC (transistors, whole circuit) | at least 3 | 7 |  | ss_cold | 7 | 14 | met on the schematic |
+| Trim code found, codes left to either end of the DAC, eight fixed-seed mismatch samples at typical | at least 3 | 7 |  | tt sample 4 | 7 | 14 | met on the schematic |
 | Offset trim code found, codes left to either end of the trim (transistors, whole circuit) | at least 1 | 15 |  | tt | 15 | 15 | met on the schematic |
-| Offset trim code found, codes left to either end, eight fixed-seed mismatch samples at typical | at least 1 | 7 |  | tt sample 1 | 7 | 15 | met on the schematic |
-| Path imbalance after calibration with the test tone at 135 degrees against the clock (transistors, whole circuit) | at most 1 | 0.062117 | dB | tt tone_phase=135 | 0.062117 | 0.062117 | met on the schematic |
+| Offset trim code found, codes left to either end, eight fixed-seed mismatch samples at typical | at least 1 | 10 |  | tt sample 8 | 10 | 14 | met on the schematic |
+| Path imbalance after calibration with the test tone at 135 degrees against the clock (transistors, whole circuit) | at most 1 | 0.059679 | dB | tt tone_phase=135 | 0.059679 | 0.059679 | met on the schematic |
 | Controller in d_cosim around the Verilog-A model: runs ending more than one code from the model's balance code, over ten path imbalances and detector offsets | at most 0 | 1 |  | tt | 1 | 1 | missed |
-| Noise figure at 0.4 GHz, for the 402 MHz implant links (printed) | at most 5 | 5.0445 | dB | ss_hot | 3.3094 | 5.0445 | missed on the schematic (stretch) |
+| Noise figure at 0.4 GHz, for the 402 MHz implant links (printed) | at most 5 | 4.5872 | dB | ss_hot | 3.0869 | 4.5872 | met on the schematic (stretch) |
+| Code steps over which \|outp\|/\|outn\| at 400 MHz rises to within 0.6 dB of balance, over all 32 codes (extracted core, C only) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The .ac balance code at 400 MHz, codes left to either end of the DAC (extracted core, C only) | at least 3 | 7 |  | ss_cold | 7 | 14 | met on the schematic |
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Trim code found | 16 | 12 | 22 | 19 |
-| Offset trim code found | 16 | 15 | 16 | 15 |
-| NF at 0.4 GHz, extracted core (dB) | 4.07 | 3.47 | 5.04 | 3.31 |
-| Capacitance at X, extracted core, worst code (fF) | 752 | 768 | 737 | 771 |
-| Model's balance code | 20 | 17 | 27 | 21 |
-| Model IIP3 at that code (dBm) | 4.80 | 3.26 | 2.46 | 5.09 |
-| Model gain error at 2.45 GHz (dB) | 0.052 | 0.149 | 0.013 | 0.055 |
+| Trim code found | 14 | 7 | 21 | 13 |
+| Offset trim code found | 15 | 15 | 15 | 15 |
+| .ac balance code, extracted core (C only) | 14 | 7 | 18 | 14 |
+| NF at 0.4 GHz, extracted core (dB) | 3.72 | 3.22 | 4.59 | 3.09 |
+| Capacitance at X, extracted core, worst code (fF) | 854 | 873 | 838 | 875 |
+| Model's balance code | 15 | 9 | 19 | 15 |
+| Model IIP3 at that code (dBm) | 9.52 | 6.85 | 5.61 | 6.29 |
+| Model gain error at 2.45 GHz (dB) | 0.024 | 0.113 | 0.006 | 0.024 |
 
 The drawn core alone (`signoff/lna_core.toml`, same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, extracted core at trim code 16 | at least 12 | 13.268 | dB | ss_hot | 13.268 | 15.822 | met |
+| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, extracted core at trim code 16 | at least 12 | 14.394 | dB | ss_hot | 14.394 | 17.244 | met |
 
 What you should know about these margins:
 
-- NF at 2.45 GHz at ss_hot is 4.90 dB against the 5.0 dB limit, and NF at 0.4 GHz there is
-  5.04 dB. The goal of 4.5 dB on the schematic is not met (4.69 dB); `signoff/pending`
-  gives the attempts and the next lever.
-- At tt the calibration ends three to four codes below the model's balance (code 16
-  against 20; the transistors' own .ac balance is code 19): 0.148 dB is left, 0.08 dB more than the untrimmed part. Over the
-  mismatch samples of `make mismatch` the calibrated part is worse than the untrimmed one by
-  more than a code step in 7 of 32, by up to 0.30 dB, because one offset-trim step is worth
-  about 3.5 trim steps. The code also moves by up to 4 steps with the tone phase.
-  `signoff/pending` lists both.
-- One offset-trim step is worth about 0.37 dB at ss_hot (estimated), above the 0.3 dB target.
+- With the wiring counted (the RC check below), NF at ss_hot is 4.90 dB at 2.45 GHz and
+  4.77 dB at 0.4 GHz against the 5.0 dB limit; the goal of 4.5 dB is not met, and
+  `signoff/pending` gives the three attempts and the next lever. On the C-only netlist the
+  sign-off reads 4.65 and 4.59 dB there.
+- The trim DAC spans 0.73 to 1.25 of its nominal current, so the whole DAC is about 1.8 dB
+  of path ratio at tt. The calibration ends 7 to 10 codes from either end on the C-only
+  netlist, and the .ac balance on the RC netlist, where the wiring weakens the CS path by
+  0.4 to 0.7 dB, sits 4 to 7 codes higher (codes 14 to 24). Mismatch at ss_cold and ss_hot
+  has not been run on this DAC.
+- At ss_cold the CS cascode runs short of headroom at the top codes, and on the C-only
+  netlist |outp|/|outn| turns up again from code 26, 0.71 dB below balance, outside the
+  calibration's 0.6 dB error budget; the RC netlist stays monotonic.
+- The stretch row iip3_twotone is missed: at tt and code 14 the two-tone transistor run
+  gives IIP3 4.83 dBm and the model 9.50 dBm, 4.7 dB apart (0.74 dB on the previous
+  design). The IIP3 row itself (model, at least -10 dBm) keeps more than 15 dB of margin.
+  The cause was not investigated in this run; the model's cubic terms still come from the
+  short single-tone settle (design review R3-5).
+- At tt the calibration ends on the .ac balance code (14) with 0.06 dB left. The
+  calibration accuracy, tone-phase and offset-step items of `signoff/pending` were not
+  rerun on this design.
 
 The long runs (tone phases, mismatch, re-enable, crossings) are recorded in `doc/runs/`, and
-`doc/design_review.rst` names the run that covers each review finding.
+`doc/design_review.rst` names the run that covers each review finding. Only the crossings
+were run on this design (at 7cae14d); the others are from earlier designs, at the commits
+their records name.
 
 ## RF path with its wiring
 
@@ -172,20 +189,46 @@ finger contacted at n ends. The bench therefore adds nothing to the RC netlist, 
 if any finger holds less than that estimate. On a C-only netlist it adds the estimate in
 series with each gate.
 
-| Corner | Code C-only / RC | Gain C-only / RC (dB) | NF 2.45 GHz C-only / RC (dB) | NF 0.4 GHz C-only / RC (dB) | Wiring share of F - 1 |
-|---|---|---|---|---|---|
-| tt | 14 / 18 | 15.92 / 15.53 | 3.72 / 3.85 | 3.75 / 3.85 | 0.092 |
-| ss_cold | 7 / 14 | 16.13 / 15.66 | 3.26 / 3.37 | 3.26 / 3.33 | 0.095 |
-| ss_hot | 18 / 24 | 14.45 / 14.05 | 4.71 / 4.90 | 4.63 / 4.77 | 0.078 |
-| ff_cold | 14 / 14 | 17.16 / 16.74 | 2.94 / 3.04 | 3.13 / 3.19 | 0.106 |
+| Corner | Code C-only / RC | Gain C-only / RC (dB) | NF 2.45 GHz C-only / RC (dB) | NF 0.4 GHz C-only / RC (dB) | Wiring share of F - 1 | Gain lost to wiring (dB) |
+|---|---|---|---|---|---|---|
+| tt | 14 / 18 | 15.92 / 15.53 | 3.72 / 3.85 | 3.75 / 3.85 | 0.092 | 0.53 |
+| ss_cold | 7 / 14 | 16.13 / 15.66 | 3.26 / 3.37 | 3.26 / 3.33 | 0.095 | 0.72 |
+| ss_hot | 18 / 24 | 14.45 / 14.05 | 4.71 / 4.90 | 4.63 / 4.77 | 0.078 | 0.55 |
+| ff_cold | 14 / 14 | 17.16 / 16.74 | 2.94 / 3.04 | 3.13 / 3.19 | 0.106 | 0.43 |
 
-Gain and NF here are at the .ac balance code of each netlist, the C-only one with the
-drawn-finger gate estimate added (design bench at 7cae14d).
-The wiring's own noise stays under 0.1 of F - 1 but at ff_cold, and its gain loss
+Gain and NF here are at the .ac balance code of each netlist, from the CI run at 2008924:
+the C-only figures from the bench `rfcheck` of `signoff/hydrant_lna.toml` (the drawn-finger
+gate estimate added), the RC ones from `signoff/lna_core_rc.toml`. The gain lost to the
+wiring is the C-only netlist less the RC one at the RC balance code.
+
+The wiring's own noise stays under 0.1 of F - 1 but at ff_cold (0.106), and its gain loss
 (0.43-0.72 dB) is above the 0.3 dB target: most of it is the contact resistance that
 Magic puts behind every diffusion stripe. Both, and the 4.5 dB NF goal, are listed in
 `signoff/pending`. `make crossings` runs the same bench at the crossings
-(`doc/runs/crossings.md`).
+(`doc/runs/crossings.md`, at 7cae14d): there NF reaches 4.43 dB (x_ff_hot_lv) and the
+balance code 27 (x_ss_lowrc), and every row but the gain loss is met.
+
+The rows of `signoff/lna_core_rc.toml`, from `signoff run signoff/lna_core_rc.toml` on a clean
+clone of commit f0a09b0 (the CI run's figures, with one row's wording changed), signoff's
+own `spec/table.md` copied unchanged:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, extracted core at trim code 16 | at least 12 | 13.847 | dB | ss_hot | 13.847 | 16.8 | met |
+| Noise figure at 2.45 GHz, RC-extracted core with gate resistance, at the .ac balance code (not the calibration's) | at most 5 | 4.9027 | dB | ss_hot | 3.04 | 4.9027 | met |
+| Noise figure at 0.4 GHz, RC-extracted core with gate resistance, at the .ac balance code (not the calibration's) | at most 5 | 4.7744 | dB | ss_hot | 3.1879 | 4.7744 | met |
+| Voltage gain, least over 0.4-2.45 GHz, RC-extracted core with gate resistance, at the .ac balance code (not the calibration's) | at least 12 | 14.048 | dB | ss_hot | 14.048 | 16.737 | met |
+| S11, greatest over 0.4-2.45 GHz and over all 32 trim codes, RC-extracted core with gate resistance | at most -8 | -9.108 | dB | ss_hot | -9.6104 | -9.108 | met |
+| The .ac balance code at 400 MHz, codes left to either end of the DAC (RC-extracted core) | at least 3 | 7 |  | ss_hot | 7 | 14 | met |
+| Noise figure at 2.45 GHz at most 4.5 dB, RC-extracted core, at the .ac balance code (margin goal) | at most 4.5 | 4.9027 | dB | ss_hot | 3.04 | 4.9027 | missed |
+| Noise figure at 0.4 GHz at most 4.5 dB, RC-extracted core, at the .ac balance code (margin goal) | at most 4.5 | 4.7744 | dB | ss_hot | 3.1879 | 4.7744 | missed |
+| Voltage gain at least 13 dB over 0.4-2.45 GHz, RC-extracted core, at the .ac balance code (margin goal) | at least 13 | 14.048 | dB | ss_hot | 14.048 | 16.737 | met |
+| Wire resistors' noise at 2.45 GHz as a share of F - 1, RC-extracted core at the .ac balance code | at most 0.1 | 0.10593 |  | ff_cold | 0.078155 | 0.10593 | missed |
+| Wire resistors' noise at 0.4 GHz as a share of F - 1, RC-extracted core at the .ac balance code | at most 0.1 | 0.074612 |  | ff_cold | 0.063766 | 0.074612 | met |
+| Least gain over 0.4-2.45 GHz lost to the wiring: C-only merged netlist less RC extraction, same code | at most 0.3 | 0.72028 | dB | ss_cold | 0.431 | 0.72028 | missed |
+| Wire resistors on the four gate nets, the gates' own poly included, noise at 2.45 GHz as a share of F - 1 (printed) | no limit | 0.042988 |  | tt | 0.03427 | 0.053037 | measured (stretch) |
+| Noise figure at 2.45 GHz added by the wiring and gate resistance, against the C-only merged netlist (printed) | no limit | 0.21858 | dB | tt | 0.1632 | 0.291 | measured (stretch) |
+| Code steps over which \|outp\|/\|outn\| at 400 MHz rises to within 0.6 dB of balance, over all 32 codes (RC-extracted core) | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Verilog-A model
 
@@ -303,8 +346,10 @@ matches this netlist against the schematic, and its capacitance equals Magic's o
   `benches/long/`: the long runs' configurations and recorder
 - `model/`: the Verilog-A model; `hydrant/model.py` characterises and runs it
 - `hydrant/`: the measurement package (tone phasors, S11, gain, noise figure, noise budget,
-  two-tone IM3)
-- `signoff/`: the sign-off configurations, the locked limits and the pending list
+  the noise split by device group from the simulated netlist, two-tone IM3) and the RC
+  check's bench (`rfcheck.py`)
+- `signoff/`: the sign-off configurations (`hydrant_lna`, `lna_core`, and `lna_core_rc` for
+  the RC check), the locked limits and the pending list
 - `tests/`: pytest tests, test inputs (`tests/cases/`), planted faults (`tests/faults/`)
 - `doc/`: `design_review.rst` (every review finding, its fix and the run that covers it),
   `failures.md` (design failures met, cause and fix), `runs/` (the long runs' records),
