@@ -218,7 +218,7 @@ wiring weakens the CS path by 0.4 to 0.7 dB, which the calibration makes up with
 Gain and noise figure after calibration, and S11 (the greatest of trim codes 0, 16 and
 31 at each frequency), against frequency at the four corners, on the extracted core.
 `curves.png` is drawn by `doc/plot_curves.py` from the `make curves` run started at
-commit CURVESCOMMIT, and the long-run record of `make curves` lists that run's figures. The
+commit f0a09b0 (its uncommitted changes were documents only), and the long-run record of `make curves` lists that run's figures. The
 Touchstone file `hydrant_lna_tt_code16.s2p` holds S11 and S21 at tt and code 16, as the
 s11 testbench's post script wrote it in the same run; its comment lines define S21.
 
