@@ -1,6 +1,8 @@
 """hydrant.noise: device groups of the core from the simulated netlist, and the noise split."""
 
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -263,7 +265,7 @@ def test_split_refuses_missing_or_garbled_vectors():
 def test_deck_text_follows_the_run_folder_includes(tmp_path):
     print("deck text: relative includes followed, kit files skipped, a missing file fails")
     (tmp_path / "cells.spice").write_text(case("core_merged.spice"))
-    (tmp_path / "run.sp").write_text("* run\n.include /opt/pdk/sky130A/libs.tech/combined/models_fet.spice\n"
+    (tmp_path / "run.sp").write_text(f"* run\n.include {tmp_path}/kit/sky130A/libs.tech/combined/models_fet.spice\n"
                                      ".include cells.spice\n.end\n")
     text = noise.deck_text(tmp_path / "run.sp")
     assert len(noise.core_devices(text)) == 8
@@ -274,9 +276,12 @@ def test_deck_text_follows_the_run_folder_includes(tmp_path):
         noise.deck_text(tmp_path / "none.sp")
 
 
-def test_split_of_ngspice_vectors():
-    print("ngspice 45 vectors (split_names.cir): every device found, groups add up")
-    plot, vectors = wave.read_raw(CASES / "split_names.raw")
+def test_split_of_ngspice_vectors(tmp_path):
+    print("ngspice 45 vectors (split_names.cir, run here): every device found, groups add up")
+    shutil.copy(CASES / "split_names.cir", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "split_names.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    plot, vectors = wave.read_raw(tmp_path / "split_names.raw")
     assert plot == "Noise Spectral Density Curves"
     split = noise.device_split(vectors, "xamp", noise.deck_text(CASES / "split_names.cir"))
     assert sum(split["thermal"].values()) + sum(split["flicker"].values()) == pytest.approx(split["excess"], rel=0.01)
