@@ -153,26 +153,6 @@ def s11(folder):
     return {"s11_max_db": worst, "s11_worst_code": int(name.split()[1]), "cx_max_ff": max(cx.values()) * 1e15}
 
 
-def _keyvalues(path):
-    """`name value` lines into a dict of floats; a missing file or a garbled line fails."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as err:
-        raise Failed(f"{path}: cannot read ({err.strerror})") from err
-    values = {}
-    for line in lines:
-        if not line.strip():
-            continue
-        parts = line.split()
-        try:
-            values[parts[0]] = float(parts[1])
-        except (IndexError, ValueError):
-            raise Failed(f"{path}: garbled line {line!r}") from None
-        if len(parts) != 2 or not math.isfinite(values[parts[0]]):
-            raise Failed(f"{path}: garbled line {line!r}")
-    return values
-
-
 RF_OP = ("v_vdd", "v_outp", "v_outn", "v_x")
 # signoff's name for the deck that it ran in the run folder; it includes the cells simulated
 RUN_DECK = "run.sp"
@@ -207,7 +187,7 @@ def pin_figures(folder):
     quantities at lna_core's pins (benches/rf.sp): R_CG and R_CS from the output impedance
     at 1 MHz with the source off, gmt from outp/v(x) over R_CG and gm_CS from outn/v(gcs)
     over R_CS at 100 MHz, R_X from V(x) over the CG current (vdd - V(outp))/R_CG."""
-    op = _keyvalues(os.path.join(folder, "rf_op.txt"))
+    op = wave.read_keyvalues(os.path.join(folder, "rf_op.txt"))
     missing = [name for name in RF_OP if name not in op]
     if missing:
         raise Failed(f"rf_op.txt lacks {', '.join(missing)}")

@@ -94,7 +94,7 @@ def gate_resistance(text, ends, res, subckt="lna_core"):
             for node in words[1:3]:
                 at_node[node.lower()] = at_node.get(node.lower(), 0.0) + 1.0 / value
         model = next((w for w in words if w.startswith("sky130_fd_pr__") and "fet" in w), None)
-        if words[0].lower().startswith("x") and model and words[2].split("__")[0].lower() != "vss":
+        if words[0].lower().startswith("x") and model and noise.net_base(words[2]) != "vss":
             devices.append(k)
     if not devices:
         raise Failed(f"no transistor found in subcircuit {subckt}")
@@ -106,7 +106,7 @@ def gate_resistance(text, ends, res, subckt="lna_core"):
     for k in devices:
         words = lines[k].split()
         name, gate = words[0], words[2]
-        net = gate.split("__")[0].lower()
+        net = noise.net_base(gate)
         if net not in ends:
             raise Failed(f"{name}: gate net {net} has no contacted-ends entry in the layout's gate file")
         p = _params(words[6:])
@@ -310,18 +310,12 @@ OP_NAMES = ("supply_a", "outn_v", "outp_v", "dcs_v")
 def operating_point(path):
     """The `name value` lines that the noise deck echoes after its operating point."""
     try:
-        lines = [line.split() for line in open(path).read().split("\n") if line.strip()]
-    except OSError as err:
-        raise Failed(f"{path}: cannot read ({err.strerror})") from err
-    values = {}
-    for words in lines:
-        try:
-            values[words[0]] = float(words[1])
-        except (IndexError, ValueError):
-            raise Failed(f"{path}: garbled line {' '.join(words)!r}") from None
+        values = wave.read_keyvalues(path)
+    except ValueError as err:
+        raise Failed(str(err)) from err
     missing = [name for name in OP_NAMES if name not in values]
-    if missing or len(values) != len(lines):
-        raise Failed(f"{path}: lacks {', '.join(missing)} or repeats a name")
+    if missing:
+        raise Failed(f"{path}: lacks {', '.join(missing)}")
     return values
 
 

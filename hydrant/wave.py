@@ -131,6 +131,23 @@ def read_raw(path):
     return fields.get("Plotname", ""), {name: values[:, k] for k, name in enumerate(names)}
 
 
+def read_keyvalues(path):
+    """`name value` lines into a dict of floats; a missing file or a garbled line fails."""
+    path, lines = _lines(path)
+    values = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            values[parts[0]] = float(parts[1])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}: garbled line {line!r}") from None
+        if len(parts) != 2 or not math.isfinite(values[parts[0]]):
+            raise ValueError(f"{path}: garbled line {line!r}")
+    return values
+
+
 def _lines(path):
     """(path as text, the file's lines); a file that can't be read fails."""
     path = str(path)

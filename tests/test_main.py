@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from hydrant import __main__ as bench
+from hydrant import wave, __main__ as bench
 
 VDD = 1.8
 F0 = 400e6
@@ -194,5 +194,5 @@ def test_s11_fails_on_missing_code(tmp_path):
 
 def test_keyvalues_rejects_garbled(tmp_path):
     (tmp_path / "op.txt").write_text("gm_cs 0.07\nr_cg nan\n")
-    with pytest.raises(bench.Failed):
-        bench._keyvalues(str(tmp_path / "op.txt"))
+    with pytest.raises(ValueError, match="garbled"):
+        wave.read_keyvalues(str(tmp_path / "op.txt"))
