@@ -15,7 +15,7 @@ COMMIT := git describe --always --dirty=' with uncommitted changes'
 
 MODEL := $(BUILD)/model/hydrant_lna.osdi
 
-.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal model-sweep curves
+.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal model-sweep curves blocks
 all: netlists cosim layout model
 
 include rtl/Makefile.inc
@@ -35,6 +35,21 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(BUILD)/netlist -N $*.spice $< > $(BUILD)/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/netlist/$*.log; echo "no .subckt $* in $@"; exit 1; }
+
+# Block benches of the detector pair and the comparator, at typical; the kit's paths come
+# from $PDK_ROOT into build/blocks/corners.lib
+BLOCKS := $(BUILD)/blocks
+$(BLOCKS)/corners.lib: benches/blocks/corners.lib.in
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must name the folder that holds sky130A"; exit 1; }
+	@mkdir -p $(BLOCKS)
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' $< > $@
+
+blocks: netlists $(BLOCKS)/corners.lib
+	@set -e; for bench in strongarm_tb pkdet_tb; do \
+	  echo "== $$bench"; \
+	  ngspice -b benches/blocks/$$bench.sp > $(BLOCKS)/$$bench.log 2>&1 || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(BLOCKS)/$$bench.log || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
+	done
 
 # Install the measurement package that the benches' post scripts run
 python:

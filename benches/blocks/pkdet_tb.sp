@@ -1,15 +1,15 @@
 * pkdet_tb: peak detector pair with its offset trim, loaded by the comparator
 
-* Run from the project root after `make netlists`. The corner is a section of
-* benches/blocks/corners.lib (tt_mm with a seed for mismatch), with vd and .temp set to
+* Run by `make blocks`, which writes build/blocks/corners.lib from $PDK_ROOT. The corner
+* is a section of that file (tt_mm with a seed for mismatch), with vd and .temp set to
 * match; phi is the tone phase against the control edges in degrees.
 .param vd=1.8
 .param fdb=0.7
 .param phi=0
 .temp 27
 .option num_threads=1 seed=1
-.lib benches/blocks/corners.lib tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib build/blocks/corners.lib tt
+.lib build/blocks/corners.lib cells
 .include build/netlist/pkdet.spice
 .include build/netlist/strongarm.spice
 

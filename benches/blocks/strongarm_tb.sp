@@ -1,14 +1,14 @@
 * strongarm_tb: StrongARM comparator offset, speed and kickback
 
-* Run from the project root after `make netlists`. The corner is a section of
-* benches/blocks/corners.lib (tt_mm with a seed for mismatch), with vd, .temp and vcm
+* Run by `make blocks`, which writes build/blocks/corners.lib from $PDK_ROOT. The corner
+* is a section of that file (tt_mm with a seed for mismatch), with vd, .temp and vcm
 * (the held level) set to match.
 .param vd=1.8
 .param vcm=0.52
 .temp 27
 .option num_threads=1 seed=1
-.lib benches/blocks/corners.lib tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib build/blocks/corners.lib tt
+.lib build/blocks/corners.lib cells
 .include build/netlist/strongarm.spice
 
 * supplies, the comparator's own for its current
