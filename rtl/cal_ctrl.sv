@@ -10,9 +10,10 @@ module cal_ctrl #(
 ) (
     input  logic       clk,        // 20 MHz calibration clock
     input  logic       en,         // low clears every flop at once
+    input  logic       por_n,      // power-on reset: low clears every flop, as en does
     input  logic       cmp,        // 1: outp's detector above outn's
     output logic [4:0] code,       // trim DAC code
-    output logic [4:0] os,         // detector offset trim
+    output logic [5:0] os,         // detector offset trim
     output logic       det_en,     // detectors powered
     output logic       det_clamp,  // detector gates clamped to their bias
     output logic       det_rst,    // detector holds reset
@@ -21,7 +22,7 @@ module cal_ctrl #(
 );
 
     localparam int CODE_BITS = 5;
-    localparam int OS_BITS   = 5;
+    localparam int OS_BITS   = 6;
     localparam int TRIM_CYC  = TRIM_HOLD + TRIM_REL + TRIM_TRACK + 1;
 
     // Phase cycle counter
@@ -41,7 +42,7 @@ module cal_ctrl #(
     localparam logic [2:0] CODE_MSB = 3'(CODE_BITS - 1);
 
     localparam logic [CODE_BITS-1:0] CODE_RST = 5'b10000;
-    localparam logic [OS_BITS-1:0]   OS_RST   = 5'b10000;
+    localparam logic [OS_BITS-1:0]   OS_RST   = 6'b100000;
 
     typedef enum logic [2:0] {SYNC, START, ZERO, TRIM, FINISH} phase_t;
 
@@ -58,12 +59,17 @@ module cal_ctrl #(
     assign gclk = clk & cg_en;
 
     // Enable synchroniser
-    // en low clears both stages at once; rst_n rises at the second gclk edge after en.
+    // en or por_n low clears both stages at once; rst_n rises at the second gclk edge
+    // after both are high. por_n holds the flops and the clock gate in reset while the
+    // supply ramps, whatever en does.
+    logic arst_n;
     logic en_s1;
     logic rst_n;
 
-    always_ff @(posedge gclk or negedge en) begin
-        if (!en) begin
+    assign arst_n = en & por_n;
+
+    always_ff @(posedge gclk or negedge arst_n) begin
+        if (!arst_n) begin
             en_s1 <= 1'b0;
             rst_n <= 1'b0;
         end else begin
@@ -77,7 +83,7 @@ module cal_ctrl #(
     logic [2:0]      bit_q, bit_n;
     logic [SW-1:0]   cyc_q, cyc_n;
     logic [4:0]      code_n;
-    logic [4:0]      os_n;
+    logic [5:0]      os_n;
     logic            det_en_n, det_clamp_n, det_rst_n, cmp_clk_n, done_n;
 
     // Decide at the edge that ends a strobe cycle; the same edge sets the next trial.
@@ -170,8 +176,8 @@ module cal_ctrl #(
     // Output register
     // Each flop stores its output's difference from the reset value, so a simulator
     // that starts every flop at 0 (the Verilated model) starts in reset.
-    localparam logic [14:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, OS_RST, CODE_RST};
-    logic [14:0] out_x;
+    localparam logic [15:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, OS_RST, CODE_RST};
+    logic [15:0] out_x;
 
     assign {done, cmp_clk, det_rst, det_clamp, det_en, os, code} = out_x ^ OUT_RST;
 

@@ -8,24 +8,27 @@ module tb_cal_ctrl;
     localparam real T_DEC  = 2.0;    // comparator decision after cmp_clk rises
     localparam real AN0    = 72.0;   // outn detector amplitude at code 0, mV
     localparam real ANSTEP = 1.1;    // per code LSB (1.2 % of gm_CS at ~90 mV)
-    localparam real OSLSB  = 0.8;    // os trim LSB at the comparator input, mV
+    localparam real OSLSB  = 0.4;    // os trim LSB at the comparator input, mV
+    localparam int  OS_MID = 32;     // os reset code
+    localparam int  K_DONE = 49;     // done at this clk edge after en
 
-    localparam logic [14:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 5'b10000, 5'b10000};
+    localparam logic [15:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 6'b100000, 5'b10000};
 
     // ------------------------------------------------------------------ DUT
     logic       clk = 1'b0;
     logic       en  = 1'b1;
+    logic       por_n = 1'b1;
     logic       cmp = 1'b0;
     logic [4:0] code;
-    logic [4:0] os;
+    logic [5:0] os;
     logic       det_en, det_clamp, det_rst, cmp_clk, done;
 
     cal_ctrl dut (
-        .clk(clk), .en(en), .cmp(cmp), .code(code), .os(os), .det_en(det_en),
+        .clk(clk), .en(en), .por_n(por_n), .cmp(cmp), .code(code), .os(os), .det_en(det_en),
         .det_clamp(det_clamp), .det_rst(det_rst), .cmp_clk(cmp_clk), .done(done)
     );
 
-    wire [14:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
+    wire [15:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
 
     // ---------------------------------------------------------------- clock
     // Edges every TCLK/2 on a fixed grid (rising at 25 + 50*n ns) while clk_run.
@@ -52,17 +55,17 @@ module tb_cal_ctrl;
         end
     endtask
 
-    // k: clk rising edges since en last rose (0 while en is low)
+    // k: clk rising edges since en and por_n were last both high (0 while either is low)
     int k = 0;
-    always @(posedge clk or negedge en) begin
-        if (!en) k <= 0;
-        else     k <= k + 1;
+    always @(posedge clk or negedge en or negedge por_n) begin
+        if (!en || !por_n) k <= 0;
+        else               k <= k + 1;
     end
 
     // ------------------------------------------------------------ model
     real off_mv = 0.0;
     real ap_mv  = 0.0;
-    int  os_i   = 16;
+    int  os_i   = OS_MID;
     int  code_i = 16;
 
     function automatic real an(input int c);
@@ -70,7 +73,7 @@ module tb_cal_ctrl;
     endfunction
 
     function automatic real trim(input int o);
-        return OSLSB * (o - 16);
+        return OSLSB * (o - OS_MID);
     endfunction
 
     function automatic real diff(input bit released, input int c, input int o);
@@ -79,7 +82,7 @@ module tb_cal_ctrl;
 
     // Ideal SAR answers: the largest code whose decision is 1, or 0 if none.
     function automatic int ideal_os();
-        for (int o = 31; o >= 0; o--) if (diff(1'b0, 0, o) > 0.0) return o;
+        for (int o = 2 * OS_MID - 1; o >= 0; o--) if (diff(1'b0, 0, o) > 0.0) return o;
         return 0;
     endfunction
 
@@ -105,43 +108,43 @@ module tb_cal_ctrl;
 
     // ---------------------------------------------------------- checks
     // Expected outputs in the cycle started by the k-th clk rising edge after en rose.
-    function automatic logic [14:0] expect_out(input int kk);
+    function automatic logic [15:0] expect_out(input int kk);
         logic [4:0] c;
-        logic [4:0] o;
+        logic [5:0] o;
         logic de, cl, rs, ck, dn;
         int b, sub;
-        c = 5'b10000; o = 5'b10000;
+        c = 5'b10000; o = 6'b100000;
         de = 1'b0; cl = 1'b1; rs = 1'b1; ck = 1'b0; dn = 1'b0;
         if (kk <= 2) begin
             // sync: reset values
         end else if (kk <= 6) begin                 // start
             de = 1'b1;
             rs = (kk - 3) < 3;
-        end else if (kk <= 16) begin                // zero, os bits 4..0
-            b   = 4 - (kk - 7) / 2;
+        end else if (kk <= 18) begin                // zero, os bits 5..0
+            b   = 5 - (kk - 7) / 2;
             sub = (kk - 7) % 2;
-            o   = 5'((os_i & ~((1 << (b + 1)) - 1)) | (1 << b));
+            o   = 6'((os_i & ~((1 << (b + 1)) - 1)) | (1 << b));
             de  = 1'b1; rs = 1'b0;
             ck  = (sub == 1);
-        end else if (kk <= 46) begin                // trim, code bits 4..0
-            b   = 4 - (kk - 17) / 6;
-            sub = (kk - 17) % 6;
-            o   = 5'(os_i);
+        end else if (kk <= 48) begin                // trim, code bits 4..0
+            b   = 4 - (kk - 19) / 6;
+            sub = (kk - 19) % 6;
+            o   = 6'(os_i);
             c   = 5'((code_i & ~((1 << (b + 1)) - 1)) | (1 << b));
             de  = 1'b1;
             cl  = (sub < 2);
             rs  = (sub < 3);
             ck  = (sub == 5);
         end else begin                              // finish
-            o = 5'(os_i); c = 5'(code_i);
+            o = 6'(os_i); c = 5'(code_i);
             cl = 1'b0; rs = 1'b0; dn = 1'b1;
         end
         return {dn, ck, rs, cl, de, o, c};
     endfunction
 
     task automatic check_outs(input string where);
-        logic [14:0] e;
-        e = (en === 1'b1) ? expect_out(k) : OUT_RST;
+        logic [15:0] e;
+        e = (en === 1'b1 && por_n === 1'b1) ? expect_out(k) : OUT_RST;
         checks++;
         if (outs !== e)
             fail($sformatf("%s k=%0d: outputs %b, expected %b", where, k, outs, e));
@@ -155,18 +158,24 @@ module tb_cal_ctrl;
         if (checking) check_outs("edge");
     end
 
-    // At once when en falls (asynchronous clear).
+    // At once when en or por_n falls (asynchronous clear).
     always @(negedge en) begin
         #0.001;
         if (checking) check_outs("en fall");
     end
 
-    // Registered outputs: a change only at a clk rising edge or an en falling edge.
-    realtime t_clk = -1.0, t_enf = -1.0;
-    always @(posedge clk) t_clk = $realtime;
-    always @(negedge en)  t_enf = $realtime;
+    always @(negedge por_n) begin
+        #0.001;
+        if (checking) check_outs("por_n fall");
+    end
+
+    // Registered outputs: a change only at a clk rising edge or an en or por_n falling edge.
+    realtime t_clk = -1.0, t_enf = -1.0, t_porf = -1.0;
+    always @(posedge clk)   t_clk = $realtime;
+    always @(negedge en)    t_enf = $realtime;
+    always @(negedge por_n) t_porf = $realtime;
     always @(outs) begin
-        if (checking && $realtime != t_clk && $realtime != t_enf)
+        if (checking && $realtime != t_clk && $realtime != t_enf && $realtime != t_porf)
             fail($sformatf("output change off a clock edge: %b", outs));
     end
 
@@ -175,7 +184,7 @@ module tb_cal_ctrl;
         if (checking && done === 1'b1) fail("gated clock edge while done");
     end
 
-    // Check that done rises at exactly the 47th edge
+    // Check that done rises at exactly the 49th edge
     realtime t_en_rise = 0.0;
     real dt_min = 1.0e9, dt_max = 0.0;
     int n_done = 0;
@@ -188,7 +197,7 @@ module tb_cal_ctrl;
         dt = $realtime - t_en_rise;
         if (stats_on && dt < dt_min) dt_min = dt;
         if (stats_on && dt > dt_max) dt_max = dt;
-        if (k != 47) fail($sformatf("done at edge %0d, not 47", k));
+        if (k != K_DONE) fail($sformatf("done at edge %0d, not %0d", k, K_DONE));
     end
 
     // ------------------------------------------------------------ stimulus
@@ -211,7 +220,7 @@ module tb_cal_ctrl;
         wait_done(60);
         repeat (5) @(posedge clk);
         #2;
-        if (code !== 5'(code_i) || os !== 5'(os_i))
+        if (code !== 5'(code_i) || os !== 6'(os_i))
             fail($sformatf("final code %0d os %0d, ideal code %0d os %0d",
                            code, os, code_i, os_i));
     endtask
@@ -236,7 +245,7 @@ module tb_cal_ctrl;
     real offs[9]   = '{-14.1, -12.3, -7.6, -0.4, 0.3, 3.3, 7.2, 11.7, 13.5};
     int  targets[10] = '{-3, 0, 1, 15, 16, 17, 30, 31, 35, 9};
     real widths[5] = '{0.3, 10.0, 30.0, 45.0, 49.0};
-    int  pulse_k[16] = '{0, 1, 2, 3, 5, 7, 8, 15, 16, 17, 19, 20, 24, 45, 46, 47};
+    int  pulse_k[16] = '{0, 1, 2, 3, 5, 7, 8, 17, 18, 19, 21, 22, 26, 47, 48, 49};
 
     initial begin
         // Power-up: en falls once with the clock running, then stays low a while.
@@ -291,7 +300,7 @@ module tb_cal_ctrl;
                 wait_done(60);
                 repeat (3) @(posedge clk);
                 #2;
-                if (code !== 5'(code_i) || os !== 5'(os_i))
+                if (code !== 5'(code_i) || os !== 6'(os_i))
                     fail($sformatf("after pulse: code %0d os %0d, ideal %0d %0d",
                                    code, os, code_i, os_i));
                 en_low(rand_phase(), 60.0);
@@ -327,7 +336,7 @@ module tb_cal_ctrl;
             wait_done(60);
             repeat (100) @(posedge clk);            // nothing may toggle
             #2;
-            if (code !== 5'(code_i) || os !== 5'(os_i))
+            if (code !== 5'(code_i) || os !== 6'(os_i))
                 fail($sformatf("after restart: code %0d os %0d, ideal %0d %0d",
                                code, os, code_i, os_i));
             en_low(rand_phase(), 60.0);
@@ -350,11 +359,42 @@ module tb_cal_ctrl;
         wait_done(60);
         repeat (3) @(posedge clk);
         #2;
-        if (code !== 5'(code_i) || os !== 5'(os_i))
+        if (code !== 5'(code_i) || os !== 6'(os_i))
             fail("after mid-calibration stop: wrong result");
 
+        // 6. Power-on reset low with en high: mid-calibration, after done, and with the
+        // clock stopped; each release is followed by a full calibration.
+        en_low(rand_phase(), 60.0);
+        foreach (pulse_k[i]) begin
+            scen = $sformatf("por_n low at k=%0d", pulse_k[i]);
+            set_model(-5.3, 3 + i);
+            at_phase(rand_phase());
+            en = 1'b1;
+            while (k < pulse_k[i]) begin
+                @(posedge clk);
+                #0.5;
+            end
+            #(rand_phase());
+            por_n = 1'b0;
+            if (i % 4 == 3) begin
+                #1 clk_run = 1'b0;
+                #150 check_outs("por_n low, clock stopped");
+                clk_run = 1'b1;
+            end
+            #(widths[i % 5]);
+            por_n = 1'b1;
+            if (k != 0) fail("k not cleared by por_n");
+            wait_done(60);
+            repeat (3) @(posedge clk);
+            #2;
+            if (code !== 5'(code_i) || os !== 6'(os_i))
+                fail($sformatf("after por_n: code %0d os %0d, ideal %0d %0d",
+                               code, os, code_i, os_i));
+            en_low(rand_phase(), 60.0);
+        end
+
         $display("checks: %0d output checks, %0d calibrations completed", checks, n_done);
-        $display("done after en rise: %0.3f to %0.3f ns (edge 47 after en)", dt_min, dt_max);
+        $display("done after en rise: %0.3f to %0.3f ns (edge %0d after en)", dt_min, dt_max, K_DONE);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -4,24 +4,24 @@
 
 module tb_cal_ctrl_reset;
 
-    logic       clk, en, cmp;   // X until driven
+    logic       clk, en, por_n, cmp;   // X until driven
     logic [4:0] code;
-    logic [4:0] os;
+    logic [5:0] os;
     logic       det_en, det_clamp, det_rst, cmp_clk, done;
 
     cal_ctrl dut (
-        .clk(clk), .en(en), .cmp(cmp), .code(code), .os(os), .det_en(det_en),
+        .clk(clk), .en(en), .por_n(por_n), .cmp(cmp), .code(code), .os(os), .det_en(det_en),
         .det_clamp(det_clamp), .det_rst(det_rst), .cmp_clk(cmp_clk), .done(done)
     );
 
-    wire [14:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
+    wire [15:0] outs = {done, cmp_clk, det_rst, det_clamp, det_en, os, code};
 
-    logic [14:0] unknown = '0;   // sticky: bits ever X or Z after reset
+    logic [15:0] unknown = '0;   // sticky: bits ever X or Z after reset
     int samples = 0;
 
     task automatic sample();
         samples++;
-        for (int i = 0; i < 15; i++)
+        for (int i = 0; i < 16; i++)
             if (outs[i] !== 1'b0 && outs[i] !== 1'b1) unknown[i] = 1'b1;
     endtask
 
@@ -40,10 +40,16 @@ module tb_cal_ctrl_reset;
     endtask
 
     initial begin
-        // 1. Power-up: everything X, then en low with clk and cmp still X.
-        #10 en = 1'b0;
+        // 1. Power-up: everything X, then por_n low with en, clk and cmp still X.
+        #10 por_n = 1'b0;
         #0.001 sample();
         #10 sample();
+        unknown_clocking(8);
+
+        // 1a. por_n released with en low, clk and cmp still X.
+        en = 1'b0;
+        #10 por_n = 1'b1;
+        #0.001 sample();
         unknown_clocking(8);
 
         // 2. Mid-calibration: run with defined inputs, then X clock and cmp, en low.
