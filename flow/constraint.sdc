@@ -14,7 +14,7 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # Kit buffers drive the inputs (clock included) and load the outputs.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en por_n cmp}]
 set_load 0.01 [all_outputs]
 
 set outside [at_mean_arrival clk]
@@ -30,11 +30,12 @@ set_input_delay {*}$outside -min 0.0 [get_ports cmp]
 set_output_delay {*}$outside -max 40.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# en is asynchronous to clk: it clears the two-flop synchroniser at once and is
-# released through it, so it has no window against clk. The input delay only names
-# its clock; the bound replaces the recovery check, and removal is not checked.
-set_input_delay -clock clk 0.0 [get_ports en]
-# en to the synchroniser's clear pins: bounded, clock latency aside.
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports en]
+# en and por_n are asynchronous to clk: they clear the two-flop synchroniser (por_n
+# also the power-on hold counter) at once and are released through it, so they have no
+# window against clk. The input delay only names their clock; the bound replaces the
+# recovery check, and removal is not checked.
+set_input_delay -clock clk 0.0 [get_ports {en por_n}]
+# en and por_n to the clear pins: bounded, clock latency aside.
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports {en por_n}]
 # No removal (hold) window for an asynchronous input.
-set_false_path -hold -from [get_ports en]
+set_false_path -hold -from [get_ports {en por_n}]

@@ -6,7 +6,8 @@ module cal_ctrl #(
     parameter int ZERO_CYC   = 2,  // per os bit: trial, strobe
     parameter int TRIM_HOLD  = 2,  // per code bit: trial, gates clamped, holds reset
     parameter int TRIM_REL   = 1,  // gates released, holds still reset
-    parameter int TRIM_TRACK = 2   // holds released, detectors track
+    parameter int TRIM_TRACK = 2,  // holds released, detectors track
+    parameter int POR_HOLD   = 16  // after power-on reset, cycles before en is taken
 ) (
     input  logic       clk,        // 20 MHz calibration clock
     input  logic       en,         // low clears every flop at once
@@ -48,7 +49,7 @@ module cal_ctrl #(
 
     // Clock gate
     // The latch is transparent while clk is low, so gclk cannot glitch; it closes
-    // after the edge that raises done, and only en low opens it again.
+    // after the edge that raises done, and only en or por_n low opens it again.
     logic cg_en;
     logic gclk;
 
@@ -58,10 +59,28 @@ module cal_ctrl #(
 
     assign gclk = clk & cg_en;
 
+    // Power-on hold
+    // por_n holds every flop and the clock gate in reset while the supply ramps,
+    // whatever en does. Once it rises, POR_HOLD more clock cycles pass before en is
+    // taken, so that a supply still ramping after the reset cell's trip point and the
+    // bias that follows it have settled before the first zero strobe. en alone does not
+    // restart the hold.
+    localparam int PW = $clog2(POR_HOLD + 1);
+    localparam logic [PW-1:0] POR_LAST = PW'(POR_HOLD);
+
+    logic [PW-1:0] por_cyc;
+    logic          por_ok;
+
+    assign por_ok = (por_cyc == POR_LAST);
+
+    always_ff @(posedge gclk or negedge por_n) begin
+        if (!por_n)      por_cyc <= '0;
+        else if (!por_ok) por_cyc <= por_cyc + 1'b1;
+    end
+
     // Enable synchroniser
     // en or por_n low clears both stages at once; rst_n rises at the second gclk edge
-    // after both are high. por_n holds the flops and the clock gate in reset while the
-    // supply ramps, whatever en does.
+    // after en is high and the power-on hold is over.
     logic arst_n;
     logic en_s1;
     logic rst_n;
@@ -73,7 +92,7 @@ module cal_ctrl #(
             en_s1 <= 1'b0;
             rst_n <= 1'b0;
         end else begin
-            en_s1 <= 1'b1;
+            en_s1 <= por_ok;
             rst_n <= en_s1;
         end
     end

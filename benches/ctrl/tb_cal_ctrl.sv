@@ -11,13 +11,14 @@ module tb_cal_ctrl;
     localparam real OSLSB  = 0.4;    // os trim LSB at the comparator input, mV
     localparam int  OS_MID = 32;     // os reset code
     localparam int  K_DONE = 49;     // done at this clk edge after en
+    localparam int  K_HOLD = 16;     // extra edges after a power-on reset
 
     localparam logic [15:0] OUT_RST = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 6'b100000, 5'b10000};
 
     // ------------------------------------------------------------------ DUT
     logic       clk = 1'b0;
     logic       en  = 1'b1;
-    logic       por_n = 1'b1;
+    logic       por_n;          // X until the power-on reset below
     logic       cmp = 1'b0;
     logic [4:0] code;
     logic [5:0] os;
@@ -55,8 +56,18 @@ module tb_cal_ctrl;
         end
     endtask
 
-    // k: clk rising edges since en and por_n were last both high (0 while either is low)
+    // k: clk rising edges since en and por_n were last both high (0 while either is low);
+    // k_hold: what is left of the power-on hold (K_HOLD edges after por_n rises) when
+    // they were
     int k = 0;
+    int k_hold = 0;
+    int por_edges = 0;
+    always @(posedge clk or negedge por_n) begin
+        if (!por_n)                   por_edges <= 0;
+        else if (por_edges < K_HOLD) por_edges <= por_edges + 1;
+    end
+    always @(posedge en)    if (por_n === 1'b1) k_hold = K_HOLD - por_edges;
+    always @(posedge por_n) if (en === 1'b1)    k_hold = K_HOLD;
     always @(posedge clk or negedge en or negedge por_n) begin
         if (!en || !por_n) k <= 0;
         else               k <= k + 1;
@@ -144,7 +155,7 @@ module tb_cal_ctrl;
 
     task automatic check_outs(input string where);
         logic [15:0] e;
-        e = (en === 1'b1 && por_n === 1'b1) ? expect_out(k) : OUT_RST;
+        e = (en === 1'b1 && por_n === 1'b1) ? expect_out(k - k_hold) : OUT_RST;
         checks++;
         if (outs !== e)
             fail($sformatf("%s k=%0d: outputs %b, expected %b", where, k, outs, e));
@@ -197,7 +208,8 @@ module tb_cal_ctrl;
         dt = $realtime - t_en_rise;
         if (stats_on && dt < dt_min) dt_min = dt;
         if (stats_on && dt > dt_max) dt_max = dt;
-        if (k != K_DONE) fail($sformatf("done at edge %0d, not %0d", k, K_DONE));
+        if (k != K_DONE + k_hold)
+            fail($sformatf("done at edge %0d, not %0d", k, K_DONE + k_hold));
     end
 
     // ------------------------------------------------------------ stimulus
@@ -248,11 +260,14 @@ module tb_cal_ctrl;
     int  pulse_k[16] = '{0, 1, 2, 3, 5, 7, 8, 17, 18, 19, 21, 22, 26, 47, 48, 49};
 
     initial begin
-        // Power-up: en falls once with the clock running, then stays low a while.
-        #1 en = 1'b0;
+        // Power-up: power-on reset, released with en low, which stays low through the
+        // power-on hold.
+        #0.5 por_n = 1'b0;
+        #0.5 en = 1'b0;
         #0.001 checking = 1'b1;
         check_outs("power-up");
-        repeat (3) @(posedge clk);
+        #5 por_n = 1'b1;
+        repeat (K_HOLD + 3) @(posedge clk);
 
         stats_on = 1'b1;
 
@@ -381,10 +396,16 @@ module tb_cal_ctrl;
                 #150 check_outs("por_n low, clock stopped");
                 clk_run = 1'b1;
             end
+            if (i % 4 == 1) en = 1'b0;
             #(widths[i % 5]);
             por_n = 1'b1;
             if (k != 0) fail("k not cleared by por_n");
-            wait_done(60);
+            // en rises in the middle of the power-on hold
+            if (i % 4 == 1) begin
+                repeat (5 + i % 7) @(posedge clk);
+                #(rand_phase()) en = 1'b1;
+            end
+            wait_done(60 + K_HOLD);
             repeat (3) @(posedge clk);
             #2;
             if (code !== 5'(code_i) || os !== 6'(os_i))
