@@ -64,18 +64,19 @@ module cal_ctrl #(
     // whatever en does. Once it rises, POR_HOLD more clock cycles pass before en is
     // taken, so that a supply still ramping after the reset cell's trip point and the
     // bias that follows it have settled before the first zero strobe. en alone does not
-    // restart the hold.
+    // restart the hold. The count runs down to zero, so a simulator that starts every
+    // flop at 0 starts with the hold over, as on a part powered up long before.
     localparam int PW = $clog2(POR_HOLD + 1);
-    localparam logic [PW-1:0] POR_LAST = PW'(POR_HOLD);
+    localparam logic [PW-1:0] POR_LOAD = PW'(POR_HOLD);
 
-    logic [PW-1:0] por_cyc;
+    logic [PW-1:0] por_left;
     logic          por_ok;
 
-    assign por_ok = (por_cyc == POR_LAST);
+    assign por_ok = (por_left == '0);
 
     always_ff @(posedge gclk or negedge por_n) begin
-        if (!por_n)      por_cyc <= '0;
-        else if (!por_ok) por_cyc <= por_cyc + 1'b1;
+        if (!por_n)       por_left <= POR_LOAD;
+        else if (!por_ok) por_left <= por_left - 1'b1;
     end
 
     // Enable synchroniser
