@@ -32,10 +32,10 @@ Cc0 code0 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os4) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
+save v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os5) v(xdut.os4) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
 * Step at most 100 ps, 25 points a tone period: at tt every figure equals the 50 ps run's
 * within 0.002 dB and 0.03 mV, in half the time.
 tran 100p $&tstop 0 100p
-wrdata cal.txt v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os4) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
+wrdata cal.txt v(rfin) v(outp) v(outn) v(en) v(done) i(vdd) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xa.holdp) v(xdut.xa.holdn) v(xdut.cmp_clk) v(xdut.os5) v(xdut.os4) v(xdut.os3) v(xdut.os2) v(xdut.os1) v(xdut.os0)
 .endc
 .end

@@ -33,7 +33,7 @@ Voff off 0 0
 * The source resistor is noiseless: the post script adds 4kT0Rs at 290 K exactly.
 Vs2 src2 0 dc 0 ac 1
 Rs2 src2 rfin2 50 noisy=0
-Xamp vdd 0 rfin2 outp2 outn2 iref2 en2 k4 k3 k2 k1 k0 os3 os2 os2 os1 os0 off off off off cmpo2 lna_analog
+Xamp vdd 0 rfin2 outp2 outn2 iref2 en2 k4 k3 k2 k1 k0 os3 os2 os2 os2 os1 os0 off off off off cmpo2 lna_analog
 Cloadp2 outp2 0 200f
 Cloadn2 outn2 0 200f
 Ccmpo2 cmpo2 0 3f

@@ -15,8 +15,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from hydrant import tone, wave  # noqa: E402
 
 NAMES = (["time", "v(en)", "v(done)", "v(xdut.xa.holdp)", "v(xdut.xa.holdn)", "v(xdut.cmp_clk)"]
-         + [f"v(code{k})" for k in range(5)] + [f"v(xdut.os{k})" for k in range(5)])
-ZERO_STROBES, TRIM_STROBES = 5, 5
+         + [f"v(code{k})" for k in range(5)] + [f"v(xdut.os{k})" for k in range(6)])
+ZERO_STROBES, TRIM_STROBES = 6, 5
 
 
 def supply(folder):
@@ -41,9 +41,9 @@ def rises(t, v, level, after):
     return edges
 
 
-def word(w, name, vdd, times):
-    """The 5-bit word of waveforms name.format(k) at each of `times`."""
-    return sum((np.interp(times, w["time"], w[name.format(k)]) > vdd / 2).astype(int) << k for k in range(5))
+def word(w, name, vdd, times, width):
+    """The width-bit word of waveforms name.format(k) at each of `times`."""
+    return sum((np.interp(times, w["time"], w[name.format(k)]) > vdd / 2).astype(int) << k for k in range(width))
 
 
 def main(argv=None):
@@ -83,7 +83,7 @@ def main(argv=None):
     step = period / 10
     grid = strobes[0] + step / 2 + step * np.arange(int((t[0] - strobes[0]) / step), int((t[-1] - strobes[0]) / step))
     grid = grid[grid >= t_en - 50e-9]
-    code, offset = word(w, "v(code{})", vdd, grid), word(w, "v(xdut.os{})", vdd, grid)
+    code, offset = word(w, "v(code{})", vdd, grid, 5), word(w, "v(xdut.os{})", vdd, grid, 6)
     grid_us = (grid - t_en) * 1e6
     print(f"plot_cal: en at {t_en * 1e9:.1f} ns, done {(done - t_en) * 1e6:.3f} us later, "
           f"code {code[-1]}, offset trim {offset[-1]}")
@@ -99,17 +99,17 @@ def main(argv=None):
         ax.axvspan(*search, color="tab:blue", alpha=0.08, lw=0)
         ax.grid(alpha=0.3)
         ax.tick_params(labelsize=7)
-    ax_c.text(sum(zeroing) / 2, 33, "offset zeroing", ha="center", fontsize=7)
-    ax_c.text(sum(search) / 2, 33, "trim search", ha="center", fontsize=7)
-    ax_c.text(zeroing[0] / 2, 33, "start", ha="center", fontsize=7)
-    ax_c.text((search[1] + us[-1]) / 2, 33, "done", ha="center", fontsize=7)
+    ax_c.text(sum(zeroing) / 2, 66, "offset zeroing", ha="center", fontsize=7)
+    ax_c.text(sum(search) / 2, 66, "trim search", ha="center", fontsize=7)
+    ax_c.text(zeroing[0] / 2, 66, "start", ha="center", fontsize=7)
+    ax_c.text((search[1] + us[-1]) / 2, 66, "done", ha="center", fontsize=7)
 
     # Draw the codes
     keep = us >= -0.05
-    ax_c.step(grid_us, offset, where="post", color="tab:orange", ls="--", label="offset-trim code (os4:0)")
+    ax_c.step(grid_us, offset, where="post", color="tab:orange", ls="--", label="offset-trim code (os5:0)")
     ax_c.step(grid_us, code, where="post", color="tab:blue", label="trim code (code4:0)")
-    ax_c.set_ylim(-1, 36)
-    ax_c.set_yticks([0, 8, 16, 24, 31])
+    ax_c.set_ylim(-1, 70)
+    ax_c.set_yticks([0, 16, 31, 48, 63])
     ax_c.set_ylabel("code", fontsize=8)
     ax_c.legend(fontsize=7, loc="lower right")
 

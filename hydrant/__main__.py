@@ -53,7 +53,7 @@ def _word(w, name, width, t, at, vdd):
     return sum(int(np.interp(at, t, w[name.format(k)]) > vdd / 2) << k for k in range(width))
 
 
-ZERO_STROBES, TRIM_STROBES, OS_BITS = 5, 5, 5
+ZERO_STROBES, TRIM_STROBES, OS_BITS = 6, 5, 6
 
 
 def _rises(t, v, level, after=0.0):
@@ -114,7 +114,7 @@ def strobes(w, vdd, t_en, t_done, t_after):
     """The held difference v(holdp) - v(holdn) at each comparator strobe (rising edge of
     cmp_clk) between the last rise of en and done, and the offset trim code after done.
 
-    The first five strobes are the zeroing phase (gates clamped, no signal), the last five
+    The first six strobes are the zeroing phase (gates clamped, no signal), the last five
     the trim bits 4 to 0 with the tone. Any other count fails. residue_mv is the last trim
     strobe's difference less the last zero strobe's: what the search ends on, referred to
     the zeroed offset."""

@@ -173,7 +173,7 @@ Vos2 os2 0 0
 Voff off 0 0
 {source}
 Rs src rfin 50 noisy=0
-Xdut vdd 0 rfin outp outn iref en c4 c3 c2 c1 c0 os3 os2 os2 os2 os2 off off off off cmpo lna_analog
+Xdut vdd 0 rfin outp outn iref en c4 c3 c2 c1 c0 os3 os2 os2 os2 os2 os2 off off off off cmpo lna_analog
 Cloadp outp 0 200f
 Cloadn outn 0 200f
 Ccmpo cmpo 0 3f
@@ -299,9 +299,10 @@ def run_model(folder, env, params, code):
 Vs src1 0 dc 0 ac 1 sin(0 {amplitude} {F1})
 Vs2 src src1 sin(0 {amplitude} {F2})
 Rs src rfin 50 noisy=0
-N1 rfin outp outn c4 c3 c2 c1 c0 o4 o3 o2 o1 o0 clamp detp detn cmp 0 hl
+N1 rfin outp outn c4 c3 c2 c1 c0 o5 o4 o3 o2 o1 o0 clamp detp detn cmp 0 hl
 {bits}
-Vo4 o4 0 {vdd}
+Vo5 o5 0 {vdd}
+Vo4 o4 0 0
 Vo3 o3 0 0
 Vo2 o2 0 0
 Vo1 o1 0 0
@@ -346,9 +347,9 @@ def _model_deck(card, vdd, osdi, runs):
     an .ac point, written to NAME_tone.txt and NAME_ac.txt."""
     lines = [f"* model sweep", card, f"Vs src1 0 dc 0 ac 1 sin(0 0 {F1})", f"Vs2 src src1 sin(0 0 {F2})",
              "Rs src rfin 50 noisy=0",
-             "N1 rfin outp outn c4 c3 c2 c1 c0 o4 o3 o2 o1 o0 clamp detp detn cmp 0 hl"]
+             "N1 rfin outp outn c4 c3 c2 c1 c0 o5 o4 o3 o2 o1 o0 clamp detp detn cmp 0 hl"]
     lines += [f"Vc{k} c{k} 0 0" for k in range(5)]
-    lines += [f"Vo4 o4 0 {vdd}", "Vo3 o3 0 0", "Vo2 o2 0 0", "Vo1 o1 0 0", "Vo0 o0 0 0", "Vclamp clamp 0 0"]
+    lines += [f"Vo5 o5 0 {vdd}", "Vo4 o4 0 0", "Vo3 o3 0 0", "Vo2 o2 0 0", "Vo1 o1 0 0", "Vo0 o0 0 0", "Vclamp clamp 0 0"]
     step = 1.0 / F2 / 50
     t_stop = TWOTONE_SETTLE + TWOTONE_WINDOW + 2 * step
     lines += [".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames"]

@@ -4,12 +4,12 @@
 `include "disciplines.vams"
 
 module hydrant_lna(rfin, outp, outn, code4, code3, code2, code1, code0,
-                   os4, os3, os2, os1, os0, clamp, detp, detn, cmp, vss);
+                   os5, os4, os3, os2, os1, os0, clamp, detp, detn, cmp, vss);
     inout rfin, outp, outn, detp, detn, cmp;
-    input code4, code3, code2, code1, code0, os4, os3, os2, os1, os0, clamp;
+    input code4, code3, code2, code1, code0, os5, os4, os3, os2, os1, os0, clamp;
     inout vss;
     electrical rfin, outp, outn, code4, code3, code2, code1, code0;
-    electrical os4, os3, os2, os1, os0, clamp, detp, detn, cmp, vss;
+    electrical os5, os4, os3, os2, os1, os0, clamp, detp, detn, cmp, vss;
     electrical yp, yn, ep, en;
 
     // supply and output level
@@ -56,8 +56,8 @@ module hydrant_lna(rfin, outp, outn, code4, code3, code2, code1, code0,
         // read the codes as levels
         code = 16*V(code4, vss)/vdd + 8*V(code3, vss)/vdd + 4*V(code2, vss)/vdd
              + 2*V(code1, vss)/vdd + V(code0, vss)/vdd;
-        os = 16*V(os4, vss)/vdd + 8*V(os3, vss)/vdd + 4*V(os2, vss)/vdd
-           + 2*V(os1, vss)/vdd + V(os0, vss)/vdd;
+        os = 32*V(os5, vss)/vdd + 16*V(os4, vss)/vdd + 8*V(os3, vss)/vdd
+           + 4*V(os2, vss)/vdd + 2*V(os1, vss)/vdd + V(os0, vss)/vdd;
 
         // CS gain follows its bias current, set by the DAC, and any imbalance
         ratio = (dac_fixed + code)/(dac_fixed + code_ref);
@@ -94,7 +94,7 @@ module hydrant_lna(rfin, outp, outn, code4, code3, code2, code1, code0,
         // side up to one step high. os_release steps on that side while the gates are released
         // (the outp detector's half unit) centre the residue for the trim search.
         diff = V(detp, vss) - V(detn, vss) + det_offset
-             - os_lsb*(os - 16 + os_release*(1 - V(clamp, vss)/vdd));
+             - os_lsb*(os - 32 + os_release*(1 - V(clamp, vss)/vdd));
         V(cmp, vss) <+ 0.5*vdd*(1 + tanh(diff/cmp_vs));
     end
 endmodule

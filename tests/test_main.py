@@ -11,8 +11,8 @@ VDD = 1.8
 F0 = 400e6
 
 
-STROBES = [0.8e-6 + 0.1e-6 * k for k in range(10)]   # cmp_clk rising edges, 50 ns high
-HELD_MV = [3.0, 3.1, -2.9, 0.5, 2.6, 7.0, -4.0, 2.0, -1.0, 2.35]  # holdp - holdn at each strobe
+STROBES = [0.8e-6 + 0.1e-6 * k for k in range(11)]   # cmp_clk rising edges, 50 ns high
+HELD_MV = [3.0, 3.1, -2.9, 0.5, 2.6, 1.2, 7.0, -4.0, 2.0, -1.0, 2.35]  # holdp - holdn at each strobe
 
 
 def _cal_file(path, a_p=0.09, a_n=0.08, a_in=0.0178, t_done=2.1e-6, code=21, idd=8e-3, end=3.0e-6, os=11,
@@ -40,7 +40,7 @@ def _cal_file(path, a_p=0.09, a_n=0.08, a_in=0.0178, t_done=2.1e-6, code=21, idd
             "v(xdut.cmp_clk)": clk}
     for k in range(5):
         cols[f"v(code{k})"] = np.full_like(t, VDD * ((code >> k) & 1))
-    for k in range(5):
+    for k in range(6):
         cols[f"v(xdut.os{k})"] = np.full_like(t, VDD * ((os >> k) & 1))
     names = ["time", *cols]
     with open(path, "w") as fh:
@@ -67,12 +67,12 @@ def test_cal_known_answer(tmp_path):
     assert got["code_margin"] == 10
     assert got["os_code"] == 11
     assert got["os_margin"] == 11
-    for k in range(5):
+    for k in range(6):
         assert got[f"zero_diff_mv_{k + 1}"] == pytest.approx(HELD_MV[k], abs=1e-6)
     for k in range(5):
         # the trim strobes are bits 4 down to 0, in that order, and keep the sign of p - n
-        assert got[f"trim_diff_mv_b{4 - k}"] == pytest.approx(HELD_MV[5 + k], abs=1e-6)
-    assert got["residue_mv"] == pytest.approx(HELD_MV[9] - HELD_MV[4], abs=1e-6)
+        assert got[f"trim_diff_mv_b{4 - k}"] == pytest.approx(HELD_MV[6 + k], abs=1e-6)
+    assert got["residue_mv"] == pytest.approx(HELD_MV[10] - HELD_MV[5], abs=1e-6)
 
 
 @pytest.mark.parametrize("code, margin", [(3, 3), (28, 3), (0, 0), (31, 0), (16, 15)])
@@ -82,13 +82,13 @@ def test_cal_code_margin_from_both_ends(tmp_path, code, margin):
     assert bench.cal(str(tmp_path))["code_margin"] == margin
 
 
-def test_cal_os_code_uses_the_fifth_bit(tmp_path):
-    print("cal: os code 10110")
-    _cal_file(tmp_path / "cal.txt", os=22)
-    assert bench.cal(str(tmp_path))["os_code"] == 22
+def test_cal_os_code_uses_the_sixth_bit(tmp_path):
+    print("cal: os code 101101")
+    _cal_file(tmp_path / "cal.txt", os=45)
+    assert bench.cal(str(tmp_path))["os_code"] == 45
 
 
-@pytest.mark.parametrize("os, margin", [(1, 1), (30, 1), (0, 0), (31, 0), (16, 15)])
+@pytest.mark.parametrize("os, margin", [(1, 1), (62, 1), (0, 0), (63, 0), (32, 31)])
 def test_cal_os_margin_from_both_ends(tmp_path, os, margin):
     print(f"cal: offset trim margin at os {os}")
     _cal_file(tmp_path / "cal.txt", os=os)
@@ -104,7 +104,7 @@ def test_cal_counts_from_the_last_rise_of_en(tmp_path):
     got = bench.cal(str(tmp_path))
     assert got["cal_time_us"] == pytest.approx(2.1, abs=1e-3)
     assert got["zero_diff_mv_1"] == pytest.approx(HELD_MV[0], abs=1e-6)
-    assert got["trim_diff_mv_b0"] == pytest.approx(HELD_MV[9], abs=1e-6)
+    assert got["trim_diff_mv_b0"] == pytest.approx(HELD_MV[10], abs=1e-6)
 
 
 def test_cal_fails_when_done_rose_only_before_the_last_rise_of_en(tmp_path):
@@ -114,10 +114,10 @@ def test_cal_fails_when_done_rose_only_before_the_last_rise_of_en(tmp_path):
         bench.cal(str(tmp_path))
 
 
-@pytest.mark.parametrize("keep", [9, 11])
+@pytest.mark.parametrize("keep", [10, 12])
 def test_cal_fails_on_a_missing_or_extra_strobe(tmp_path, keep):
     print(f"cal: {keep} strobes")
-    strobes = STROBES[:keep] if keep < 10 else STROBES + [1.78e-6]
+    strobes = STROBES[:keep] if keep < 11 else STROBES + [1.88e-6]
     _cal_file(tmp_path / "cal.txt", strobes=strobes, held_mv=HELD_MV + [1.0])
     with pytest.raises(bench.Failed, match=f"{keep} comparator strobes"):
         bench.cal(str(tmp_path))

@@ -86,22 +86,22 @@ def test_log_figures():
     assert model_cal.log_figures(LOG.format(code=18, os=15)) == {"done_us": 2.32541, "code": 18, "os": 15}
     for garbled in (LOG.format(code="", os=15), LOG.format(code=32, os=15), LOG.format(code=16.5, os=15),
                     LOG.format(code="nan", os=15), LOG.format(code=18, os=15).replace("os = 15", ""),
-                    LOG.format(code=18, os=15) + "code = 18\n", LOG.format(code=18, os=15).replace("2.32541", "")):
+                    LOG.format(code=18, os=15) + "code = 18\n", LOG.format(code=18, os=64), LOG.format(code=18, os=15).replace("2.32541", "")):
         with pytest.raises(model_cal.RunError):
             model_cal.log_figures(garbled)
 
 
 def test_evaluate_and_residual(tmp_path):
     print("model_cal: one case judged against its own deck")
-    near = model_cal.evaluate(_case(tmp_path / "near", LOG.format(code=17, os=12), det_offset=-2.6e-3))
+    near = model_cal.evaluate(_case(tmp_path / "near", LOG.format(code=17, os=28), det_offset=-2.6e-3))
     assert not near["miss"] and near["steps"] == 1 and near["seconds"] == 1.25
     # 0.6 mV above the threshold after zeroing, half a 0.8 mV step less in the search
     assert near["residual"] == pytest.approx(0.2e-3)
-    far = model_cal.evaluate(_case(tmp_path / "far", LOG.format(code=14, os=16), det_offset=0.3e-3))
+    far = model_cal.evaluate(_case(tmp_path / "far", LOG.format(code=14, os=32), det_offset=0.3e-3))
     assert far["miss"] and far["steps"] == -2
     lost = model_cal.evaluate(_case(tmp_path / "lost"))
     assert lost["miss"] and "no log" in lost["error"]
-    bare = _case(tmp_path / "bare", LOG.format(code=17, os=12))
+    bare = _case(tmp_path / "bare", LOG.format(code=17, os=28))
     (bare / model_cal.DECK_NAME).write_text(_deck().replace(".param os_release", "* os_release"))
     assert "os_release" in model_cal.evaluate(bare)["error"]
     gone = model_cal.evaluate(tmp_path / "gone")
@@ -110,10 +110,10 @@ def test_evaluate_and_residual(tmp_path):
 
 def test_in_trim_range():
     print("model_cal: trim range ends")
-    assert model_cal.in_trim_range(12.8e-3, 0.8e-3)
-    assert not model_cal.in_trim_range(-12.8e-3, 0.8e-3)
-    assert model_cal.in_trim_range(-12.79e-3, 0.8e-3)
-    assert not model_cal.in_trim_range(12.81e-3, 0.8e-3)
+    assert model_cal.in_trim_range(12.8e-3, 0.4e-3)
+    assert not model_cal.in_trim_range(-12.8e-3, 0.4e-3)
+    assert model_cal.in_trim_range(-12.79e-3, 0.4e-3)
+    assert not model_cal.in_trim_range(12.81e-3, 0.4e-3)
 
 
 def test_worst_both_orders():
@@ -137,7 +137,7 @@ def _fake_ngspice(folder, body):
 
 def test_short_run_known_answer(tmp_path, monkeypatch, capsys):
     print("model_cal: short run with an ngspice that always reports code 16")
-    bin_folder = _fake_ngspice(tmp_path / "bin", "printf 'done_us = 2.3\\ncode = 16\\nos = 16\\n'\n")
+    bin_folder = _fake_ngspice(tmp_path / "bin", "printf 'done_us = 2.3\\ncode = 16\\nos = 32\\n'\n")
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
     assert model_cal.main(["short", "--root", str(tmp_path), "--out", str(tmp_path / "out")]) == 0
     out = capsys.readouterr().out
@@ -168,8 +168,8 @@ def test_record_known_answer(tmp_path):
     print("model_cal_record: one miss, one run without a code, one case not run")
     out = tmp_path / "sweep"
     imbalances, offsets = [0.0, 1.5], [-2.6e-3, 0.3e-3]
-    _case(out / model_cal.case_name(0.0, -2.6e-3), LOG.format(code=17, os=12), det_offset=-2.6e-3)
-    _case(out / model_cal.case_name(0.0, 0.3e-3), LOG.format(code=19, os=16), det_offset=0.3e-3)
+    _case(out / model_cal.case_name(0.0, -2.6e-3), LOG.format(code=17, os=28), det_offset=-2.6e-3)
+    _case(out / model_cal.case_name(0.0, 0.3e-3), LOG.format(code=19, os=32), det_offset=0.3e-3)
     _case(out / model_cal.case_name(1.5, -2.6e-3), "Error: no figures\n", imbalance_db=1.5, det_offset=-2.6e-3)
     (out / model_cal.SUMMARY_NAME).write_text("jobs = 3\nseconds = 12.0\n")
     text = "\n".join(model_cal_record.record("make model-cal", "abc1234", str(out), imbalances, offsets))
@@ -177,7 +177,7 @@ def test_record_known_answer(tmp_path):
     assert "Runs: 4; with a code: 2; without a code: 2." in text
     assert "Misses: 3 (1 of 2 runs with the offset inside the trim range, 0 of 0 beyond it, 2 without a code)." in text
     assert "Farthest: +3 steps (imbalance_+0.00_offset_+0.30)." in text
-    assert "| +0.00 | +0.30 | 19 | 16 | 16.00 | +3 | 16 | -0.10 | 2.325 | 1.2 | MISS |" in text
+    assert "| +0.00 | +0.30 | 19 | 16 | 16.00 | +3 | 32 | -0.10 | 2.325 | 1.2 | MISS |" in text
     assert "| +1.50 | +0.30 | | | | | | | | failed: not run |" in text
     assert "failed: no done_us line" in text
     assert "12 s in all with 3 ngspice processes at once" in text
@@ -189,7 +189,7 @@ def test_record_farthest_both_orders(tmp_path):
     print("model_cal_record: farthest case whichever comes first")
     for first, second in ((15, 19), (19, 15)):
         out = tmp_path / f"sweep_{first}"
-        _case(out / model_cal.case_name(0.0, -2.6e-3), LOG.format(code=first, os=12), det_offset=-2.6e-3)
-        _case(out / model_cal.case_name(0.0, 0.3e-3), LOG.format(code=second, os=16), det_offset=0.3e-3)
+        _case(out / model_cal.case_name(0.0, -2.6e-3), LOG.format(code=first, os=28), det_offset=-2.6e-3)
+        _case(out / model_cal.case_name(0.0, 0.3e-3), LOG.format(code=second, os=32), det_offset=0.3e-3)
         text = "\n".join(model_cal_record.record("make model-cal", "abc1234", str(out), [0.0], [-2.6e-3, 0.3e-3]))
         assert "Farthest: +3 steps" in text

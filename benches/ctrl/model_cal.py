@@ -18,6 +18,7 @@ SECONDS_NAME = "seconds"
 SUMMARY_NAME = "summary"
 
 CODES = 32
+OS_MID = 32
 MAX_STEPS = 1
 PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FIGURE = re.compile(r"^(done_us|code|os) = (.*)$")
@@ -115,9 +116,9 @@ def log_figures(text):
     for name in ("done_us", "code", "os"):
         if name not in found:
             raise RunError(f"no {name} line")
-    for name in ("code", "os"):
+    for name, top in (("code", CODES), ("os", 2*OS_MID)):
         value = found[name]
-        if not math.isfinite(value) or value != int(value) or not 0 <= value < CODES:
+        if not math.isfinite(value) or value != int(value) or not 0 <= value < top:
             raise RunError(f"{name} = {value} is no code")
         found[name] = int(value)
     if not math.isfinite(found["done_us"]) or found["done_us"] <= 0:
@@ -127,7 +128,7 @@ def log_figures(text):
 
 def in_trim_range(det_offset, os_lsb):
     """Whether offset zeroing can leave the comparator between 0 and one trim step above its threshold."""
-    return -16*os_lsb < det_offset <= 16*os_lsb
+    return -OS_MID*os_lsb < det_offset <= OS_MID*os_lsb
 
 
 def case_name(imbalance_db, det_offset):
@@ -163,7 +164,7 @@ def evaluate(folder):
         result["error"] = str(error)
         result["miss"] = True
         return result
-    result["residual"] = result["det_offset"] - result["os_lsb"]*(result["os"] - 16 + result["os_release"])
+    result["residual"] = result["det_offset"] - result["os_lsb"]*(result["os"] - OS_MID + result["os_release"])
     result["steps"] = result["code"] - result["balance_code"]
     result["miss"] = abs(result["steps"]) > MAX_STEPS
     return result

@@ -124,7 +124,7 @@ def record(command, commit, out, imbalances, offsets):
     # Split the misses inside the trim range by the comparator's residue in the trim search
     release = params["os_release"]
     lines += ["", "Inside the trim range, by the comparator's residual offset in the trim search, "
-              f"det_offset - os_lsb (os - 16 + os_release), between {-release*lsb*1e3:+.2f} and "
+              f"det_offset - os_lsb (os - 32 + os_release), between {-release*lsb*1e3:+.2f} and "
               f"{(1 - release)*lsb*1e3:+.2f} mV:", "",
               "| Residual (mV) | Runs | Misses |", "|---|---|---|"]
     width = lsb/RESIDUAL_BINS

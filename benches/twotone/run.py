@@ -75,7 +75,7 @@ Vden den 0 0
 Vclmp clmp 0 0
 Vrst rst 0 0
 Vcclk cclk 0 0
-Xdut vdd 0 rfin outp outn iref en c4 c3 c2 c1 c0 os3 os2 os2 os1 os0 den clmp rst cclk cmpo lna_analog
+Xdut vdd 0 rfin outp outn iref en c4 c3 c2 c1 c0 os3 os2 os2 os2 os1 os0 den clmp rst cclk cmpo lna_analog
 Cloadp outp 0 200f
 Cloadn outn 0 200f
 Ccmpo cmpo 0 3f"""
