@@ -80,17 +80,19 @@ test:
 phases: all python
 	rm -rf $(LONG)/phases
 	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/phases.commit
-	-signoff sim benches/long/long.toml cal --corner tt --samples 0 --at tone_phase=0,45,90,135,180,225,270,315 -j $(JOBS) --out $(LONG)/phases
+	-signoff sim benches/long/long.toml cal --corner tt,ss_hot --samples 0 --at tone_phase=0,45,90,135,180,225,270,315 -j $(JOBS) --out $(LONG)/phases
 	@mkdir -p doc/runs
 	$(RECORD) phases "make phases" --commit "$$(cat $(LONG)/phases.commit)" $(LONG)/phases/spec > doc/runs/phases.md
 
 mismatch: all python
-	rm -rf $(LONG)/mismatch_tt $(LONG)/mismatch_ss_cold
+	rm -rf $(LONG)/mismatch_tt $(LONG)/mismatch_ss_cold $(LONG)/mismatch_ss_hot
 	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/mismatch.commit
-	-signoff sim benches/long/long.toml cal --corner tt --samples 24 -j $(JOBS) --out $(LONG)/mismatch_tt & \
-	signoff sim benches/long/long.toml cal --corner ss_cold --samples 8 -j $(JOBS) --out $(LONG)/mismatch_ss_cold; wait
+	-signoff sim benches/long/long.toml cal --corner tt --samples 24 -j $(JOBS) --out $(LONG)/mismatch_tt
+	-signoff sim benches/long/long.toml cal --corner ss_cold --samples 8 -j $(JOBS) --out $(LONG)/mismatch_ss_cold
+	-signoff sim benches/long/long.toml cal --corner ss_hot --samples 16 -j $(JOBS) --out $(LONG)/mismatch_ss_hot
 	@mkdir -p doc/runs
-	$(RECORD) mismatch "make mismatch" --commit "$$(cat $(LONG)/mismatch.commit)" $(LONG)/mismatch_tt/spec $(LONG)/mismatch_ss_cold/spec > doc/runs/mismatch.md
+	$(RECORD) mismatch "make mismatch" --commit "$$(cat $(LONG)/mismatch.commit)" $(LONG)/mismatch_tt/spec \
+	  $(LONG)/mismatch_ss_cold/spec $(LONG)/mismatch_ss_hot/spec > doc/runs/mismatch.md
 
 # Drop en for 100 ns, 1.1 us after its first rise, in the middle of the trim search
 reenable: all python

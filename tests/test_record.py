@@ -18,12 +18,13 @@ def _run(folder, figures, deck_lines=()):
     (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
-def _samples(spec_folder, corner, pairs):
+def _samples(spec_folder, corner, pairs, os_code=32):
     for index, (outp, outn, before, code) in enumerate(pairs, start=1):
         after = abs(20 * math.log10(outp / outn))
         _run(spec_folder / "cal" / f"{corner}_sample_{index}",
              {"amp_outp_mv": outp, "amp_outn_mv": outn, "imbalance_db": after, "imbalance_before_db": before,
-              "code": code, "os_code": 16, "code_margin": min(code, 31 - code), "cal_time_us": 2.3255})
+              "code": code, "os_code": os_code, "code_margin": min(code, 31 - code),
+              "os_margin": min(os_code, 63 - os_code), "cal_time_us": 2.3255})
 
 
 def test_mismatch_known_answer(tmp_path, capsys):
@@ -42,6 +43,26 @@ def test_mismatch_known_answer(tmp_path, capsys):
     assert "least code margin 2 (at least 3: NOT MET)" in out
 
 
+def test_mismatch_corners_judged_apart(tmp_path, capsys):
+    print("record: two corners, each with its own code step, imbalance limit and offset-trim margin")
+    spec_folder = tmp_path / "spec"
+    # tt: 0.0864 dB after, 0.03 before: 0.056 dB lost, within the 0.07 dB step
+    _samples(spec_folder, "tt", [(101.0, 100.0, 0.03, 16)])
+    # ss_hot: 0.0864 dB after, 0.02 before: 0.066 dB lost, more than its 0.05 dB step; then
+    # outp 15% above outn, 1.214 dB, over the 1.0 dB limit, with os 61 (margin 2)
+    _samples(spec_folder, "ss_hot", [(101.0, 100.0, 0.02, 20), (115.0, 100.0, 1.5, 22)], os_code=61)
+    assert record.main(["mismatch", "make mismatch", str(spec_folder)]) == 0
+    out = capsys.readouterr().out
+    tt = next(line for line in out.splitlines() if line.startswith("tt:"))
+    hot = next(line for line in out.splitlines() if line.startswith("ss_hot:"))
+    assert "worst |imbalance| 0.086 dB (at most 1: met)" in tt
+    assert "worse by more than one code step in 0 (one code step 0.07 dB: met)" in tt
+    assert "least offset-trim margin 31 (goal 3: met)" in tt
+    assert "worst |imbalance| 1.214 dB (at most 1: NOT MET)" in hot
+    assert "worse by more than one code step in 1 (one code step 0.05 dB: NOT MET)" in hot
+    assert "least offset-trim margin 2 (goal 3: NOT MET)" in hot
+
+
 def test_phases_spread_both_orders(tmp_path, capsys):
     print("record: tone phases, code spread in either order")
     for codes, verdict in (((16, 19), "NOT MET"), ((19, 18), "met")):
@@ -50,7 +71,19 @@ def test_phases_spread_both_orders(tmp_path, capsys):
             _run(spec_folder / "cal" / f"tt_tone_phase_{phase}.0", {"code": code, "imbalance_db": 0.1})
         assert record.main(["phases", "make phases", str(spec_folder)]) == 0
         out = capsys.readouterr().out
-        assert f"spread {abs(codes[0] - codes[1])} (at most 1 step allowed): {verdict}." in out
+        assert f"tt: codes found {codes[0]}, {codes[1]}; spread {abs(codes[0] - codes[1])} (at most 1 step allowed): {verdict}." in out
+
+
+def test_phases_spread_by_corner(tmp_path, capsys):
+    print("record: tone phases at two corners, each spread on its own")
+    spec_folder = tmp_path / "spec"
+    for phase, tt_code, hot_code in ((0, 16, 20), (45, 17, 24)):
+        _run(spec_folder / "cal" / f"tt_tone_phase_{phase}.0", {"code": tt_code, "imbalance_db": 0.1})
+        _run(spec_folder / "cal" / f"ss_hot_tone_phase_{phase}.0", {"code": hot_code, "imbalance_db": 0.1})
+    assert record.main(["phases", "make phases", str(spec_folder)]) == 0
+    out = capsys.readouterr().out
+    assert "tt: codes found 16, 17; spread 1 (at most 1 step allowed): met." in out
+    assert "ss_hot: codes found 20, 24; spread 4 (at most 1 step allowed): NOT MET." in out
 
 
 def test_failed_run_stays_in_the_table(tmp_path, capsys):

@@ -15,7 +15,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 COLUMNS = {
     "phases": ["code", "os_code", "imbalance_db", "signed_db", "imbalance_before_db", "cal_time_us", "code_margin"],
     "mismatch": ["code", "os_code", "imbalance_db", "signed_db", "imbalance_before_db", "worse_than_untrimmed_db",
-                 "cal_time_us", "code_margin"],
+                 "cal_time_us", "code_margin", "os_margin"],
     "reenable": ["code", "os_code", "imbalance_db", "signed_db", "cal_time_us", "code_margin"],
     "crossings": ["s11_max_db", "cx_max_ff", "gain_min_db", "nf_db", "nf_0p4_db", "code", "os_code", "imbalance_db",
                   "code_margin", "cal_time_us"],
@@ -40,9 +40,13 @@ RC_COLUMNS = ["balance_code", "gain_min_db", "nf_db", "nf_0p4_db", "s11_max_db",
               "nf_wiring_db", "power_mw"]
 RC_LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "signoff", "lna_core_rc.toml")
 
-# One trim code step at the outputs at tt, dB (0.065-0.080 over codes 14-19, .ac at 400 MHz on
-# the extracted core): the most that a calibrated part may lose against the untrimmed one
-CODE_STEP_DB = 0.07
+# One trim code step at the outputs, dB, by corner (.ac at 400 MHz on the extracted core, codes
+# around the balance code: 0.066-0.075 at tt, 0.072-0.084 at ss_cold, 0.044-0.057 at ss_hot;
+# signoff sim rfcheck at 3ba566d): the most that a calibrated part may lose against the
+# untrimmed one
+CODE_STEP_DB = {"tt": 0.07, "ss_cold": 0.075, "ss_hot": 0.05}
+IMBALANCE_LIMIT_DB = 1.0
+OS_MARGIN_GOAL = 3
 
 
 def figures_of(folder, logs=("run.log", "post.log")):
@@ -187,9 +191,13 @@ def summary(name, rows):
     good = [values for _, _, values, _ in rows if values is not None]
     lines = [f"Runs: {len(rows)}; with figures: {len(good)}."]
     if name == "phases" and good:
-        codes = [int(v["code"]) for v in good if "code" in v]
-        lines.append(f"Codes found: {', '.join(map(str, codes))}; spread {max(codes) - min(codes)} "
-                     f"(at most 1 step allowed): {'met' if max(codes) - min(codes) <= 1 else 'NOT MET'}.")
+        for corner in sorted({case.split("_tone_phase")[0] for _, case, values, _ in rows if values is not None}):
+            codes = [int(v["code"]) for _, case, v, _ in rows
+                     if v is not None and "code" in v and case.startswith(corner + "_tone_phase")]
+            if not codes:
+                continue
+            lines.append(f"{corner}: codes found {', '.join(map(str, codes))}; spread {max(codes) - min(codes)} "
+                         f"(at most 1 step allowed): {'met' if max(codes) - min(codes) <= 1 else 'NOT MET'}.")
     if name == "mismatch" and good:
         for corner in sorted({case.split('_sample')[0] for _, case, values, _ in rows if values is not None}):
             group = [v for _, case, v, _ in rows if v is not None and case.startswith(corner + "_sample")]
@@ -198,14 +206,23 @@ def summary(name, rows):
                 continue
             worse = [v["worse_than_untrimmed_db"] for v in group if "worse_than_untrimmed_db" in v]
             margins = [v["code_margin"] for v in group if "code_margin" in v]
+            os_margins = [v["os_margin"] for v in group if "os_margin" in v]
             mean = sum(signed) / len(signed)
+            worst = max(abs(s) for s in signed)
+            step = CODE_STEP_DB.get(corner)
             lines.append(f"{corner}: {len(signed)} samples; mean signed imbalance {mean:+.3f} dB "
                          f"(within 0.1 dB of zero: {'met' if abs(mean) <= 0.1 else 'NOT MET'}); "
                          f"outp below outn in {sum(s < 0 for s in signed)}; worst |imbalance| "
-                         f"{max(abs(s) for s in signed):.3f} dB; most lost against the untrimmed part "
-                         f"{max(worse):+.3f} dB (one code step {CODE_STEP_DB} dB: "
-                         f"{'met' if max(worse) <= CODE_STEP_DB else 'NOT MET'}); least code margin "
-                         f"{min(margins):g} (at least 3: {'met' if min(margins) >= 3 else 'NOT MET'}).")
+                         f"{worst:.3f} dB (at most {IMBALANCE_LIMIT_DB:g}: "
+                         f"{'met' if worst <= IMBALANCE_LIMIT_DB else 'NOT MET'}); most lost against the "
+                         f"untrimmed part {max(worse):+.3f} dB, worse by more than one code step in "
+                         + (f"{sum(w > step for w in worse)} (one code step {step} dB: "
+                            f"{'met' if max(worse) <= step else 'NOT MET'})" if step is not None
+                            else "(no code step known at this corner)")
+                         + f"; least code margin {min(margins):g} (at least 3: "
+                         f"{'met' if min(margins) >= 3 else 'NOT MET'})"
+                         + (f"; least offset-trim margin {min(os_margins):g} (goal {OS_MARGIN_GOAL}: "
+                            f"{'met' if min(os_margins) >= OS_MARGIN_GOAL else 'NOT MET'})." if os_margins else "."))
     if name == "reenable" and good:
         for values in good:
             time = values.get("cal_time_us", float("nan"))
