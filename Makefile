@@ -2,7 +2,7 @@
 
 ROOT  := $(abspath .)
 BUILD := $(ROOT)/build
-CELLS := lna_core lna_input bias_mirror trim_dac pkdet strongarm
+CELLS := lna_core lna_input bias_mirror trim_dac pkdet strongarm por
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
