@@ -18,8 +18,15 @@ RS = 50.0
 # single-tone levels for the cubic terms, available power from 50 ohm
 F_CUBIC = 2.4e9
 CUBIC_DBM = (-30.0, -20.0)
-CUBIC_SETTLE_PERIODS = 24
-CUBIC_PERIODS = 20
+CUBIC_PERIODS = 48
+
+# Read the cubic terms with the two-tone bench's settling and solver settings: the bias
+# moves for about 100 ns after the tone starts, and at ss_hot a 0.1% error in the gain
+# change between the two levels moves IIP3 by about 0.8 dB. The step is held at
+# CUBIC_STEP and reltol at 1e-4, so that the truncation error never shortens a step.
+CUBIC_SETTLE = 125e-9
+CUBIC_STEP = 20e-12
+CUBIC_OPTIONS = "reltol=1e-4 klu"
 
 # two tones of the IIP3 row
 F1, F2 = 2.40e9, 2.41e9
@@ -214,11 +221,8 @@ wrdata model_ac_c{code}.txt v(rfin) v(outp) v(outn)
     exact = balance_code(pre)
     code = min(31, max(0, int(round(exact))))
 
-    # gain, noise and cubic terms at that code
-    amplitudes = [emf_amplitude(p) for p in CUBIC_DBM]
-    step = 1.0 / F_CUBIC / 100
-    t_stop = (CUBIC_SETTLE_PERIODS + CUBIC_PERIODS) / F_CUBIC + 2 * step
-    text = f"* code {code}\n" + _header(env) + _amplifier(code, vdd, f"Vs src 0 dc 0 ac 1 sin(0 {amplitudes[0]} {F_CUBIC})") + f"""
+    # gain and noise at that code
+    text = f"* code {code}\n" + _header(env) + _amplifier(code, vdd, "Vs src 0 dc 0 ac 1") + f"""
 .options sparse
 .control
 set wr_singlescale
@@ -228,16 +232,29 @@ ac lin 1 {F_HIGH} {F_HIGH}
 wrdata model_gain.txt v(rfin) v(outp) v(outn)
 noise v(outp,outn) vs lin 1 {F_HIGH} {F_HIGH} 1
 write model_noise.raw all
-save v(src) v(rfin) v(outp) v(outn)
-tran {step} {t_stop} 0 {step}
+.endc
+.end
+"""
+    _run(folder, "model_code", text, ["model_gain.txt", "model_noise.raw"])
+
+    # cubic terms at that code, each level from the operating point
+    amplitudes = [emf_amplitude(p) for p in CUBIC_DBM]
+    t_stop = CUBIC_SETTLE + CUBIC_PERIODS / F_CUBIC + 2 * CUBIC_STEP
+    text = f"* code {code}, one tone\n" + _header(env) + _amplifier(code, vdd, f"Vs src 0 sin(0 {amplitudes[0]} {F_CUBIC})") + f"""
+.options {CUBIC_OPTIONS}
+.save v(src) v(rfin) v(outp) v(outn)
+.control
+set wr_singlescale
+set wr_vecnames
+tran {CUBIC_STEP} {t_stop} {CUBIC_SETTLE - 1e-9} {CUBIC_STEP}
 wrdata model_tran1.txt v(src) v(rfin) v(outp) v(outn)
 alter @vs[sin] = [ 0 {amplitudes[1]} {F_CUBIC} ]
-tran {step} {t_stop} 0 {step}
+tran {CUBIC_STEP} {t_stop} {CUBIC_SETTLE - 1e-9} {CUBIC_STEP}
 wrdata model_tran2.txt v(src) v(rfin) v(outp) v(outn)
 .endc
 .end
 """
-    _run(folder, "model_code", text, ["model_gain.txt", "model_noise.raw", "model_tran1.txt", "model_tran2.txt"])
+    _run(folder, "model_cubic", text, ["model_tran1.txt", "model_tran2.txt"])
     tran = [_tran_phasors(os.path.join(folder, f"model_tran{k}.txt")) for k in (1, 2)]
     plot, vectors = wave.read_raw(os.path.join(folder, "model_noise.raw"))
     if plot != "Noise Spectral Density Curves":
@@ -275,9 +292,9 @@ def _ac_points(path):
 
 
 def _tran_phasors(path):
-    """Phasors of v(src), v(rfin), v(outp), v(outn) at F_CUBIC over the last CUBIC_PERIODS."""
+    """Phasors of v(src), v(rfin), v(outp), v(outn) at F_CUBIC over CUBIC_PERIODS after the settling."""
     w = wave.read(path, names=["time", "v(src)", "v(rfin)", "v(outp)", "v(outn)"], complex=False)
-    start = CUBIC_SETTLE_PERIODS / F_CUBIC
+    start = CUBIC_SETTLE
     return tuple(tone.phasor(w["time"], w[name], F_CUBIC, start, CUBIC_PERIODS)
                  for name in ("v(src)", "v(rfin)", "v(outp)", "v(outn)"))
 
