@@ -36,8 +36,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  -o $(BUILD)/netlist -N $*.spice $< > $(BUILD)/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/netlist/$*.log; echo "no .subckt $* in $@"; exit 1; }
 
-# Block benches of the detector pair and the comparator, at typical; the kit's paths come
-# from $PDK_ROOT into build/blocks/corners.lib
+# Block benches of the detector pair, the comparator and the bias start-up, at typical; the
+# kit's paths come from $PDK_ROOT into build/blocks/corners.lib
 BLOCKS := $(BUILD)/blocks
 $(BLOCKS)/corners.lib: benches/blocks/corners.lib.in
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must name the folder that holds sky130A"; exit 1; }
@@ -45,7 +45,7 @@ $(BLOCKS)/corners.lib: benches/blocks/corners.lib.in
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' $< > $@
 
 blocks: netlists $(BLOCKS)/corners.lib
-	@set -e; for bench in strongarm_tb pkdet_tb; do \
+	@set -e; for bench in strongarm_tb pkdet_tb startup; do \
 	  echo "== $$bench"; \
 	  ngspice -b benches/blocks/$$bench.sp > $(BLOCKS)/$$bench.log 2>&1 || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(BLOCKS)/$$bench.log || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \

@@ -39,18 +39,18 @@ C {lab_pin.sym} 220 30 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l15 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {en low: mirror line to ground} 260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1[3:0] L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1[7:0] L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 30 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 420 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {4 units: 40 uA into the PMOS diode} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPD[13:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 units: 80 uA into the PMOS diode; at 40 uA pb took ~75 ns to fall onto ~4 pF of mirror gates} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPD[27:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l21 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 -330 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l23 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {PMOS diode, 14 units at 40 uA} 460 -320 0 0 0.2 0.2 {}
+T {PMOS diode, 28 units at 80 uA: the density of 14 at 40 uA, so pb and every mirrored current stay put} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPOFF L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l25 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 220 -330 0 1 {name=l26 sig_type=std_logic lab=vdd}
@@ -113,27 +113,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=CCASG model=cap_mim_m3_1 W
 C {lab_pin.sym} 1600 -330 0 0 {name=l57 sig_type=std_logic lab=vcascg}
 C {lab_pin.sym} 1600 -270 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {2 pF to vdd: tau 10 ns} 1640 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPCS[9:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPCS[29:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -270 0 1 {name=l59 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1920 -330 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -300 0 0 {name=l61 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1920 -300 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {10 units: 28.6 uA} 1960 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -100 0 0 {name=RCASS W=0.35 L=16.2 model=res_high_po spiceprefix=X mult=1}
+T {30 units: 85.8 uA, three times the first cut with a third of the resistor and three diodes: the same vcascs, and the replica cascode is up before the DAC current reaches vbcs} 1960 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -100 0 0 {name=RCASS[2:0] W=0.35 L=16.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -130 0 0 {name=l63 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 1900 -70 0 0 {name=l64 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 1880 -100 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {~16.5 kohm x 28.6 uA = 0.47 V: CS Vds 0.42-0.49 V at the balance; at 0.38 V the CS reached triode at the top codes at ss_hot} 1940 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MCASD L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {3 x 16.5 kohm in parallel x 85.8 uA = 0.47 V: CS Vds 0.42-0.49 V at the balance; at 0.38 V the CS reached triode at the top codes at ss_hot} 1940 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MCASD[2:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 70 0 1 {name=l66 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 1920 130 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 100 0 0 {name=l68 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 1920 100 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {lvt diode ~ the CS cascode's current density: tracks its Vgs} 1960 80 0 0 0.2 0.2 {}
+T {lvt diodes, 28.6 uA each ~ the CS cascode's current density: tracks its Vgs} 1960 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CCASS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -130 0 0 {name=l70 sig_type=std_logic lab=vcascs}
 C {lab_pin.sym} 2100 -70 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {1 pF: tau ~17 ns} 2140 -120 0 0 0.2 0.2 {}
+T {1 pF: tau ~6 ns} 2140 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=MRCSC[6:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l72 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 2420 -70 0 1 {name=l73 sig_type=std_logic lab=rcsd}
@@ -176,3 +176,21 @@ C {capa.sym} 3300 0 0 0 {name=cw_bias value=10f}
 C {lab_pin.sym} 3300 -30 0 0 {name=l96 sig_type=std_logic lab=vbcs}
 C {lab_pin.sym} 3300 30 0 0 {name=l97 sig_type=std_logic lab=vss}
 T {route of the CS gate reference} 3340 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=MSUP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -270 0 1 {name=l98 sig_type=std_logic lab=hs}
+C {lab_pin.sym} 3620 -330 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -300 0 0 {name=l100 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3620 -300 0 1 {name=l101 sig_type=std_logic lab=vdd}
+T {start-up supply, on only with en} 3660 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -100 0 0 {name=MFG L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -130 0 1 {name=l102 sig_type=std_logic lab=hs}
+C {lab_pin.sym} 3620 -70 0 1 {name=l103 sig_type=std_logic lab=vbcg}
+C {lab_pin.sym} 3580 -100 0 0 {name=l104 sig_type=std_logic lab=vcascg}
+C {lab_pin.sym} 3620 -100 0 1 {name=l105 sig_type=std_logic lab=vss}
+T {start-up follower: lifts vbcg (5 pF with the core decap) to vcascg - Vth, 0.7-1.0 V over corners, within ~15 ns and before pb is down, so x rises ahead of the CS gate. At the settled vbcg its Vgs is 0.3 V or more under Vth (0.3 nA at most)} 3660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MFC L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 70 0 1 {name=l106 sig_type=std_logic lab=hs}
+C {lab_pin.sym} 3620 130 0 1 {name=l107 sig_type=std_logic lab=vcascs}
+C {lab_pin.sym} 3580 100 0 0 {name=l108 sig_type=std_logic lab=vcascg}
+C {lab_pin.sym} 3620 100 0 1 {name=l109 sig_type=std_logic lab=vss}
+T {start-up follower for vcascs (2.7 pF): the replica cascode conducts before the DAC current arrives; off at the settled level as MFG} 3660 80 0 0 0.2 0.2 {}

@@ -48,7 +48,7 @@ into `doc/runs/`:
 
 | Target | What it runs |
 |---|---|
-| `make blocks` | the block benches of the detector pair (`benches/blocks/pkdet_tb.sp`) and the comparator (`strongarm_tb.sp`) at typical, with the kit's paths written from `$PDK_ROOT` into `build/blocks/corners.lib`; prints their figures (about 2 minutes) |
+| `make blocks` | the block benches of the detector pair (`benches/blocks/pkdet_tb.sp`), the comparator (`strongarm_tb.sp`) and the bias start-up after en (`startup.sp`) at typical, with the kit's paths written from `$PDK_ROOT` into `build/blocks/corners.lib`; prints their figures (about 7 minutes) |
 | `make phases` | the cal bench at tt with the test tone at eight phases against the clock, 0 to 315 degrees |
 | `make mismatch` | the cal bench over 24 fixed-seed mismatch samples at tt and 8 at ss_cold |
 | `make reenable` | the cal bench at tt with en low for 100 ns in the middle of the trim search |
