@@ -44,10 +44,12 @@ $(BLOCKS)/corners.lib: benches/blocks/corners.lib.in
 	@mkdir -p $(BLOCKS)
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' $< > $@
 
+# ngbehavior=hsa, as signoff sets it: the kit's xschem symbols put m=1 on every poly
+# resistor, which otherwise overrides the model's own m=0.5 and doubles its capacitance.
 blocks: netlists $(BLOCKS)/corners.lib
 	@set -e; for bench in strongarm_tb pkdet_tb startup; do \
 	  echo "== $$bench"; \
-	  ngspice -b benches/blocks/$$bench.sp > $(BLOCKS)/$$bench.log 2>&1 || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
+	  ngspice -D ngbehavior=hsa -b benches/blocks/$$bench.sp > $(BLOCKS)/$$bench.log 2>&1 || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(BLOCKS)/$$bench.log || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
 	done
 
