@@ -13,12 +13,13 @@ C {ipin.sym} -200 -500 0 0 {name=p6 lab=nbd}
 C {ipin.sym} -200 -480 0 0 {name=p7 lab=det_en}
 C {ipin.sym} -200 -460 0 0 {name=p8 lab=det_clamp}
 C {ipin.sym} -200 -440 0 0 {name=p9 lab=det_rst}
-C {ipin.sym} -200 -420 0 0 {name=p10 lab=os4}
-C {ipin.sym} -200 -400 0 0 {name=p11 lab=os3}
-C {ipin.sym} -200 -380 0 0 {name=p12 lab=os2}
-C {ipin.sym} -200 -360 0 0 {name=p13 lab=os1}
-C {ipin.sym} -200 -340 0 0 {name=p14 lab=os0}
-C {ipin.sym} -200 -320 0 0 {name=p15 lab=oshalf}
+C {ipin.sym} -200 -420 0 0 {name=p10 lab=os5}
+C {ipin.sym} -200 -400 0 0 {name=p11 lab=os4}
+C {ipin.sym} -200 -380 0 0 {name=p12 lab=os3}
+C {ipin.sym} -200 -360 0 0 {name=p13 lab=os2}
+C {ipin.sym} -200 -340 0 0 {name=p14 lab=os1}
+C {ipin.sym} -200 -320 0 0 {name=p15 lab=os0}
+C {ipin.sym} -200 -300 0 0 {name=p16 lab=oshalf}
 T {pkdet: source-follower peak detector, one per LNA output. Follower in weak/moderate inversion averages exp(vg/nVt): the held level rises with the tone amplitude.} -200 -700 0 0 0.2 0.2 {}
 T {Equilibrium detector: bleed ~6 uA on ~1.2 pF settles in ~15 ns, so the zero (no tone) and trim (tone) reads are both steady states.} -200 -680 0 0 0.2 0.2 {}
 T {RF1-CA-RF2-CH filter the 400 MHz ripple (p and n ripple are in antiphase) before the comparator. Held level 0.40-0.66 V over corners (vdb = 0.7 vdd).} -200 -660 0 0 0.2 0.2 {}
@@ -249,110 +250,125 @@ C {lab_pin.sym} 6420 2670 0 1 {name=l157 lab=tkb}
 C {lab_pin.sym} 6380 2700 0 0 {name=l158 lab=trk}
 C {lab_pin.sym} 6420 2730 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 6420 2700 0 1 {name=l160 lab=vss}
-T {Offset trim: the gate bias vb sits below vdb by the trim current times RTR, and the held level follows vb. MA copies iref's diode (W=2 L=1) into a local diode of 80 units like the trim units, so a unit is 1/80 of iref at every corner and the step tracks the resistor corner only. The outn cell has its os pins tied to 10000.} 8000 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=RTR W=0.35 L=5.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 8000 -30 0 0 {name=l501 lab=vdb}
-C {lab_pin.sym} 8000 30 0 0 {name=l502 lab=vb}
-C {lab_pin.sym} 7980 0 0 0 {name=l503 lab=vss}
-T {RTR W=0.35 L=5.4: ~5.8 kohm: ~0.7 mV a step at the hold (the follower passes ~1/n of vb)} 8040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 300 0 0 {name=CVB W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 8000 270 0 0 {name=l504 lab=vb}
-C {lab_pin.sym} 8000 330 0 0 {name=l505 lab=vss}
-T {CVB W=27 L=27: 1.5 pF: vb stays below ~10% of the tone while a gate is clamped; RTR*CVB ~10 ns, so a trial settles inside its cycle} 8040 280 0 0 0.2 0.2 {}
+T {Offset trim: the gate bias vb sits below vdb by the trim current times RTR1+RTR2, and the held level follows vb. MA copies iref's diode (W=2 L=1) into a local diode of 135 trim units, so a unit is 1/135 of iref at every corner and the step tracks the resistor corner only. Bit k is 2^k units, each behind its own switch. The outn cell has its os pins tied to 100000.} 8000 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 8000 0 0 0 {name=RTR1 W=0.35 L=2.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 8000 -30 0 0 {name=l1001 lab=vdb}
+C {lab_pin.sym} 8000 30 0 0 {name=l1002 lab=vm}
+C {lab_pin.sym} 7980 0 0 0 {name=l1003 lab=vss}
+T {RTR1 W=0.35 L=2.7: upper half of the trim resistor; the half-step unit draws from the tap vm, so its step is exactly half a unit's} 8040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 8000 300 0 0 {name=RTR2 W=0.35 L=2.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 8000 270 0 0 {name=l1004 lab=vm}
+C {lab_pin.sym} 8000 330 0 0 {name=l1005 lab=vb}
+C {lab_pin.sym} 7980 300 0 0 {name=l1006 lab=vss}
+T {RTR2 W=0.35 L=2.7: equal to RTR1; together ~7 kohm: a unit (~72 nA) is ~0.45 mV at the hold at tt, 0.36 mV at ss 85 C} 8040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 600 0 0 {name=CVB W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 8000 570 0 0 {name=l1007 lab=vb}
+C {lab_pin.sym} 8000 630 0 0 {name=l1008 lab=vss}
+T {CVB W=27 L=27: 1.5 pF: vb stays below ~10% of the tone while a gate is clamped; RTR*CVB ~10 ns, so a trial settles inside its cycle} 8040 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 900 0 0 {name=MA L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8020 870 0 1 {name=l506 lab=pp}
-C {lab_pin.sym} 7980 900 0 0 {name=l507 lab=nbd}
-C {lab_pin.sym} 8020 930 0 1 {name=l508 lab=sa}
-C {lab_pin.sym} 8020 900 0 1 {name=l509 lab=vss}
+C {lab_pin.sym} 8020 870 0 1 {name=l1009 lab=pp}
+C {lab_pin.sym} 7980 900 0 0 {name=l1010 lab=nbd}
+C {lab_pin.sym} 8020 930 0 1 {name=l1011 lab=sa}
+C {lab_pin.sym} 8020 900 0 1 {name=l1012 lab=vss}
 T {MA W=2 L=1: a copy of iref's diode, 10 uA} 8060 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 1200 0 0 {name=MSE L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8020 1170 0 1 {name=l510 lab=sa}
-C {lab_pin.sym} 7980 1200 0 0 {name=l511 lab=det_en}
-C {lab_pin.sym} 8020 1230 0 1 {name=l512 lab=vss}
-C {lab_pin.sym} 8020 1200 0 1 {name=l513 lab=vss}
+C {lab_pin.sym} 8020 1170 0 1 {name=l1013 lab=sa}
+C {lab_pin.sym} 7980 1200 0 0 {name=l1014 lab=det_en}
+C {lab_pin.sym} 8020 1230 0 1 {name=l1015 lab=vss}
+C {lab_pin.sym} 8020 1200 0 1 {name=l1016 lab=vss}
 T {MSE W=4 L=0.15: det_en low: trim reference and units off; wide, so it degenerates MA little} 8060 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 8000 1500 0 0 {name=MP1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8020 1470 0 1 {name=l514 lab=pp}
-C {lab_pin.sym} 7980 1500 0 0 {name=l515 lab=pp}
-C {lab_pin.sym} 8020 1530 0 1 {name=l516 lab=vdd}
-C {lab_pin.sym} 8020 1500 0 1 {name=l517 lab=vdd}
+C {lab_pin.sym} 8020 1470 0 1 {name=l1017 lab=pp}
+C {lab_pin.sym} 7980 1500 0 0 {name=l1018 lab=pp}
+C {lab_pin.sym} 8020 1530 0 1 {name=l1019 lab=vdd}
+C {lab_pin.sym} 8020 1500 0 1 {name=l1020 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 8000 1800 0 0 {name=MP2 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8020 1770 0 1 {name=l518 lab=nb}
-C {lab_pin.sym} 7980 1800 0 0 {name=l519 lab=pp}
-C {lab_pin.sym} 8020 1830 0 1 {name=l520 lab=vdd}
-C {lab_pin.sym} 8020 1800 0 1 {name=l521 lab=vdd}
+C {lab_pin.sym} 8020 1770 0 1 {name=l1021 lab=nb}
+C {lab_pin.sym} 7980 1800 0 0 {name=l1022 lab=pp}
+C {lab_pin.sym} 8020 1830 0 1 {name=l1023 lab=vdd}
+C {lab_pin.sym} 8020 1800 0 1 {name=l1024 lab=vdd}
 T {MP1 MP2 W=2 L=1: 1:1 into the local diode} 8060 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 8000 2100 0 0 {name=MB[79:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8020 2070 0 1 {name=l522 lab=nb}
-C {lab_pin.sym} 7980 2100 0 0 {name=l523 lab=nb}
-C {lab_pin.sym} 8020 2130 0 1 {name=l524 lab=vss}
-C {lab_pin.sym} 8020 2100 0 1 {name=l525 lab=vss}
-T {MB[79:0] W=0.42 L=2: local diode, 80 units of the trim unit} 8060 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 2100 0 0 {name=MB[134:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 2070 0 1 {name=l1025 lab=nb}
+C {lab_pin.sym} 7980 2100 0 0 {name=l1026 lab=nb}
+C {lab_pin.sym} 8020 2130 0 1 {name=l1027 lab=vss}
+C {lab_pin.sym} 8020 2100 0 1 {name=l1028 lab=vss}
+T {MB[134:0] W=1 L=4: local diode, 135 trim units. 135 puts the step at 0.25 dB or less at ss 85 C (81 mV tone, 1.46 mV/dB) and keeps 31 steps above 11 mV there} 8060 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 9000 0 0 0 {name=MSW0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9020 -30 0 1 {name=l526 lab=vb}
-C {lab_pin.sym} 8980 0 0 0 {name=l527 lab=os0}
-C {lab_pin.sym} 9020 30 0 1 {name=l528 lab=ud0}
-C {lab_pin.sym} 9020 0 0 1 {name=l529 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 9000 300 0 0 {name=MU0 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9020 270 0 1 {name=l530 lab=ud0}
-C {lab_pin.sym} 8980 300 0 0 {name=l531 lab=nb}
-C {lab_pin.sym} 9020 330 0 1 {name=l532 lab=vss}
-C {lab_pin.sym} 9020 300 0 1 {name=l533 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 9700 0 0 0 {name=MSW1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9720 -30 0 1 {name=l534 lab=vb}
-C {lab_pin.sym} 9680 0 0 0 {name=l535 lab=os1}
-C {lab_pin.sym} 9720 30 0 1 {name=l536 lab=ud1}
-C {lab_pin.sym} 9720 0 0 1 {name=l537 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 9700 300 0 0 {name=MU1[1:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9720 270 0 1 {name=l538 lab=ud1}
-C {lab_pin.sym} 9680 300 0 0 {name=l539 lab=nb}
-C {lab_pin.sym} 9720 330 0 1 {name=l540 lab=vss}
-C {lab_pin.sym} 9720 300 0 1 {name=l541 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 10400 0 0 0 {name=MSW2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 10420 -30 0 1 {name=l542 lab=vb}
-C {lab_pin.sym} 10380 0 0 0 {name=l543 lab=os2}
-C {lab_pin.sym} 10420 30 0 1 {name=l544 lab=ud2}
-C {lab_pin.sym} 10420 0 0 1 {name=l545 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 10400 300 0 0 {name=MU2[3:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 10420 270 0 1 {name=l546 lab=ud2}
-C {lab_pin.sym} 10380 300 0 0 {name=l547 lab=nb}
-C {lab_pin.sym} 10420 330 0 1 {name=l548 lab=vss}
-C {lab_pin.sym} 10420 300 0 1 {name=l549 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11100 0 0 0 {name=MSW3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 11120 -30 0 1 {name=l550 lab=vb}
-C {lab_pin.sym} 11080 0 0 0 {name=l551 lab=os3}
-C {lab_pin.sym} 11120 30 0 1 {name=l552 lab=ud3}
-C {lab_pin.sym} 11120 0 0 1 {name=l553 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11100 300 0 0 {name=MU3[7:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 11120 270 0 1 {name=l554 lab=ud3}
-C {lab_pin.sym} 11080 300 0 0 {name=l555 lab=nb}
-C {lab_pin.sym} 11120 330 0 1 {name=l556 lab=vss}
-C {lab_pin.sym} 11120 300 0 1 {name=l557 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11800 0 0 0 {name=MSW4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 11820 -30 0 1 {name=l558 lab=vb}
-C {lab_pin.sym} 11780 0 0 0 {name=l559 lab=os4}
-C {lab_pin.sym} 11820 30 0 1 {name=l560 lab=ud4}
-C {lab_pin.sym} 11820 0 0 1 {name=l561 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11800 300 0 0 {name=MU4[15:0] L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 11820 270 0 1 {name=l562 lab=ud4}
-C {lab_pin.sym} 11780 300 0 0 {name=l563 lab=nb}
-C {lab_pin.sym} 11820 330 0 1 {name=l564 lab=vss}
-C {lab_pin.sym} 11820 300 0 1 {name=l565 lab=vss}
-T {MSW W=0.42 L=0.15: bit switch in the drains of its units} 9060 -20 0 0 0.2 0.2 {}
-T {MU W=0.42 L=2: trim unit, 1/80 of iref (~0.12 uA); bit k has 2^k units} 9060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 13000 600 0 0 {name=MSH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 13020 570 0 1 {name=l901 lab=vb}
-C {lab_pin.sym} 12980 600 0 0 {name=l902 lab=a}
-C {lab_pin.sym} 13020 630 0 1 {name=l903 lab=uh1}
-C {lab_pin.sym} 13020 600 0 1 {name=l904 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 13000 900 0 0 {name=MSH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 13020 870 0 1 {name=l905 lab=uh1}
-C {lab_pin.sym} 12980 900 0 0 {name=l906 lab=oshalf}
-C {lab_pin.sym} 13020 930 0 1 {name=l907 lab=uh}
-C {lab_pin.sym} 13020 900 0 1 {name=l908 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 13000 1200 0 0 {name=MUH L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 13020 1170 0 1 {name=l909 lab=uh}
-C {lab_pin.sym} 12980 1200 0 0 {name=l910 lab=nb}
-C {lab_pin.sym} 13020 1230 0 1 {name=l911 lab=vss}
-C {lab_pin.sym} 13020 1200 0 1 {name=l912 lab=vss}
-T {MUH W=0.42 L=4: half a trim unit, on with oshalf while the gates are released (a = not det_clamp). The zeroing keeps the largest code that the comparator accepts, so it leaves the outp detector up to one step high; half a step during the search centres that residue. oshalf is tied high on the outp cell only.} 13060 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9020 -30 0 1 {name=l1029 lab=vb}
+C {lab_pin.sym} 8980 0 0 0 {name=l1030 lab=os0}
+C {lab_pin.sym} 9020 30 0 1 {name=l1031 lab=u0}
+C {lab_pin.sym} 9020 0 0 1 {name=l1032 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 300 0 0 {name=MU0 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 270 0 1 {name=l1033 lab=u0}
+C {lab_pin.sym} 8980 300 0 0 {name=l1034 lab=nb}
+C {lab_pin.sym} 9020 330 0 1 {name=l1035 lab=vss}
+C {lab_pin.sym} 9020 300 0 1 {name=l1036 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 0 0 0 {name=MSW1[1:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9720 -30 0 1 {name=l1037 lab=vb}
+C {lab_pin.sym} 9680 0 0 0 {name=l1038 lab=os1}
+C {lab_pin.sym} 9720 30 0 1 {name=l1039 lab=u1[1:0]}
+C {lab_pin.sym} 9720 0 0 1 {name=l1040 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 300 0 0 {name=MU1[1:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9720 270 0 1 {name=l1041 lab=u1[1:0]}
+C {lab_pin.sym} 9680 300 0 0 {name=l1042 lab=nb}
+C {lab_pin.sym} 9720 330 0 1 {name=l1043 lab=vss}
+C {lab_pin.sym} 9720 300 0 1 {name=l1044 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 0 0 0 {name=MSW2[3:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 -30 0 1 {name=l1045 lab=vb}
+C {lab_pin.sym} 10380 0 0 0 {name=l1046 lab=os2}
+C {lab_pin.sym} 10420 30 0 1 {name=l1047 lab=u2[3:0]}
+C {lab_pin.sym} 10420 0 0 1 {name=l1048 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 300 0 0 {name=MU2[3:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 270 0 1 {name=l1049 lab=u2[3:0]}
+C {lab_pin.sym} 10380 300 0 0 {name=l1050 lab=nb}
+C {lab_pin.sym} 10420 330 0 1 {name=l1051 lab=vss}
+C {lab_pin.sym} 10420 300 0 1 {name=l1052 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11100 0 0 0 {name=MSW3[7:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11120 -30 0 1 {name=l1053 lab=vb}
+C {lab_pin.sym} 11080 0 0 0 {name=l1054 lab=os3}
+C {lab_pin.sym} 11120 30 0 1 {name=l1055 lab=u3[7:0]}
+C {lab_pin.sym} 11120 0 0 1 {name=l1056 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11100 300 0 0 {name=MU3[7:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11120 270 0 1 {name=l1057 lab=u3[7:0]}
+C {lab_pin.sym} 11080 300 0 0 {name=l1058 lab=nb}
+C {lab_pin.sym} 11120 330 0 1 {name=l1059 lab=vss}
+C {lab_pin.sym} 11120 300 0 1 {name=l1060 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11800 0 0 0 {name=MSW4[15:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11820 -30 0 1 {name=l1061 lab=vb}
+C {lab_pin.sym} 11780 0 0 0 {name=l1062 lab=os4}
+C {lab_pin.sym} 11820 30 0 1 {name=l1063 lab=u4[15:0]}
+C {lab_pin.sym} 11820 0 0 1 {name=l1064 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 11800 300 0 0 {name=MU4[15:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11820 270 0 1 {name=l1065 lab=u4[15:0]}
+C {lab_pin.sym} 11780 300 0 0 {name=l1066 lab=nb}
+C {lab_pin.sym} 11820 330 0 1 {name=l1067 lab=vss}
+C {lab_pin.sym} 11820 300 0 1 {name=l1068 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 12500 0 0 0 {name=MSW5[31:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12520 -30 0 1 {name=l1069 lab=vb}
+C {lab_pin.sym} 12480 0 0 0 {name=l1070 lab=os5}
+C {lab_pin.sym} 12520 30 0 1 {name=l1071 lab=u5[31:0]}
+C {lab_pin.sym} 12520 0 0 1 {name=l1072 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 12500 300 0 0 {name=MU5[31:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12520 270 0 1 {name=l1073 lab=u5[31:0]}
+C {lab_pin.sym} 12480 300 0 0 {name=l1074 lab=nb}
+C {lab_pin.sym} 12520 330 0 1 {name=l1075 lab=vss}
+C {lab_pin.sym} 12520 300 0 1 {name=l1076 lab=vss}
+T {MSW W=0.42 L=0.15: one switch per unit, in its drain. Each carries one unit's current and sees the same drop, so a bit weighs its unit count at every corner} 9060 -80 0 0 0.2 0.2 {}
+T {MU W=1 L=4: trim unit, ~72 nA, moderate inversion, ~4.4% current sigma. Larger units mismatch less but their gates (200 units with the diode) no longer charge from det_en before the second zero strobe at ss -20 C} 9060 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 13400 600 0 0 {name=MSH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13420 570 0 1 {name=l1077 lab=vm}
+C {lab_pin.sym} 13380 600 0 0 {name=l1078 lab=a}
+C {lab_pin.sym} 13420 630 0 1 {name=l1079 lab=uh1}
+C {lab_pin.sym} 13420 600 0 1 {name=l1080 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 13400 900 0 0 {name=MSH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13420 870 0 1 {name=l1081 lab=uh1}
+C {lab_pin.sym} 13380 900 0 0 {name=l1082 lab=oshalf}
+C {lab_pin.sym} 13420 930 0 1 {name=l1083 lab=uh}
+C {lab_pin.sym} 13420 900 0 1 {name=l1084 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 13400 1200 0 0 {name=MUH L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13420 1170 0 1 {name=l1085 lab=uh}
+C {lab_pin.sym} 13380 1200 0 0 {name=l1086 lab=nb}
+C {lab_pin.sym} 13420 1230 0 1 {name=l1087 lab=vss}
+C {lab_pin.sym} 13420 1200 0 1 {name=l1088 lab=vss}
+T {MSH1 MSH2 MUH: one trim unit from the tap vm, on with oshalf while the gates are released (a = not det_clamp): half a step. The zeroing keeps the largest code that the comparator accepts, so it leaves the outp detector up to one step high; half a step during the search centres that residue. oshalf is tied high on the outp cell only.} 13460 580 0 0 0.2 0.2 {}

@@ -2,9 +2,12 @@
 
 * Run by `make blocks`, which writes build/blocks/corners.lib from $PDK_ROOT. The corner
 * is a section of that file (tt_mm with a seed for mismatch), with vd and .temp set to
-* match; phi is the tone phase against the control edges in degrees.
+* match; amp is the tone that the whole circuit gives each detector at that corner (98m tt,
+* 110m ss_cold, 81m ss_hot, 116m ff_cold); phi is the tone phase against the control edges
+* in degrees.
 .param vd=1.8
 .param fdb=0.7
+.param amp=98m
 .param phi=0
 .temp 27
 .option num_threads=1 seed=1
@@ -24,8 +27,8 @@ Inbd vdd nbd 10u
 XMnbd nbd nbd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LNA outputs: the tone EMF through 350 ohm into 200 fF; outn's DC steps when the trial bit is set
-Vap ap 0 90m
-Van an 0 90m
+Vap ap 0 {amp}
+Van an 0 {amp}
 Vlong long 0 0
 Vtg tg 0 PWL(0 1 1030n 1 1031n 0)
 Vdcn dcn 0 PWL(0 1.1 700n 1.1 700.2n 0.9)
@@ -41,18 +44,22 @@ Vmeas outp inp_det 0
 * controller sequence through kit buffers
 * 0-150 ns start (holds reset), 150-200 holds released, 200-700 zero (strobes at 250..650),
 * 700-800 trial (clamped, reset), 800-850 clamp released, 850-950 track, 950-1000 strobe,
-* then finish; long=1 tracks from 850 to 1100 ns with no strobe and stops the tone at 1030 ns
+* then finish; long=1 tracks from 850 to 1100 ns with no strobe and stops the tone at 1030 ns;
+* cold=1 raises det_en at 1 ns instead of starting from the powered operating point
 Vkf kf 0 1
+Vcold cold 0 0
 Vfen fen 0 0
 Vfcl fcl 0 0
 Ven s_en 0 PWL(0 1 1000n 1 1000.2n 0)
+Venc s_enc 0 PWL(0 0 1n 0 1.2n 1 1000n 1 1000.2n 0)
 Vcl s_cl 0 PWL(0 1 800n 1 800.2n 0)
 Vrs s_rs 0 PWL(0 1 150n 1 150.2n 0 700n 0 700.2n 1 850n 1 850.2n 0)
 Vck s_ck 0 PWL(0 0 250n 0 250.2n 1 300n 1 300.2n 0 350n 0 350.2n 1 400n 1 400.2n 0
 + 450n 0 450.2n 1 500n 1 500.2n 0 550n 0 550.2n 1 600n 1 600.2n 0 650n 0 650.2n 1 700n 1 700.2n 0
 + 950n 0 950.2n 1 1000n 1 1000.2n 0)
 Ven2 s_en2 0 PWL(0 1 1100n 1 1100.2n 0)
-Benb en_b 0 V = {vd}*(v(kf)*((1-v(long))*v(s_en) + v(long)*v(s_en2)) + (1-v(kf))*v(fen))
+Benb en_b 0 V = {vd}*(v(kf)*((1-v(long))*((1-v(cold))*v(s_en) + v(cold)*v(s_enc)) +
++ v(long)*v(s_en2)) + (1-v(kf))*v(fen))
 Bclb cl_b 0 V = {vd}*(v(kf)*v(s_cl) + (1-v(kf))*v(fcl))
 Brsb rs_b 0 V = {vd}*v(kf)*v(s_rs)
 Bckb ck_b 0 V = {vd}*v(kf)*(1-v(long))*v(s_ck)
@@ -61,16 +68,18 @@ Xbcl cl_b 0 0 vdd vdd det_clamp sky130_fd_sc_hd__buf_2
 Xbrs rs_b 0 0 vdd vdd det_rst sky130_fd_sc_hd__buf_2
 Xbck ck_b 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* offset trim code of the outp detector; the outn detector is fixed at 10000
-Vo4 os4 0 {vd}
+* offset trim code of the outp detector; the outn detector is fixed at 100000
+Vo5 os5 0 {vd}
+Vo4 os4 0 0
 Vo3 os3 0 0
 Vo2 os2 0 0
 Vo1 os1 0 0
 Vo0 os0 0 0
+Voh oshalf 0 {vd}
 
 * the pair and its comparator
-Xp vddp 0 inp_det hp vdb nbd det_en det_clamp det_rst os4 os3 os2 os1 os0 vdd pkdet
-Xn vdd 0 outn hn vdb nbd det_en det_clamp det_rst vdd 0 0 0 0 0 pkdet
+Xp vddp 0 inp_det hp vdb nbd det_en det_clamp det_rst os5 os4 os3 os2 os1 os0 oshalf pkdet
+Xn vdd 0 outn hn vdb nbd det_en det_clamp det_rst vdd 0 0 0 0 0 0 pkdet
 Xsa vdd 0 hp hn clk cmpo strongarm
 Xbo cmpo 0 0 vdd vdd cmpob sky130_fd_sc_hd__buf_2
 .ic v(xsa.srq)=0 v(xsa.srqn)={vd}
@@ -78,16 +87,19 @@ Xbo cmpo 0 0 vdd vdd cmpob sky130_fd_sc_hd__buf_2
 
 .control
 let vdd = @vdd[dc]
+let amp = @vap[dc]
 
-* trim range and step: held difference at the last zero strobe, no tone
+* trim codes: held difference at the last zero strobe, no tone
 alter vap dc = 0
 alter van dc = 0
-compose codes values 0 16 31
-let dcode = vector(3)
+compose codes values 0 1 2 4 8 16 31 32 63
+let dcode = vector(9)
 let i = 0
-while i < 3
+while i < 9
   let c = codes[i]
-  alter vo4 dc = vdd*floor(c/16)
+  echo "code $&c"
+  alter vo5 dc = vdd*floor(c/32)
+  alter vo4 dc = vdd*(floor(c/16) - 2*floor(c/32))
   alter vo3 dc = vdd*(floor(c/8) - 2*floor(c/16))
   alter vo2 dc = vdd*(floor(c/4) - 2*floor(c/8))
   alter vo1 dc = vdd*(floor(c/2) - 2*floor(c/4))
@@ -96,34 +108,97 @@ while i < 3
   let dd = v(hp) - v(hn)
   meas tran dz find dd at=649.9n
   let dcode[i] = dz*1000
-  if i = 1
+  if c = 32
     meas tran hz1 find v(hp) at=249.9n
     meas tran hz5 find v(hp) at=649.9n
     meas tran hns avg v(hp) from=640n to=650n
     let settle = (hz5 - hz1)*1000
     echo "hold_ns_v = $&hns"
-    let dz16 = dcode[1]
-    echo "dzero_mv = $&dz16"
+    let dzmid = dcode[i]
+    echo "dzero_mv = $&dzmid"
     echo "zero_settle_mv = $&settle"
   end
   destroy
   let i = i + 1
 end
-let tmin = dcode[2] - dcode[1]
-let tmax = dcode[0] - dcode[1]
-let tstep = (dcode[0] - dcode[2])/31
+
+* range, step and bit weights (bit k at index k + 1, bit 5 at index 7)
+let tmin = dcode[8] - dcode[7]
+let tmax = dcode[0] - dcode[7]
+let tstep = (dcode[0] - dcode[8])/63
 echo "trim_min_mv = $&tmin"
 echo "trim_max_mv = $&tmax"
 echo "trim_step_mv = $&tstep"
-alter vo4 dc = vdd
+let k = 0
+while k < 6
+  let wk = (dcode[0] - dcode[k + 1 + floor(k/5)])/tstep
+  echo "bit_lsb_$&k = $&wk"
+  let k = k + 1
+end
+let smid = dcode[6] - dcode[7]
+echo "step_31_32_mv = $&smid"
+
+* Start codes 0 and 63 cold and compare them at the second zero strobe (350 ns after det_en),
+* where a trial is 16 steps from mid code: the trim current charges the unit gates from zero.
+alter vcold dc = 1
+let dcold = vector(4)
+let i = 0
+while i < 2
+  let c = 63*i
+  echo "cold start, code $&c"
+  alter vo5 dc = vdd*i
+  alter vo4 dc = vdd*i
+  alter vo3 dc = vdd*i
+  alter vo2 dc = vdd*i
+  alter vo1 dc = vdd*i
+  alter vo0 dc = vdd*i
+  tran 0.1n 660n
+  let dd = v(hp) - v(hn)
+  meas tran dl find dd at=349.9n
+  meas tran dz find dd at=649.9n
+  let dcold[2*i] = dl*1000
+  let dcold[2*i + 1] = dz*1000
+  destroy
+  let i = i + 1
+end
+alter vcold dc = 0
+let lag = 16*(1 - (dcold[0] - dcold[2])/(dcold[1] - dcold[3]))
+echo "trim_lag_lsb = $&lag"
+
+* Measure the half step in one trial each, no tone: mid code with oshalf high, mid code
+* with it low, and code 33 with it low. half_lsb is in steps of the zero phase, half_unit
+* in the trial's own step, because a trial passes vb to the hold a few percent weaker.
+alter vo5 dc = vdd
+alter vo4 dc = 0
 alter vo3 dc = 0
 alter vo2 dc = 0
 alter vo1 dc = 0
+let dhalf = vector(3)
+let i = 0
+while i < 3
+  echo "half step, trial $&i"
+  alter voh dc = vdd*floor(1/(i + 1))
+  alter vo0 dc = vdd*floor(i/2)
+  tran 0.1n 1000n
+  let dd = v(hp) - v(hn)
+  meas tran dh avg dd from=945n to=950n
+  let dhalf[i] = dh*1000
+  destroy
+  let i = i + 1
+end
+alter voh dc = vdd
 alter vo0 dc = 0
-alter van dc = 90m
+let hlsb = (dhalf[1] - dhalf[0])/tstep
+let hunit = (dhalf[1] - dhalf[0])/(dhalf[1] - dhalf[2])
+echo "half_lsb = $&hlsb"
+echo "half_unit = $&hunit"
+alter van dc = amp
 
-* held level against tone amplitude: one trial each, outn at 90 mV
-compose amps values 80.2m 90m 101m
+* held level against tone amplitude, 1 dB either side of amp: one trial each, outn at amp
+let amps = vector(3)
+let amps[0] = amp/1.122018
+let amps[1] = amp
+let amps[2] = amp*1.122018
 let hold = vector(3)
 let i = 0
 while i < 3
@@ -148,13 +223,15 @@ while i < 3
   destroy
   let i = i + 1
 end
-let slope = (hold[2] - hold[0])/20.8m
+let slope = (hold[2] - hold[0])/(amps[2] - amps[0])
 let d1db = (hold[2] - hold[1])*1000
+let sdb = tstep/d1db
 echo "slope_mv_per_mv = $&slope"
 echo "d1db_mv = $&d1db"
+echo "step_db = $&sdb"
 
 * long track: the pair difference against time after the holds are released, then droop
-alter vap dc = 101m
+alter vap dc = amps[2]
 alter vlong dc = 1
 tran 0.1n 1100n
 let dd = v(hp) - v(hn)
