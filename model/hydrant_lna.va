@@ -41,7 +41,7 @@ module hydrant_lna(rfin, outp, outn, code4, code3, code2, code1, code0,
     // calibration view: path imbalance, detector offset and trim, detector and comparator
     parameter real imbalance_db = 0.0;
     parameter real det_offset = 0.0;
-    parameter real os_lsb = 0.8e-3 from (0:inf);
+    parameter real os_lsb = 0.45e-3 from (0:inf);
     parameter real os_release = 0.5 from [0:1];
     parameter real det_gain = 0.5 from (0:inf);
     parameter real det_tau = 10e-9 from (0:inf);

@@ -55,7 +55,7 @@ Vc0 code0 0 0
 
 * the amplifier; its offset trim pins (second line) at mid code, the top pin high
 Xa vdd 0 rfin outp outn iref en_a code4 code3 code2 code1 code0
-+ vdd 0 0 0 0
++ vdd 0 0 0 0 0
 + det_en det_clamp det_rst cmp_clk cmp_out lna_analog
 .ic v(xa.xcmp.srq)=0 v(xa.xcmp.srqn)={vd}
 .save i(vdd) v(xa.holdp) v(xa.holdn) v(en_a) v(outn) v(outp) v(iref) v(xa.vbcg) v(xa.vcascg)

@@ -30,13 +30,13 @@ SHORT_CASES = [
     (-0.5, -2.6e-3), (-0.5, 11.3e-3),
     (0.0, -6.9e-3), (0.0, 0.3e-3),
     (0.7, -12.1e-3), (0.7, 7.7e-3),
-    (1.5, -4.5e-3), (1.5, 2.2e-3),
+    (1.5, -4.6e-3), (1.5, 2.2e-3),
 ]
 
-# Sweep: -3 to +3 dB by 0.25 dB; offsets 0.35 mV off every multiple of 0.7 mV, so none
-# sits on an exact multiple of the 0.8 mV trim step, where the comparator ties.
+# Sweep: -3 to +3 dB by 0.25 dB; offsets from -14.225 mV by 0.7 mV, so none sits on an
+# exact multiple of the 0.45 mV trim step, where the comparator ties.
 SWEEP_IMBALANCES = [round(-3.0 + 0.25*k, 2) for k in range(25)]
-SWEEP_OFFSETS = [round((-14.35 + 0.7*k)*1e-3, 6) for k in range(42)]
+SWEEP_OFFSETS = [round((-14.225 + 0.7*k)*1e-3, 6) for k in range(41)]
 
 
 class RunError(Exception):

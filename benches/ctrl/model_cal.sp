@@ -14,7 +14,7 @@
 .param gm_law=0.5
 .param fcg=3.2e9
 .param fcs=2.8e9
-.param os_lsb=0.8e-3
+.param os_lsb=0.45e-3
 .param os_release=0.5
 .param ftone=400e6
 .csparam vdd={vdd}
