@@ -19,8 +19,8 @@ Xcore vdd 0 x gcs vbcg vcascg vcascs outp outn lna_core
 Xbias vdd 0 iref en vbcg vcascg vcascs vbcs pb vdb bias_mirror
 Xdac  vdd 0 pb c4 c3 c2 c1 c0 vbcs trim_dac
 * detectors off, both offset trims at mid code
-Xdetp vdd 0 outp holdp vdb iref off off off vdd 0 0 0 0 vdd pkdet
-Xdetn vdd 0 outn holdn vdb iref off off off vdd 0 0 0 0 0 pkdet
+Xdetp vdd 0 outp holdp vdb iref off off off vdd 0 0 0 0 0 vdd pkdet
+Xdetn vdd 0 outn holdn vdb iref off off off vdd 0 0 0 0 0 0 pkdet
 Xcmp  vdd 0 holdp holdn off cmpo strongarm
 Cloadp outp 0 200f
 Cloadn outn 0 200f

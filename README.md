@@ -8,10 +8,11 @@ the inverted output `outn`. With equal path gains the CG device's noise and dist
 cancel at the differential output, so the amplifier trims that balance itself at start-up.
 When you raise `en`, a SAR controller (SystemVerilog, run in ngspice through d_cosim and
 Verilator) first zeroes the offset of a pair of source-follower peak detectors and their
-StrongARM comparator with a 5-bit trim, then searches a 5-bit current DAC on the CS bias
+StrongARM comparator with a 6-bit trim, then searches a 5-bit current DAC on the CS bias
 until the two output amplitudes at a 400 MHz test tone are equal, and powers the detectors
-down. Calibration takes 47 clock cycles: done rises on the 47th clock edge after en, 2.30
-to 2.35 us at 20 MHz (2.326 us in the benches).
+down. Calibration takes 49 clock cycles: done rises on the 49th clock edge after en, 2.40
+to 2.45 us at 20 MHz (2.426 us in the benches). A power-on reset cell holds the controller
+in its reset state while the supply ramps, whatever en does.
 
 ```
  rfin ─┬─ Cin ─ X ─────────── lna_core: CG ─ cascode ─ R_CG ─────────── outp ──┬─ 200 fF
@@ -19,17 +20,19 @@ to 2.35 us at 20 MHz (2.326 us in the benches).
        │        └─ Cc ─ gcs ── lna_core: CS ─ cascode ─ R_CS ── C_eq ── outn ──┼─ pkdet ─ holdn ───────────┤
        │           R_B (lna_input)                                             └─ 200 fF                   │
  iref ── bias_mirror ── trim_dac (5 bit, CS reference) ◄── code[4:0]                         strongarm ◄───┘
- en, clk ── kit buffers ── cal_ctrl (d_cosim) ── det_en, det_clamp, det_rst, cmp_clk, os[4:0], done
+ en, clk ── kit buffers ── cal_ctrl (d_cosim) ── det_en, det_clamp, det_rst, cmp_clk, os[5:0], done
+ por (power-on reset) ── por_n ─┘
 ```
 
 | Cell | What it is | Source |
 |---|---|---|
 | `lna_core` | CG (48 units W=2 L=0.15) with a 48-unit lvt cascode and R_CG (2 load units); CS (160 units) with a 240-unit lvt cascode and R_CS (8 load units); C_eq; MOS decaps on the three bias gates. Drawn | `xschem/lna_core.sch`, `layout/lna_core.tcl` |
 | `lna_input` | Cin 21.8 pF and Cc 7.2 pF (stacked MIMs, X on the shared plate), R_X, R_B, bottom-plate and route estimates (`cw_*`) | `xschem/lna_input.sch` |
-| `bias_mirror` | every bias from iref: CG gate (8-unit replica of CG and R_X), cascode gates, cascoded 7-unit CS replica | `xschem/bias_mirror.sch` |
+| `bias_mirror` | every bias from iref: CG gate (8-unit replica of CG and R_X), cascode gates, cascoded 7-unit CS replica; start-up followers on vbcg and vcascs that switch off at their level | `xschem/bias_mirror.sch` |
 | `trim_dac` | binary-weighted 5-bit PMOS current DAC into the CS reference, 0.73 to 1.25 of nominal | `xschem/trim_dac.sch` |
-| `pkdet` | source-follower peak detector with gate clamp, hold reset and the 5-bit offset trim in its gate bias (two instances; the outn one is held at mid code) | `xschem/pkdet.sch` |
+| `pkdet` | source-follower peak detector with gate clamp, hold reset and the 6-bit offset trim in its gate bias (two instances; the outn one is held at mid code) | `xschem/pkdet.sch` |
 | `strongarm` | StrongARM comparator with SR latch | `xschem/strongarm.sch` |
+| `por` | power-on reset: a poly-resistor divider into a long nfet, with hysteresis; `por_n` low until the supply passes about 1.2-1.4 V | `xschem/por.sch` |
 | `lna_analog` | all analog cells, control pins exposed | `spice/lna_analog.spice` |
 | `hydrant_lna` | lna_analog, sky130_fd_sc_hd buffers, `cal_ctrl` in d_cosim | `spice/hydrant_lna.spice` |
 | `cal_ctrl` | SAR calibration controller | `rtl/cal_ctrl.sv` |
