@@ -29,8 +29,9 @@ $(MODEL): model/hydrant_lna.va
 	@mkdir -p $(BUILD)/model
 	openvaf $< -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
 
-# xschem needs its user folder; 'undo_type memory' lets parallel runs coexist.
-$(BUILD)/netlist/%.spice: xschem/%.sch
+# xschem needs its user folder; 'undo_type memory' lets parallel runs coexist. The
+# symbol gives the subcircuit's pin order, so it is a prerequisite too.
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(BUILD)/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(BUILD)/netlist -N $*.spice $< > $(BUILD)/netlist/$*.log 2>&1
