@@ -288,12 +288,12 @@ C {lab_pin.sym} 7980 1800 0 0 {name=l1022 lab=pp}
 C {lab_pin.sym} 8020 1830 0 1 {name=l1023 lab=vdd}
 C {lab_pin.sym} 8020 1800 0 1 {name=l1024 lab=vdd}
 T {MP1 MP2 W=2 L=1: 1:1 into the local diode} 8060 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 8000 2100 0 0 {name=MB[134:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 2100 0 0 {name=MB L=4 W=1 nf=1 mult=135 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 8020 2070 0 1 {name=l1025 lab=nb}
 C {lab_pin.sym} 7980 2100 0 0 {name=l1026 lab=nb}
 C {lab_pin.sym} 8020 2130 0 1 {name=l1027 lab=vss}
 C {lab_pin.sym} 8020 2100 0 1 {name=l1028 lab=vss}
-T {MB[134:0] W=1 L=4: local diode, 135 trim units. 135 puts the step at 0.25 dB or less at ss 85 C (81 mV tone, 1.46 mV/dB) and keeps 31 steps above 11 mV there} 8060 2080 0 0 0.2 0.2 {}
+T {MB W=1 L=4 mult=135: local diode, 135 trim units (drawn as 135 units; one instance with the kit's mult, whose mismatch scales as 135 units' sum). 135 puts the step at 0.25 dB or less at ss 85 C (81 mV tone, 1.46 mV/dB) and keeps 31 steps above 11 mV there} 8060 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 9000 0 0 0 {name=MSW0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 9020 -30 0 1 {name=l1029 lab=vb}
 C {lab_pin.sym} 8980 0 0 0 {name=l1030 lab=os0}
@@ -304,57 +304,57 @@ C {lab_pin.sym} 9020 270 0 1 {name=l1033 lab=u0}
 C {lab_pin.sym} 8980 300 0 0 {name=l1034 lab=nb}
 C {lab_pin.sym} 9020 330 0 1 {name=l1035 lab=vss}
 C {lab_pin.sym} 9020 300 0 1 {name=l1036 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 9700 0 0 0 {name=MSW1[1:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 0 0 0 {name=MSW1 L=0.15 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 9720 -30 0 1 {name=l1037 lab=vb}
 C {lab_pin.sym} 9680 0 0 0 {name=l1038 lab=os1}
-C {lab_pin.sym} 9720 30 0 1 {name=l1039 lab=u1[1:0]}
+C {lab_pin.sym} 9720 30 0 1 {name=l1039 lab=u1}
 C {lab_pin.sym} 9720 0 0 1 {name=l1040 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 9700 300 0 0 {name=MU1[1:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 9720 270 0 1 {name=l1041 lab=u1[1:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 300 0 0 {name=MU1 L=4 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9720 270 0 1 {name=l1041 lab=u1}
 C {lab_pin.sym} 9680 300 0 0 {name=l1042 lab=nb}
 C {lab_pin.sym} 9720 330 0 1 {name=l1043 lab=vss}
 C {lab_pin.sym} 9720 300 0 1 {name=l1044 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 10400 0 0 0 {name=MSW2[3:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 0 0 0 {name=MSW2 L=0.15 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10420 -30 0 1 {name=l1045 lab=vb}
 C {lab_pin.sym} 10380 0 0 0 {name=l1046 lab=os2}
-C {lab_pin.sym} 10420 30 0 1 {name=l1047 lab=u2[3:0]}
+C {lab_pin.sym} 10420 30 0 1 {name=l1047 lab=u2}
 C {lab_pin.sym} 10420 0 0 1 {name=l1048 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 10400 300 0 0 {name=MU2[3:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 10420 270 0 1 {name=l1049 lab=u2[3:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 300 0 0 {name=MU2 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 270 0 1 {name=l1049 lab=u2}
 C {lab_pin.sym} 10380 300 0 0 {name=l1050 lab=nb}
 C {lab_pin.sym} 10420 330 0 1 {name=l1051 lab=vss}
 C {lab_pin.sym} 10420 300 0 1 {name=l1052 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11100 0 0 0 {name=MSW3[7:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 11100 0 0 0 {name=MSW3 L=0.15 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11120 -30 0 1 {name=l1053 lab=vb}
 C {lab_pin.sym} 11080 0 0 0 {name=l1054 lab=os3}
-C {lab_pin.sym} 11120 30 0 1 {name=l1055 lab=u3[7:0]}
+C {lab_pin.sym} 11120 30 0 1 {name=l1055 lab=u3}
 C {lab_pin.sym} 11120 0 0 1 {name=l1056 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11100 300 0 0 {name=MU3[7:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 11120 270 0 1 {name=l1057 lab=u3[7:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 11100 300 0 0 {name=MU3 L=4 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11120 270 0 1 {name=l1057 lab=u3}
 C {lab_pin.sym} 11080 300 0 0 {name=l1058 lab=nb}
 C {lab_pin.sym} 11120 330 0 1 {name=l1059 lab=vss}
 C {lab_pin.sym} 11120 300 0 1 {name=l1060 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11800 0 0 0 {name=MSW4[15:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 11800 0 0 0 {name=MSW4 L=0.15 W=0.42 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11820 -30 0 1 {name=l1061 lab=vb}
 C {lab_pin.sym} 11780 0 0 0 {name=l1062 lab=os4}
-C {lab_pin.sym} 11820 30 0 1 {name=l1063 lab=u4[15:0]}
+C {lab_pin.sym} 11820 30 0 1 {name=l1063 lab=u4}
 C {lab_pin.sym} 11820 0 0 1 {name=l1064 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 11800 300 0 0 {name=MU4[15:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 11820 270 0 1 {name=l1065 lab=u4[15:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 11800 300 0 0 {name=MU4 L=4 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11820 270 0 1 {name=l1065 lab=u4}
 C {lab_pin.sym} 11780 300 0 0 {name=l1066 lab=nb}
 C {lab_pin.sym} 11820 330 0 1 {name=l1067 lab=vss}
 C {lab_pin.sym} 11820 300 0 1 {name=l1068 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 12500 0 0 0 {name=MSW5[31:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 12500 0 0 0 {name=MSW5 L=0.15 W=0.42 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 12520 -30 0 1 {name=l1069 lab=vb}
 C {lab_pin.sym} 12480 0 0 0 {name=l1070 lab=os5}
-C {lab_pin.sym} 12520 30 0 1 {name=l1071 lab=u5[31:0]}
+C {lab_pin.sym} 12520 30 0 1 {name=l1071 lab=u5}
 C {lab_pin.sym} 12520 0 0 1 {name=l1072 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 12500 300 0 0 {name=MU5[31:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 12520 270 0 1 {name=l1073 lab=u5[31:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 12500 300 0 0 {name=MU5 L=4 W=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12520 270 0 1 {name=l1073 lab=u5}
 C {lab_pin.sym} 12480 300 0 0 {name=l1074 lab=nb}
 C {lab_pin.sym} 12520 330 0 1 {name=l1075 lab=vss}
 C {lab_pin.sym} 12520 300 0 1 {name=l1076 lab=vss}
-T {MSW W=0.42 L=0.15: one switch per unit, in its drain. Each carries one unit's current and sees the same drop, so a bit weighs its unit count at every corner} 9060 -80 0 0 0.2 0.2 {}
+T {MSWk, MUk mult=2^(k): one switch per unit, in its drain (each bit one instance with the kit's mult; drawn as separate units). Each carries one unit's current and sees the same drop, so a bit weighs its unit count at every corner} 9060 -80 0 0 0.2 0.2 {}
 T {MU W=1 L=4: trim unit, ~72 nA, moderate inversion, ~4.4% current sigma. Larger units mismatch less but their gates (200 units with the diode) no longer charge from det_en before the second zero strobe at ss -20 C} 9060 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 13400 600 0 0 {name=MSH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 13420 570 0 1 {name=l1077 lab=vm}
