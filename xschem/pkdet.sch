@@ -59,16 +59,16 @@ C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RF1 W=0.35 L=5.8 model=res_hig
 C {lab_pin.sym} 0 1770 0 0 {name=l29 lab=hi}
 C {lab_pin.sym} 0 1830 0 0 {name=l30 lab=ha}
 C {lab_pin.sym} -20 1800 0 0 {name=l31 lab=vss}
-T {RF1 W=0.35 L=5.8: ~6 kohm, first filter pole with CA (~1.2 ns)} 40 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CA W=9.85 L=9.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {RF1 W=0.35 L=5.8: ~6 kohm, first filter pole with CA (~4.8 ns)} 40 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CA W=19.7 L=19.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l32 lab=ha}
 C {lab_pin.sym} 0 2130 0 0 {name=l33 lab=vss}
-T {CA W=9.85 L=9.85: 200 fF} 40 2080 0 0 0.2 0.2 {}
+T {CA W=19.7 L=19.7: 800 fF. At 200 fF the differential 400 MHz ripple at hold was 0.55 mV p-p at ss 85 C, and the comparator strobes at one tone phase: up to 0.19 dB of error there. 800 fF cuts it three times; RF1 or RF2 longer did as much but slowed the no-signal hold after each strobe's kickback} 40 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RF2 W=0.35 L=5.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l34 lab=ha}
 C {lab_pin.sym} 0 2430 0 0 {name=l35 lab=hold}
 C {lab_pin.sym} -20 2400 0 0 {name=l36 lab=vss}
-T {RF2 W=0.35 L=5.8: ~6 kohm, second pole with CH plus the comparator input (~3.6 ns): ripple at hold < ~0.2 mV} 40 2380 0 0 0.2 0.2 {}
+T {RF2 W=0.35 L=5.8: ~6 kohm, second pole with CH plus the comparator input (~3.6 ns). Differential ripple at hold 0.14 mV p-p at tt and 0.18 mV at ss 85 C (pkdet_tb)} 40 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2700 0 0 {name=CH W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 2670 0 0 {name=l37 lab=hold}
 C {lab_pin.sym} 0 2730 0 0 {name=l38 lab=vss}
