@@ -43,7 +43,7 @@ in its reset state while the supply ramps, whatever en does.
     make test    # Python packages, build from source, pytest, signoff run, pending list
 
 `make test` is what CI runs (`.ci/run`, which also installs what it uses). `make sim`
-installs the measurement package first, then runs the whole circuit for about 12 minutes.
+installs the measurement package first, then runs the whole circuit for about 9 minutes.
 `make layout` draws the core into `build/layout/` and writes its merged extraction.
 
 Longer runs are make targets outside CI. Each writes its figures, failed runs included,
@@ -52,8 +52,8 @@ into `doc/runs/`:
 | Target | What it runs |
 |---|---|
 | `make blocks` | the block benches of the detector pair (`benches/blocks/pkdet_tb.sp`), the comparator (`strongarm_tb.sp`) and the bias start-up after en (`startup.sp`) at typical, with the kit's paths written from `$PDK_ROOT` into `build/blocks/corners.lib`; prints their figures (about 7 minutes) |
-| `make phases` | the cal bench at tt with the test tone at eight phases against the clock, 0 to 315 degrees |
-| `make mismatch` | the cal bench over 24 fixed-seed mismatch samples at tt and 8 at ss_cold |
+| `make phases` | the cal bench at tt and ss_hot with the test tone at eight phases against the clock, 0 to 315 degrees |
+| `make mismatch` | the cal bench over 24 fixed-seed mismatch samples at tt, 8 at ss_cold and 16 at ss_hot; per corner the code and offset-trim margins, the worst and signed mean imbalance, and the samples that end worse than untrimmed by more than a code step |
 | `make reenable` | the cal bench at tt with en low for 100 ns in the middle of the trim search |
 | `make crossings` | the s11 and cal benches at the crossings of the ranges (slow and cold; fast and hot at 1.62 V; slow with low R and C, fast with high), and the RC check of the RF path at the same crossings (`benches/long/long_rc.toml`) |
 | `make model-cal` | the controller in d_cosim around the Verilog-A model, over 25 path imbalances (-3 to +3 dB) and 42 detector offsets (-14.35 to +14.35 mV) |
@@ -262,13 +262,15 @@ block runs through signoff's header and netlist, so the core is the extracted on
    balances them;
 3. at that code, .noise splits the output noise at 2.45 GHz between the paths, and
    single-tone transients at 2.4 GHz at -30 and -20 dBm give the cubic terms from each
-   path's compression;
+   path's compression, with the two-tone bench's settling and solver settings (125 ns
+   before the fit window, 20 ps step, reltol 1e-4, KLU, 48 periods fitted);
 4. the model then runs at that code: its gain at 2.45 GHz against the transistors'
    (`model.gain_error_db`), and two tones at 2.40 and 2.41 GHz at -30 dBm a tone
    (`model.iip3_dbm`).
 
-The `twotone` bench runs the same two tones on the transistors at tt at three levels and
-prints the difference from the model's IIP3 at the same code. `make model-sweep` records
+The `twotone` bench runs the same two tones on the transistors at tt and at ss_hot at three
+levels and prints the difference from the model's IIP3 at the same code (rows iip3_twotone
+and iip3_twotone_hot, at most 2 dB). `make model-sweep` records
 the model's IIP3 and gain over every code and over input level at each corner
 (`doc/runs/model_sweep.md`, `doc/iip3.png`), and `make model-cal` runs the controller around
 the model over a grid of path imbalances and detector offsets (`doc/runs/model_cal.md`).

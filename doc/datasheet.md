@@ -62,16 +62,17 @@ The figures are judged at four sign-off corners:
 
 ## Start-up
 
-To start the amplifier, run `clk` at 20 MHz, apply the test tone at `rfin`, and raise `en`.
-The controller then runs a fixed sequence of 47 clock cycles and raises `done` on the
-47th rising edge of `clk` after `en` rises. At 20 MHz that is 2.30 to 2.35 us after `en`,
-depending on where `en` falls within the clock period.
+To start the amplifier, run `clk` at 20 MHz, apply the test tone at `rfin`, and raise `en`
+once the supply is inside 1.62 to 1.98 V. The controller then runs a fixed sequence of 49
+clock cycles and raises `done` on the 49th rising edge of `clk` after `en` rises. At 20 MHz
+that is 2.40 to 2.45 us after `en`, depending on where `en` falls within the clock period
+(2.4255 us in the benches, where `en` rises 25 ns before a clock edge).
 
 | Phase | Clock cycles | What happens |
 |---|---|---|
 | Synchronisation | 3 | `en` passes a two-flop synchroniser and the controller leaves reset; the detectors stay off |
 | Start | 4 | bias settles; detectors powered, their gates clamped to their bias, holds reset for the first 3 cycles |
-| Offset zeroing | 5 x 2 | one bit of the offset trim per step, MSB first: trial, then comparator strobe; gates stay clamped, so the detectors see no signal |
+| Offset zeroing | 6 x 2 | one bit of the 6-bit offset trim per step, MSB first: trial, then comparator strobe; gates stay clamped, so the detectors see no signal |
 | Trim search | 5 x 6 | one bit of the trim code per step, MSB first: trial with gates clamped and holds reset (2 cycles), gates released (1), holds released while the detectors track the tone (2), comparator strobe (1) |
 | Done | | detectors powered down, `done` high, trim code held; the controller stops its own clock |
 
@@ -84,17 +85,134 @@ testbenches apply 400 MHz at -25 dBm available from a 50-ohm source, coherent wi
 (exactly 20 periods of the tone per clock period). No other tone frequency or level was
 simulated.
 
+### Power-up
+
+A power-on reset cell (`por`) holds every flop of the controller and its clock gate in
+the reset state while the supply is low, whatever `en` does, so the part never powers up
+with `done` high or in the middle of a sequence. Its output rises when the supply passes
+1.21 to 1.40 V (lower on a slow ramp than on a fast one) and falls again about 0.1 V
+below that; it draws 2.0 to 2.4 uA (por block bench at the four corners, 1 us and 1 ms
+ramps). After it rises, the controller waits 16 more clock cycles (0.8 us at 20 MHz)
+before it takes `en`, so a supply that ramps in 1 us or faster is inside its range before
+the calibration starts. What you must do:
+
+- Keep `en` low until the supply is inside 1.62 to 1.98 V, or raise it again (low for at
+  least one clock cycle) once it is. A calibration that runs while the supply still ramps
+  balances the paths at the wrong supply. The 16-cycle hold covers a supply that rises
+  faster than about 0.5 V/us (0 to 1.8 V in 3.5 us or less, reckoned from the lowest trip
+  point, 1.21 V); on a slower ramp it can end before the supply is in range.
+- Run `clk` while the supply ramps if `en` is already high: the hold counts clock cycles.
+
+The controller was run from random flop states (Verilator, four fixed seeds) with `en`
+high from time zero, with the clock running, starting late and with `en` toggled: `done`
+never rose before a full sequence (row ctrl_random_start).
+
+### Bias start-up and settling
+
+The bias mirror has start-up followers on the CG gate bias and the CS cascode bias, which
+switch off once those nodes reach their level, so the supply current does not overshoot
+at enable. In the cal bench at tt (`signoff sim signoff/hydrant_lna.toml cal --corner tt
+--samples 0` at commit 2336bad; currents averaged over one tone period), the supply current
+rises from 25 uA to 10.0 mA within 100 ns of `en` and stays between 10.2 and 10.6 mA
+(detectors on) until the trim search, and outn stays at or above 1.01 V; the first zero
+strobe is taken 376 ns after `en`. On the bias block bench (`make blocks`, startup.sp at
+code 16) the supply current is within 1% of its final value 200 to 233 ns after `en` at
+the four corners.
+
+When `done` rises, the detectors power down: the supply current rises to 11.2 mA for
+about 25 ns and outn dips to 0.95 V, and both outputs are back within 1% of their final
+level 150 ns after `done` (same run). After that the supply current is 9.56 mA at tt.
+
 After `done`, `clk` can be stopped in either state, because the controller gates its own
 clock with `done` and only `en` low releases it again. `clk` must run whenever `en` is high
 and `done` is low.
 
 When `en` falls, the bias mirror and the trim DAC are switched off, and the controller
-clears every flop without waiting for `clk`, so `done` falls and the code pins return to
-10000. With its bias off, the amplifier has no gain while `en` is low. When `en` rises again,
-a full calibration runs. This was simulated at tt with `en` low for 100 ns in the middle
-of the trim search (`make reenable`, started from commit e24ad9c with uncommitted
-changes). The second calibration found the same code as an uninterrupted one and ended
-2.326 us after the second rise of `en`.
+clears every flop of the sequence without waiting for `clk`, so `done` falls and the code
+pins return to 10000. With its bias off, the amplifier has no gain while `en` is low. When
+`en` rises again, a full calibration runs; the power-on hold does not repeat. On the
+five-bit design this was simulated at tt with `en` low for 100 ns in the middle of the
+trim search (`make reenable`, started from commit e24ad9c with uncommitted changes): the
+second calibration found the same code as an uninterrupted one. It was not rerun on this
+design.
+
+## Calibration
+
+The channel noise of the CG device appears at `outp` and, through the voltage it makes at
+the input node X and the inverting CS stage, at `outn` with the same sign. The antenna
+signal reaches the two outputs with opposite signs. The CG noise and distortion therefore
+cancel at `outp - outn` only when the gain from X to `outp` equals the gain from X to
+`outn`. The CG path gain is set by the input match and R_CG, whereas the CS path gain
+follows gm_CS x R_CS, and the two drift apart with process, supply, temperature and
+mismatch. The calibration trims the CS bias current until the two outputs have equal
+amplitude at the test tone.
+
+Each output drives a source-follower peak detector, and the StrongARM comparator compares
+the two held voltages at each strobe. An offset between the detectors, or in the
+comparator, would shift the balance point, so the controller first zeroes it. With both
+detector gates clamped to their bias, it searches the 6-bit offset trim in the gate bias
+of the `outp` detector from 100000, keeping the largest code that the comparator accepts.
+Each trim unit sinks a copy of the reference current, divided by a local 135-unit diode,
+through the trim resistor, so a step follows the resistor corner alone: 0.45 mV of held
+difference at tt, 0.44 mV at ss_cold, 0.36 mV at ss_hot and 0.56 mV at ff_cold, worth
+0.17, 0.12, 0.25 and 0.13 dB of path imbalance at the tone level of each corner, and the
+range is +-11.2 mV (ss_hot) to +-17.3 mV (ff_cold) (detector block bench pkdet_tb, at
+commit 2336bad). While the gates are released, half a step is taken off the `outp` side
+from a tap in the middle of the trim resistor, so the residue of the zeroing is centred.
+The `outn` detector's trim is fixed at mid code. The controller then searches the 5-bit
+trim code from 10000, keeping each trial bit when the `outp` amplitude is the greater,
+because more CS current raises the `outn` amplitude.
+
+## Power-up
+
+A power-on reset cell (`por`) holds every flop of the controller and its clock gate in
+the reset state while the supply is low, whatever `en` does, so the part never powers up
+with `done` high or in the middle of a sequence. Its output rises when the supply passes
+1.21 to 1.40 V (lower on a slow ramp than on a fast one) and falls again about 0.1 V
+below that; it draws 2.0 to 2.4 uA (por block bench at the four corners, 1 us and 1 ms
+ramps). After it rises, the controller waits 16 more clock cycles (0.8 us at 20 MHz)
+before it takes `en`, so a supply that ramps in 1 us or faster is inside its range before
+the calibration starts. What you must do:
+
+- Keep `en` low until the supply is inside 1.62 to 1.98 V, or raise it again (low for at
+  least one clock cycle) once it is. A calibration that runs while the supply still ramps
+  balances the paths at the wrong supply. The 16-cycle hold covers a supply that rises
+  faster than about 0.5 V/us (0 to 1.8 V in 3.5 us or less, reckoned from the lowest trip
+  point, 1.21 V); on a slower ramp it can end before the supply is in range.
+- Run `clk` while the supply ramps if `en` is already high: the hold counts clock cycles.
+
+The controller was run from random flop states (Verilator, four fixed seeds) with `en`
+high from time zero, with the clock running, starting late and with `en` toggled: `done`
+never rose before a full sequence (row ctrl_random_start).
+
+### Bias start-up and settling
+
+The bias mirror has start-up followers on the CG gate bias and the CS cascode bias, which
+switch off once those nodes reach their level, so the supply current does not overshoot
+at enable. In the cal bench at tt (`signoff sim signoff/hydrant_lna.toml cal --corner tt
+--samples 0` at commit 2336bad; currents averaged over one tone period), the supply current
+rises from 25 uA to 10.0 mA within 100 ns of `en` and stays between 10.2 and 10.6 mA
+(detectors on) until the trim search, and outn stays at or above 1.01 V; the first zero
+strobe is taken 376 ns after `en`. On the bias block bench (`make blocks`, startup.sp at
+code 16) the supply current is within 1% of its final value 200 to 233 ns after `en` at
+the four corners.
+
+When `done` rises, the detectors power down: the supply current rises to 11.2 mA for
+about 25 ns and outn dips to 0.95 V, and both outputs are back within 1% of their final
+level 150 ns after `done` (same run). After that the supply current is 9.56 mA at tt.
+
+After `done`, `clk` can be stopped in either state, because the controller gates its own
+clock with `done` and only `en` low releases it again. `clk` must run whenever `en` is high
+and `done` is low.
+
+When `en` falls, the bias mirror and the trim DAC are switched off, and the controller
+clears every flop of the sequence without waiting for `clk`, so `done` falls and the code
+pins return to 10000. With its bias off, the amplifier has no gain while `en` is low. When
+`en` rises again, a full calibration runs; the power-on hold does not repeat. On the
+five-bit design this was simulated at tt with `en` low for 100 ns in the middle of the
+trim search (`make reenable`, started from commit e24ad9c with uncommitted changes): the
+second calibration found the same code as an uninterrupted one. It was not rerun on this
+design.
 
 ## Calibration
 

@@ -43,6 +43,19 @@ One short note each, in the order met. Where a note gives a figure, it names the
 - **Sizing decks were 16-20% off the benches**: a hand-run deck without the `.spiceinit` that
   signoff writes (`ngbehavior=hsa`) gave another DAC current and a balance code 9 codes off.
   Fix: sizing decks run with that start-up file.
+- **The bias overshot at enable and the first zero strobe was taken on a moving bias**
+  (cal bench at tt, five-bit design at 3ba566d): the supply current peaked at 18.5 mA
+  about 150 ns after en against 10.1 mA settled, outn fell to 0.27 V (CS in triode), and
+  the held difference still moved by 0.2-0.4 mV at the first strobe. Cause: the PMOS mirror
+  gate pb carried about 4 pF of unit gates driven by 40 uA, and the CS cascode bias vcascs
+  (2.7 pF) was charged by 28.6 uA, so vcascs lagged the CS replica and the CS reference
+  rose. Fix: 8 reference units into a 28-unit diode (80 uA, the same current density), a
+  CS cascode bias of 30 units with its resistor a third as long, and two start-up followers
+  on vbcg and vcascs that switch off at their settled level. On the bias block bench
+  (startup.sp, code 16) the peak at tt fell from 19.1 to 11.9 mA against 11.4 mA settled,
+  and the current is within 1% 200-233 ns after en at the four corners, against 212-345 ns
+  before; the operating point did not change in its first six digits, and the bias draws
+  95 uA more at tt.
 
 ## Benches
 
@@ -68,6 +81,17 @@ One short note each, in the order met. Where a note gives a figure, it names the
 - **`let x = a > b` in the control language redirects output to a file.** Fix: `gt`.
 - **The noise budget left out the corner's temperature**: at 85 C every circuit source is
   1.23 times noisier. Fix: the budget scales by T/T0.
+- **Block benches run in plain ngspice doubled every poly resistor's capacitance.** The
+  kit's xschem symbol writes `m=1` on each res_high_po instance, which overrides the kit
+  model's own m=0.5 unless ngspice runs with `ngbehavior=hsa`, as signoff does. Fix:
+  `make blocks` runs ngspice with `-D ngbehavior=hsa`.
+- **A changed pin order in a symbol left the old netlist in place**: the netlist rule
+  depended on the schematic alone, so the detector's netlist kept the old pin list while
+  its instances used the new one. Fix: the rule depends on the symbol too.
+- **A Schmitt output stage gave the power-on reset a hysteresis that followed the slope of
+  its input**: 0.08-0.11 V over the corners, and it slowed the release on a 1 us ramp.
+  Fix: the hysteresis comes from the divider (a switch shorts two of its 28 like units
+  once released), about 0.1 V at every corner (por bench: 0.097-0.103 V).
 
 ## Controller and flow
 
@@ -88,6 +112,22 @@ One short note each, in the order met. Where a note gives a figure, it names the
 - **Hold on `cmp` was -0.78 ns after the clock tree** in the flow's own report: input
   budgets counted from an ideal clock. Fix: the SDC is read again once the tree is built,
   then repaired.
+- **A power-on hold that counted up started a hold in every simulation.** Verilator and
+  Icarus start the counter at 0, which was "hold just begun", so every bench waited 16
+  cycles more and a part whose flops power up at 0 looked the same as one just reset. Fix:
+  the hold loads 16 on por_n low and counts down, so all zeros is the hold over.
+- **Verilator did not clear the flops while por_n was low from time zero**: an
+  asynchronous clear written as `negedge por_n` needs an edge, and a signal that starts
+  low has none, so the random flop states of `--x-initial unique` survived the reset.
+  Fix: the random-start case builds with `--x-initial-edge`, which gives the edges at
+  time zero. That option also gives the clock a rising edge at time zero, so a mutant that
+  clears the synchroniser on the clock instead of asynchronously is not caught by the
+  case (design review C4-5).
+- **The controller's ports changed ahead of the circuit** (commit 59ea434: the six-bit,
+  power-on-reset controller with the five-bit detectors): d_cosim warned of mismatched
+  input and output counts, and every cal, rf and model row came back without a value,
+  so CI failed. Fix: the controller, the circuit and every bench's pin list change in one
+  commit.
 
 ## Measurement code
 
@@ -152,6 +192,25 @@ One short note each, in the order met. Where a note gives a figure, it names the
   benches were not run on the branch. Next: switches sized to each bit's current, the half
   and quarter steps taken from taps of the trim resistor, and the first zero strobe
   repeated after the bias settles (one spare cycle is left before 2.5 us).
+- **A 160-unit local diode left the six-bit offset trim short of range at ss_hot**
+  (about 3.5 sigma of the pair's offset there, by the unit current and the held slope).
+  Fix: 135 units, so the LSB is a larger share; pkdet_tb gives a range of +-14.1, +-13.8,
+  +-11.2 and +-17.3 mV at tt, ss_cold, ss_hot and ff_cold, and a step of 0.45, 0.45,
+  0.36 and 0.56 mV (0.17, 0.12, 0.25 and 0.13 dB).
+- **Larger trim units lag**: with units longer or wider than W=1 L=4 (200 unit gates with
+  the diode) the mirror gate no longer charges from det_en before the second zero strobe
+  at ss -20 C. Kept W=1 L=4; the mismatch of one unit (about 4.4% sigma) makes the step
+  from code 31 to 32 0.88 LSB at tt with a sigma of 0.295 LSB (pkdet_tb, eight tt_mm
+  seeds), 0.32 dB at 3 sigma at tt and about 0.46 dB at ss_hot, scaled.
+- **The detectors' mirror switches, at the sources, kick iref by about 160 mV when
+  det_en rises**, and the reference takes 130-160 ns to recover (bias block bench). Not
+  fixed: it settles inside the start phase, before the first zero strobe.
+- **With every trim unit an instance of its own, the whole circuit ran twice as slow**
+  (about 600 devices in the two detectors; the cal bench at tt took 15 minutes against 8.5
+  after). Fix: each bit's units and switches, and the local diode, are one instance each
+  with the kit's `mult`, which multiplies the device and scales its mismatch as the sum of
+  that many units; the drawn cell keeps one device a unit. The cal bench at tt gave the
+  same figures to the last printed digit (signoff sim at 2336bad against 66af931).
 
 ## RF path with its wiring
 
@@ -223,6 +282,13 @@ One short note each, in the order met. Where a note gives a figure, it names the
   mismatch spread the code. Fix: the CS cascode change, replicas of 6 (CS) and 8 (CG)
   units, and the DAC re-centred; the code found is now 13-25 over the corners and
   crossings (the amplifier's own balance code).
+- **At ss_hot the calibration leaves about 0.2 dB that the .ac balance does not**: the cal
+  bench ends at code 22 with 0.227 dB, outp below outn, where the .ac balance code of the
+  same core netlist is 18 (signoff sim --samples 0 on the six-bit design; rfcheck). The
+  detectors' loading moves the path ratio by 0.012 dB only (an .ac run with and without
+  them). Not found; the suspect is the detectors reading the peak of a waveform whose
+  harmonics differ between the paths at the hot corner, where outn swings closest to its
+  headroom.
 
 ## Verilog-A model
 
@@ -259,3 +325,10 @@ One short note each, in the order met. Where a note gives a figure, it names the
   model followed it within 0.27 dB at ss_hot and 0.08 dB at tt (model bench on a patched
   copy at 545e49b). Fix: the planted slip is now a misplaced decimal point, 1.62 um for
   16.2 um, which the model misses by 0.35-0.73 dB at three of four corners (same copy run).
+- **The model's IIP3 was 4.7 dB off the two-tone transistor run at tt** (9.50 against 4.83
+  dBm at code 14). Cause: the cubic terms came from single-tone runs read 10 ns after the
+  tone started, at the default reltol, while the bias still moved; at ss_hot a 0.1% error
+  in that gain change moves IIP3 by about 0.8 dB. Fix: the cubic runs settle 125 ns, with
+  a 20 ps step, reltol 1e-4 and the KLU solver, and fit over 48 periods, as the two-tone
+  bench; the model then sits 0.20 dB from the transistors at tt (5.03 against 4.83 dBm,
+  code 14) and 0.82 dB at ss_hot (4.71 against 3.89 dBm, code 18).
