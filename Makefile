@@ -15,7 +15,7 @@ COMMIT := git describe --always --dirty=' with uncommitted changes'
 
 MODEL := $(BUILD)/model/hydrant_lna.osdi
 
-.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal model-sweep curves blocks
+.PHONY: all netlists layout model python sim test pytest signoff pending clean phases mismatch reenable crossings model-cal model-sweep curves blocks pkdet-corners
 all: netlists cosim layout model
 
 include rtl/Makefile.inc
@@ -53,6 +53,21 @@ blocks: netlists $(BLOCKS)/corners.lib
 	  ngspice -D ngbehavior=hsa -b benches/blocks/$$bench.sp > $(BLOCKS)/$$bench.log 2>&1 || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(BLOCKS)/$$bench.log || { tail -20 $(BLOCKS)/$$bench.log; exit 1; }; \
 	done
+
+# The detector pair's block bench at the four sign-off corners, each with its corner's
+# section, supply, temperature and tone (as the bench's header gives them), side by side
+PKDET_CORNERS := tt:1.8:27:98m ss_cold:1.62:-20:110m ss_hot:1.62:85:81m ff_cold:1.98:-20:116m
+pkdet-corners: netlists $(BLOCKS)/corners.lib
+	@set -e; for c in $(PKDET_CORNERS); do \
+	  set -- $$(echo $$c | tr : ' '); name=$$1; vd=$$2; temp=$$3; amp=$$4; \
+	  sed -e "s/^\.param vd=.*/.param vd=$$vd/" -e "s/^\.param amp=.*/.param amp=$$amp/" \
+	      -e "s/^\.temp .*/.temp $$temp/" -e "s|^\.lib build/blocks/corners.lib tt$$|.lib build/blocks/corners.lib $$name|" \
+	      benches/blocks/pkdet_tb.sp > $(BLOCKS)/pkdet_tb_$$name.sp; \
+	  ngspice -D ngbehavior=hsa -b $(BLOCKS)/pkdet_tb_$$name.sp > $(BLOCKS)/pkdet_tb_$$name.log 2>&1 & \
+	done; wait
+	@for c in $(PKDET_CORNERS); do name=$${c%%:*}; echo "== pkdet_tb $$name"; \
+	  grep -q '^k_clamped = ' $(BLOCKS)/pkdet_tb_$$name.log || { tail -20 $(BLOCKS)/pkdet_tb_$$name.log; exit 1; }; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(BLOCKS)/pkdet_tb_$$name.log; done
 
 # Install the measurement package that the benches' post scripts run
 python:
