@@ -8,9 +8,11 @@ first circuit was reviewed by runs at further corners, tone phases and mismatch 
 (C1-C9), the changes that followed were reviewed before they were built (P1-P5), and
 the six-bit offset-trim attempt was reviewed before it was measured (O1-O6; its block
 bench found O7). The drawn core was then reviewed with its wiring resistance (R3-1 to
-R3-6; R3-3 to R3-5 belong to the calibration's next revision and are not in this table
-yet), and the changes for the RF path were read twice before they were committed (W1-W2
-on the first plan, W3-W7 on the revised one).
+R3-6, with R3-7 from a run at a further hot corner), and the changes for the RF path were
+read twice before they were committed (W1-W2 on the first plan, W3-W7 on the revised one).
+The calibration's revision for every part (six-bit offset trim, power-on reset, bias
+start-up, the model's cubic terms) was read as a plan by a reviewer who had no part in it
+(C4-1 to C4-6); its runs found C4-7.
 Severity is serious where a binding row could fail or the calibration could end wrong,
 moderate where a margin or a target was lost, and minor otherwise.
 
@@ -51,6 +53,21 @@ Design bench
    ``hydrant.rfcheck`` run through a working copy of the sign-off configuration on the
    C-only core (``--no-wires``), and through ``signoff sim signoff/lna_core_rc.toml
    rfcheck`` on the RC extraction, at the four corners, while the changes were made.
+Cal runs
+   ``signoff sim signoff/hydrant_lna.toml cal --corner tt,ss_cold,ss_hot,ff_cold
+   --samples 0`` (each corner at tone phases 0 and 135 degrees) on the six-bit design: at
+   66af931 (the detector before its filter change) and at 503160c.
+Block runs 2
+   ``make pkdet-corners`` (the detector pair's bench at the four corners) at 503160c, with
+   the same decks by hand on 2336bad and on filter variants; the bias start-up bench
+   (``startup.sp``) and the power-on reset bench (``signoff sim ... por``) at the four
+   corners while they were built; the controller bench (``benches/ctrl/run.sh``) with the
+   random-start case and its mutants.
+Long runs 2
+   ``make mismatch`` (24 samples at tt, 8 at ss_cold, 16 at ss_hot), ``make phases`` (tt
+   and ss_hot) and ``make model-cal`` at fecd492, recorded in doc/runs/; and ``make
+   mismatch`` at tt and ss_hot on 2336bad (before the filter change), whose figures are
+   quoted here.
 
 .. list-table::
    :header-rows: 1
@@ -230,9 +247,10 @@ Design bench
      - Start-up: the supply current overshot to 10.5 mA and outn dipped to 0.6 V about 200 ns
        after en; the bias settled when zeroing began.
      - minor
-     - None yet: the start phase keeps its 4 cycles, because a 47-cycle sequence leaves no
-       room for more within 2.4 us.
-     - signoff/pending, zero_settling.
+     - Fixed in this release: start-up followers on vbcg and vcascs, and pb driven by 80 uA
+       into a 28-unit diode (doc/failures.md, Amplifier and bias).
+     - Cal runs at 503160c, tt: the supply current (one tone period's mean) at most 10.6 mA
+       from en to the trim search, outn at or above 1.01 V; startup.sp at the four corners.
    * - C8
      - A re-enable voided the cal post script (13 strobes, not 9): right for the row, but a
        re-enable run needs the last calibration measured.
@@ -296,8 +314,8 @@ Design bench
    * - O1
      - The first zero strobe, taken while the bias still settles after en, errs by more than one LSB of a six-bit trim (about -0.45 mV at tt), so a part near the MSB decision ends 0.6 mV off.
      - moderate
-     - Not fixed: a repeated or later first zero strobe is the next step; one spare cycle is left before 2.5 us.
-     - Branch ostrim: two of eight tone phases worse than untrimmed by 0.079 dB (signoff/pending, cal_accuracy).
+     - Fixed at its cause in the six-bit trim of this release: the bias start-up (start-up followers, a stronger pb) settles before the first zero strobe.
+     - C4-3: startup.sp at the four corners; Cal runs.
    * - O2
      - A finer offset step alone cannot bring the tone-phase spread to one code: with the offset code fixed the trim code still moved by two.
      - moderate
@@ -306,13 +324,13 @@ Design bench
    * - O3
      - Half and quarter trim units made by doubling the length do not scale over corners (0.54 and 0.28 of a unit at tt, 0.65 and 0.37 at ss -20 C), so the centring step turns one-sided at ss_cold.
      - moderate
-     - Not adopted: taps of the trim resistor for the half and quarter steps.
-     - Operating-point run of the trim units at tt and ss -20 C; the six-bit trim is not in this release.
+     - The six-bit trim of this release takes its half step as one unit from a tap in the middle of the trim resistor; no quarter step.
+     - Block runs 2: the half step is 0.476-0.485 LSB at the four corners.
    * - O4
      - One unit's mismatch (W=0.42 L=2) makes the 31-to-32 step of a six-bit trim 0.6 to 1.4 LSB in sigma, at the code where the nominal zeroing lands.
      - moderate (estimate)
-     - Not adopted; larger units or a redundant decision if the six-bit trim returns.
-     - Estimate from the kit's mismatch parameters; no mismatch run on the branch.
+     - Units of W=1 L=4 in this release (C4-2).
+     - As C4-2.
    * - O5
      - Six zeroing bits leave one cycle of the 2.5 us budget (about 2.451 us with en just after a clock edge).
      - moderate
@@ -321,13 +339,13 @@ Design bench
    * - O6
      - The six-bit lna_analog takes a pin more, and the twotone and model benches written meanwhile instantiate the five-bit one.
      - moderate
-     - Not merged; a later merge must update every instance.
-     - Read of the branch against main.
+     - In this release every instance and bench takes the six os pins.
+     - Every whole-circuit bench of R7: with a pin count that differs, d_cosim warns and the rows come back without a value (doc/failures.md, Controller and flow).
    * - O7
      - The large offset-trim bits weigh less than their unit counts (the 16-unit bit gives 15.4 units at tt), so the 31-to-32 step is 0.10 mV at tt and 0.02 mV at ss 85 C.
      - serious for the attempt
-     - Not adopted: switches sized to each bit's current.
-     - Branch ostrim pkdet_tb (doc/failures.md).
+     - One W=0.42 switch per unit in its drain, so every unit sees the same drop.
+     - Block runs 2: bit 5 weighs 31.93-32.01 LSB and bit 0 1.005-1.007 LSB at the four corners; the 31-to-32 step is 0.27-0.49 mV.
    * - R3-1
      - The core's wiring resistance costs 0.7-0.8 dB of NF and 1.6-1.9 dB of gain on the RC
        extraction (ss_hot: NF 5.71 dB, gain 11.81 dB); the CS sources see 3.3 ohm of vss.
@@ -348,6 +366,43 @@ Design bench
        a netlist has none (C-only). Gates are contacted at both ends.
      - tests/test_rfcheck.py (kept, added, a netlist without the gate poly fails); R6: every
        finger at or above its estimate at every corner.
+   * - R3-3
+     - Mismatch never ran at the hot corner, where one offset-trim step is worth about 0.37 dB
+       and the held slope is half that at tt; the tt worst scaled there is about 0.9 dB, and
+       about one part in twenty would end at code 31.
+     - serious
+     - make mismatch runs 16 samples at ss_hot and records per corner the code and
+       offset-trim margins, the worst and signed mean imbalance and the samples worse than
+       untrimmed by more than a code step. The offset-trim step at ss_hot is now 0.25 dB
+       (C4-1), and the ripple at the comparator is a third (C4-7).
+     - Long runs 2 at ss_hot: @MM_SSHOT@
+   * - R3-4
+     - The controller cleared its flops only on en low; a part powered up with en high could
+       start with done high and a random code, or end a search whose offset was never
+       zeroed.
+     - serious
+     - A power-on reset cell (por, on transistors) clears every flop and the clock gate
+       while vdd is below 1.21-1.40 V, and the controller waits 16 cycles after it before it
+       takes en; the datasheet's start-up section says what the user must do.
+     - Rows por_trip_fast, por_trip_slow, por_low_fast, por_low_slow, por_hysteresis and
+       por_iq at the four corners (1 us and 1 ms ramps); row ctrl_random_start (Verilator,
+       random flop states, four seeds, clock running, late and with en toggled): 0 failures.
+   * - R3-5
+     - The model's cubic terms were read 10 ns after the tone started at the default reltol,
+       while the two-tone bench waits 125 ns at reltol 1e-4; at ss_hot a 0.1% error in that
+       gain change moves IIP3 by about 0.8 dB.
+     - moderate
+     - The single-tone runs of the model bench settle 125 ns with the two-tone bench's
+       step, tolerance and solver, and fit 48 periods; the two-tone bench runs at ss_hot too.
+     - Rows iip3_twotone (tt) and iip3_twotone_hot (ss_hot), at most 2 dB: @TWOTONE@
+   * - R3-7
+     - At a further hot corner (slow NMOS, fast PMOS, 1.62 V, 85 C) the tone phase moved the
+       code from 23 to 20 and the imbalance from 0.17 to 0.36 dB.
+     - moderate
+     - Cause found in the runs of this revision (C4-7): the comparator strobes at one phase
+       of a 400 MHz differential ripple at the holds, worth up to 0.19 dB at ss_hot. The
+       ripple filter's first capacitor is four times larger.
+     - make phases at tt and ss_hot (Long runs 2): @PHASES@
    * - R3-6
      - The noise split printed zero for the renamed load resistors of the extracted core.
      - moderate
@@ -406,3 +461,72 @@ Design bench
        by a sweep for NF at 2.45 GHz (flat from 6 to 12 um).
      - Design bench sweep (doc/failures.md); make crossings (doc/runs/crossings.md) records
        gain and NF at the crossings on the RC core.
+   * - C4-1
+     - With a 160-unit local diode the six-bit offset trim's range at ss_hot is about 3.5
+       sigma of the pair's offset there, short of 4 sigma.
+     - serious
+     - A 135-unit diode: a larger LSB, the step still within 0.3 dB at ss_hot.
+     - Block runs 2 (make pkdet-corners at 503160c): range -11.3 to +11.6 mV at ss_hot
+       (-14.2 to +14.6 tt, -13.9 to +14.3 ss_cold, -17.4 to +18.0 ff_cold); step 0.175,
+       0.124, 0.251, 0.134 dB at tt, ss_cold, ss_hot, ff_cold. Row os_margin; the
+       offset-trim margin over make mismatch: @OSMARGIN@
+   * - C4-2
+     - The mismatch of one trim unit makes the mid-code step (31 to 32), where the nominal
+       zeroing lands, uneven: about 0.4 dB at 3 sigma at ss_hot.
+     - moderate
+     - Units of W=1 L=4 (4.4% current sigma); larger units lag at the second zero strobe at
+       ss -20 C, so the size stops there.
+     - pkdet_tb on eight tt_mm seeds (2336bad's netlist by hand): the 31-to-32 step is 0.88
+       LSB with a sigma of 0.295 LSB, 0.32 dB at 3 sigma at tt and about 0.46 dB at ss_hot,
+       scaled. Not met; part of cal_accuracy in signoff/pending.
+   * - C4-3
+     - A bias start-up criterion taken at the bench's en phase only: with en just after a
+       clock edge the first zero strobe comes 300 ns after en, not 376 ns.
+     - moderate
+     - The start-up is judged against 300 ns: the supply current within 1% of its final
+       value and the held difference within 0.1 mV by then.
+     - startup.sp at the four corners (Block runs 2): the current within 1% 200-233 ns after
+       en; the held difference 300 ns after en within 0.021-0.104 mV of its final value
+       (ff_cold 0.104 mV, just over).
+   * - C4-4
+     - A supply that ramps slowly releases the power-on reset at 1.2-1.4 V, so a calibration
+       with en high from power-up runs at the wrong supply.
+     - moderate
+     - The controller waits 16 cycles (0.8 us) after por_n rises, which covers a ramp faster
+       than about 0.5 V/us; the datasheet asks you to raise en, or raise it again, once the
+       supply is in range.
+     - tb_cal_ctrl_start in Verilator (row ctrl_random_start) and tb_cal_ctrl (the hold's
+       length); the datasheet's start-up section. The whole circuit was not run on a
+       ramping supply.
+   * - C4-5
+     - The random-start case could pass a controller that clears its synchroniser on the
+       clock: the case's clock runs from time zero.
+     - moderate
+     - Variants with the clock starting late and with en toggled during the reset.
+       Verilator's --x-initial-edge still gives the clock an edge at time zero, so a
+       synchroniser cleared synchronously is not caught; a controller whose output register
+       clears synchronously is.
+     - The two mutants run by hand on copies of the controller: the output-register one
+       fails the case, the synchroniser one passes it (listed in signoff/pending).
+   * - C4-6
+     - The project's rows model_cal (zero cases more than one code off) and cal_accuracy
+       (never worse than untrimmed by more than one code step) are tighter than the
+       architecture's budget: an offset-trim step of 0.3 dB is worth 4 to 6 code steps.
+     - moderate
+     - The rows stay as defined; where missed they stay in signoff/pending with their best
+       figures and attempts.
+     - make model-cal and make mismatch (Long runs 2): @C46@
+   * - C4-7
+     - The comparator strobes at one phase of the tone: the two detectors charge at opposite
+       tone peaks, so their difference carries a 400 MHz ripple (0.55 mV p-p at ss_hot,
+       0.45 at tt), and a strobe at a fixed phase errs by up to half of it, 0.19 dB at
+       ss_hot. It biased the search (outp ended below outn in 28 of 40 samples at tt and
+       ss_hot) and moves the code with the tone phase.
+     - serious
+     - The ripple filter's first capacitor from 200 to 800 fF: 0.14 mV p-p at tt, 0.18 mV
+       at ss_hot, the held level still within 1.2% (tt) and 2.4% (ss_cold) of its final
+       value at the strobe. Longer filter resistors cut the ripple as much but slowed the
+       hold's recovery after each strobe's kickback (the zeroing bits lost 0.1-0.2 LSB).
+     - Block runs 2 (ripple, settling, bit weights at four corners); Cal runs at 503160c:
+       codes 14, 7, 20, 13 with 0.063, 0.042, 0.138, 0.017 dB (was 12, 7, 22, 13 with
+       0.075, 0.041, 0.227, 0.016 dB); Long runs 2: @C47@

@@ -94,7 +94,7 @@ def record(command, commit, out, imbalances, offsets):
         "|---|---|",
         f"| imbalance_db | {grid_text(imbalances, 1.0, 'dB')} |",
         f"| det_offset | {grid_text(offsets, 1e3, 'mV')}; the offset trim covers offsets above "
-        f"{-16*lsb*1e3:+.2f} mV up to {16*lsb*1e3:+.2f} mV |",
+        f"{-model_cal.OS_MID*lsb*1e3:+.2f} mV up to {model_cal.OS_MID*lsb*1e3:+.2f} mV |",
         "",
         "| Model parameter | Value |",
         "|---|---|",

@@ -112,16 +112,17 @@ never rose before a full sequence (row ctrl_random_start).
 The bias mirror has start-up followers on the CG gate bias and the CS cascode bias, which
 switch off once those nodes reach their level, so the supply current does not overshoot
 at enable. In the cal bench at tt (`signoff sim signoff/hydrant_lna.toml cal --corner tt
---samples 0` at commit 2336bad; currents averaged over one tone period), the supply current
-rises from 25 uA to 10.0 mA within 100 ns of `en` and stays between 10.2 and 10.6 mA
+--samples 0` at commit 503160c; currents averaged over one tone period), the supply current
+rises from 25 uA past 9 mA within 90 ns of `en` and stays between 10.0 and 10.6 mA
 (detectors on) until the trim search, and outn stays at or above 1.01 V; the first zero
 strobe is taken 376 ns after `en`. On the bias block bench (`make blocks`, startup.sp at
 code 16) the supply current is within 1% of its final value 200 to 233 ns after `en` at
 the four corners.
 
-When `done` rises, the detectors power down: the supply current rises to 11.2 mA for
-about 25 ns and outn dips to 0.95 V, and both outputs are back within 1% of their final
-level 150 ns after `done` (same run). After that the supply current is 9.56 mA at tt.
+When `done` rises, the detectors power down: the supply current rises to 13.4 mA for
+about 25 ns, outn dips to 0.77 V and then overshoots by 40 mV, and both outputs and the
+supply current are within 1% of their final level 135 ns after `done` (same run, code
+14). After that the supply current is 9.70 mA at tt.
 
 After `done`, `clk` can be stopped in either state, because the controller gates its own
 clock with `done` and only `en` low releases it again. `clk` must run whenever `en` is high
