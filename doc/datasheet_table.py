@@ -49,6 +49,14 @@ LABELS = {
     "flow_hold_slow": "Controller hold slack, slow corner",
     "flow_setup_fast": "Controller setup slack, fast corner",
     "flow_hold_fast": "Controller hold slack, fast corner",
+    "ctrl_random_start": "Controller from random flop states, failed checks",
+    "iip3_twotone_hot": "IIP3 of a two-tone transistor run against the model, ss_hot",
+    "por_trip_fast": "Power-on reset release, 1 us supply ramp",
+    "por_trip_slow": "Power-on reset release, 1 ms supply ramp",
+    "por_low_fast": "Power-on reset held below the release, 1 us ramp (por_n/vdd)",
+    "por_low_slow": "Power-on reset held below the release, 1 ms ramp (por_n/vdd)",
+    "por_hysteresis": "Power-on reset hysteresis",
+    "por_iq": "Power-on reset supply current",
 }
 
 # Where each bench's figures come from, as the datasheet names the sources
@@ -61,6 +69,7 @@ SOURCES = {
     "twotone": "transistors and model",
     "ctrl": "controller RTL",
     "flow": "controller layout",
+    "por": "power-on reset cell",
 }
 
 # Printed figures that no row judges, read from the corner run folders

@@ -53,12 +53,16 @@ Design bench
    ``hydrant.rfcheck`` run through a working copy of the sign-off configuration on the
    C-only core (``--no-wires``), and through ``signoff sim signoff/lna_core_rc.toml
    rfcheck`` on the RC extraction, at the four corners, while the changes were made.
+R7
+   ``.ci/run`` on a clean clone of commit fed9f8a (3462 s, with the long runs beside it):
+   ``signoff run`` on the three configurations; hydrant_lna SIGNOFF OPEN (model_cal),
+   lna_core SIGNOFF PASS, lna_core_rc SIGNOFF OPEN (its four RC rows).
 Cal runs
    ``signoff sim signoff/hydrant_lna.toml cal --corner tt,ss_cold,ss_hot,ff_cold
    --samples 0`` (each corner at tone phases 0 and 135 degrees) on the six-bit design: at
    66af931 (the detector before its filter change) and at 503160c.
 Block runs 2
-   ``make pkdet-corners`` (the detector pair's bench at the four corners) at 503160c, with
+   ``make pkdet-corners`` (the detector pair's bench at the four corners) at 49027d1, with
    the same decks by hand on 2336bad and on filter variants; the bias start-up bench
    (``startup.sp``) and the power-on reset bench (``signoff sim ... por``) at the four
    corners while they were built; the controller bench (``benches/ctrl/run.sh``) with the
@@ -165,7 +169,8 @@ Long runs 2
      - R4: row imbalance_phase, 0.063 dB with the tone at 135 degrees (code 19, os 15,
        against code 16, os 16 at 0 degrees). One offset-trim step is worth about four trim
        steps at tt, so a flipped last os decision moves the code by several steps. make
-       phases (doc/runs/phases.md): eight phases at tt.
+       phases in Long runs 2 (doc/runs/phases.md): code 14 at all eight phases at tt, 18-20
+       at ss_hot.
    * - R2-2
      - An offset trim of +-8 mV cannot cover a 3-sigma follower offset of 18 mV: 0.9 dB left.
        In the first circuit the trim spanned -4.5 to +3.4 mV at ss, -20 C, and one sample
@@ -215,7 +220,8 @@ Long runs 2
      - Balance codes at 1b7a782 (rf bench and .ac): 13 (ss_cold) to 25 (ss_hot) over the
        corners and crossings. R4: codes 12-22 over the corners, 15-25 over eight samples.
        make crossings (doc/runs/crossings.md): codes 14-23 at the four crossings, least
-       margin 8. make mismatch (doc/runs/mismatch.md).
+       margin 8. make mismatch in Long runs 2 (doc/runs/mismatch.md): least margin 3 at tt,
+       0 at ss_cold and ss_hot (signoff/pending, mismatch_code_margin).
    * - C4
      - A systematic calibration error: over 24 mismatch samples at tt outp ended below outn
        in 23, by 0.22 dB on average.
@@ -225,8 +231,8 @@ Long runs 2
        calibration); the zeroing search's one-sided residue (half a trim step on the outp
        detector during the search). The detectors' load differs by 0.01 dB between the search
        and after done, so C_eq was not changed.
-     - R4, eight samples at tt: signed mean +0.01 dB. make mismatch (doc/runs/mismatch.md, 24
-       samples at tt and 8 at ss_cold): signed mean +0.047 dB at tt and +0.005 dB at ss_cold,
+     - R4, eight samples at tt: signed mean +0.01 dB. make mismatch at e24ad9c (24
+       samples at tt and 8 at ss_cold; its record since replaced by Long runs 2): signed mean +0.047 dB at tt and +0.005 dB at ss_cold,
        worst 0.373 dB. The calibrated part is worse than the untrimmed one by more than one
        0.07 dB step in 7 of 32 samples, most by 0.304 dB: not met (signoff/pending,
        cal_accuracy).
@@ -235,8 +241,8 @@ Long runs 2
      - serious
      - As R2-1. The remaining dependence comes through the offset zeroing: its last decision
        changes with the tone phase, and one offset-trim step is worth about 3.5 trim steps.
-     - make phases (doc/runs/phases.md): codes 15-19 (spread 4, not met; signoff/pending,
-       tone_phase).
+     - make phases at e5feb34: codes 15-19 (spread 4). Long runs 2 (doc/runs/phases.md): 14 at
+       every phase at tt, 18-20 at ss_hot (not met there; signoff/pending, tone_phase).
    * - C6
      - The offset trim ran out (R2-2 held): -4.5 to +3.4 mV at ss, -20 C, against a combined
        sigma near 3.1 mV.
@@ -300,9 +306,9 @@ Long runs 2
        spread.
      - minor
      - make phases runs eight phases, 0 to 315 degrees.
-     - make phases (doc/runs/phases.md, started at e5feb34): codes 15-19 over eight phases,
-       spread 4 against one step allowed (not met, signoff/pending, tone_phase); imbalance
-       0.004-0.213 dB.
+     - make phases at e5feb34: codes 15-19 over eight phases, spread 4 against one step
+       allowed; imbalance 0.004-0.213 dB. Long runs 2 (doc/runs/phases.md): spread 0 at tt,
+       2 at ss_hot (signoff/pending, tone_phase).
    * - P5
      - The headroom was checked at ss_cold only; the least margin is at ss_hot (64 mV at code
        31).
@@ -375,7 +381,10 @@ Long runs 2
        offset-trim margins, the worst and signed mean imbalance and the samples worse than
        untrimmed by more than a code step. The offset-trim step at ss_hot is now 0.25 dB
        (C4-1), and the ripple at the comparator is a third (C4-7).
-     - Long runs 2 at ss_hot: @MM_SSHOT@
+     - Long runs 2 at ss_hot: worst 0.474 dB (within 1.0 dB), signed mean -0.105 dB, least
+       code margin 0 (2 of 16 samples at code 31), least offset-trim margin 22; worse than
+       untrimmed by more than a step in 9. Not met for the code margin (signoff/pending,
+       mismatch_code_margin).
    * - R3-4
      - The controller cleared its flops only on en low; a part powered up with en high could
        start with done high and a random code, or end a search whose offset was never
@@ -394,7 +403,8 @@ Long runs 2
      - moderate
      - The single-tone runs of the model bench settle 125 ns with the two-tone bench's
        step, tolerance and solver, and fit 48 periods; the two-tone bench runs at ss_hot too.
-     - Rows iip3_twotone (tt) and iip3_twotone_hot (ss_hot), at most 2 dB: @TWOTONE@
+     - Rows iip3_twotone (tt) and iip3_twotone_hot (ss_hot), at most 2 dB, in R7: 0.22 dB at
+       tt (4.67 dB before the change, R6) and 0.86 dB at ss_hot.
    * - R3-7
      - At a further hot corner (slow NMOS, fast PMOS, 1.62 V, 85 C) the tone phase moved the
        code from 23 to 20 and the imbalance from 0.17 to 0.36 dB.
@@ -402,7 +412,8 @@ Long runs 2
      - Cause found in the runs of this revision (C4-7): the comparator strobes at one phase
        of a 400 MHz differential ripple at the holds, worth up to 0.19 dB at ss_hot. The
        ripple filter's first capacitor is four times larger.
-     - make phases at tt and ss_hot (Long runs 2): @PHASES@
+     - make phases at tt and ss_hot (Long runs 2): tt code 14 at all eight phases; ss_hot
+       codes 18-20 (spread 2, not met: signoff/pending, tone_phase), imbalance 0.042-0.138 dB.
    * - R3-6
      - The noise split printed zero for the renamed load resistors of the extracted core.
      - moderate
@@ -424,7 +435,7 @@ Long runs 2
      - Cc 7.2 pF with R_B halved: about 22 ns (25 ns at the high-resistor corner).
      - Cal bench at the four corners: imbalance at most 0.14 dB, done 2.326 us.
    * - W3
-     - At ss_cold the top codes ran the CS cascode out of headroom and |outp|/|outn| turned
+     - At ss_cold the top codes ran the CS cascode out of headroom and ``|outp|/|outn|`` turned
        back up to +0.94 dB at code 31: a search erring by 0.3 dB could run away to 31.
      - serious
      - A 7-unit replica and an 88-unit DAC floor (0.73x to 1.25x): the top current stays at
@@ -466,10 +477,11 @@ Long runs 2
        sigma of the pair's offset there, short of 4 sigma.
      - serious
      - A 135-unit diode: a larger LSB, the step still within 0.3 dB at ss_hot.
-     - Block runs 2 (make pkdet-corners at 503160c): range -11.3 to +11.6 mV at ss_hot
+     - Block runs 2 (make pkdet-corners at 49027d1): range -11.3 to +11.6 mV at ss_hot
        (-14.2 to +14.6 tt, -13.9 to +14.3 ss_cold, -17.4 to +18.0 ff_cold); step 0.175,
        0.124, 0.251, 0.134 dB at tt, ss_cold, ss_hot, ff_cold. Row os_margin; the
-       offset-trim margin over make mismatch: @OSMARGIN@
+       offset-trim margin over make mismatch (Long runs 2): least 23 at tt, 15 at ss_cold, 22
+       at ss_hot.
    * - C4-2
      - The mismatch of one trim unit makes the mid-code step (31 to 32), where the nominal
        zeroing lands, uneven: about 0.4 dB at 3 sigma at ss_hot.
@@ -515,7 +527,9 @@ Long runs 2
      - moderate
      - The rows stay as defined; where missed they stay in signoff/pending with their best
        figures and attempts.
-     - make model-cal and make mismatch (Long runs 2): @C46@
+     - make model-cal and make mismatch (Long runs 2): 33 of 1025 model cases two codes off;
+       worse than untrimmed by more than a step in 6 of 24 (tt), 2 of 8 (ss_cold) and 9 of 16
+       (ss_hot) samples (signoff/pending, model_cal and cal_accuracy).
    * - C4-7
      - The comparator strobes at one phase of the tone: the two detectors charge at opposite
        tone peaks, so their difference carries a 400 MHz ripple (0.55 mV p-p at ss_hot,
@@ -529,4 +543,7 @@ Long runs 2
        hold's recovery after each strobe's kickback (the zeroing bits lost 0.1-0.2 LSB).
      - Block runs 2 (ripple, settling, bit weights at four corners); Cal runs at 503160c:
        codes 14, 7, 20, 13 with 0.063, 0.042, 0.138, 0.017 dB (was 12, 7, 22, 13 with
-       0.075, 0.041, 0.227, 0.016 dB); Long runs 2: @C47@
+       0.075, 0.041, 0.227, 0.016 dB); Long runs 2 against make mismatch at 2336bad (same
+       seeds): the signed mean at ss_hot -0.105 dB (was -0.147), at tt -0.084 dB (was
+       -0.077), while the worst at tt rose from 0.313 to 0.530 dB: the larger capacitor slows
+       the zeroing trials (doc/failures.md). Half fixed; the tails are in signoff/pending.

@@ -52,6 +52,7 @@ into `doc/runs/`:
 | Target | What it runs |
 |---|---|
 | `make blocks` | the block benches of the detector pair (`benches/blocks/pkdet_tb.sp`), the comparator (`strongarm_tb.sp`) and the bias start-up after en (`startup.sp`) at typical, with the kit's paths written from `$PDK_ROOT` into `build/blocks/corners.lib`; prints their figures (about 7 minutes) |
+| `make pkdet-corners` | the detector pair's block bench at the four sign-off corners, each with its corner's tone, side by side; prints every figure (about 10 minutes on four cores) |
 | `make phases` | the cal bench at tt and ss_hot with the test tone at eight phases against the clock, 0 to 315 degrees |
 | `make mismatch` | the cal bench over 24 fixed-seed mismatch samples at tt, 8 at ss_cold and 16 at ss_hot; per corner the code and offset-trim margins, the worst and signed mean imbalance, and the samples that end worse than untrimmed by more than a code step |
 | `make reenable` | the cal bench at tt with en low for 100 ns in the middle of the trim search |
@@ -70,16 +71,19 @@ prints.
 
 ## Results
 
-These figures come from the CI run of `.ci/run` on a clean clone of commit 2008924
-(2026-12-22, 1531 s on 8 cores, with an empty HOME). `signoff run
-signoff/hydrant_lna.toml` ended SIGNOFF OPEN: 25 of its 26 spec items are met, every row
-of the specification among them, and the three planted faults are caught (cin_multiplier
-by s11, cs_cascode_bias by model_gain, trim_polarity by the controller bench). The one item
-open is the project's own row model_cal, listed in `signoff/pending`. `signoff run
+These figures come from the CI run of `.ci/run` on a clean clone of commit fed9f8a
+(2026-12-23, 3462 s on 8 cores, with an empty HOME; the long runs below ran on the
+same machine at a lower priority meanwhile, so the time is longer than CI takes alone).
+`signoff run signoff/hydrant_lna.toml` ended SIGNOFF OPEN: 33 of its 34 spec items are
+met, every row of the specification among them, and the three planted faults are caught
+(cin_multiplier by s11, cs_cascode_bias by model_gain, trim_polarity by the controller
+bench). The one item open is the
+project's own row model_cal, listed in `signoff/pending`. `signoff run
 signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and LVS, meets
-core_gain at every corner, and its planted layout fault is caught. `signoff run
-signoff/lna_core_rc.toml` ended SIGNOFF OPEN: every row on the RC extraction is met except
-the four listed in `signoff/pending` (see RF path with its wiring).
+core_gain at every corner, and its planted layout fault is caught; and `signoff run signoff/lna_core_rc.toml` ended
+SIGNOFF OPEN: every row on the RC extraction is met except the four listed in
+`signoff/pending`, with the same figures as at 2008924 (see RF path with its wiring). The
+hydrant_lna spec took 2296 s of the run.
 
 The gain, S11 and noise-figure rows and the model bench run on the extracted core (C only),
 with the rest of the amplifier on its schematics, so signoff marks them "met on the
@@ -90,82 +94,93 @@ fixed-seed mismatch samples at tt where a row has them. The table is signoff's o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, after calibration (extracted core) | at least 12 | 14.527 | dB | ss_hot | 14.527 | 17.127 | met on the schematic |
-| S11, greatest over 0.4-2.45 GHz and over trim codes (extracted core) | at most -8 | -9.1476 | dB | ss_hot | -9.5639 | -9.1476 | met on the schematic |
-| Noise figure at 2.45 GHz from .noise, after calibration (extracted core) | at most 5 | 4.6455 | dB | ss_hot | 2.8835 | 4.6455 | met on the schematic |
-| Path imbalance \|CG/CS amplitude\| at the 400 MHz tone after calibration (transistors, whole circuit) | at most 1 | 0.18046 | dB | ss_hot | 0.013616 | 0.18046 | met on the schematic |
-| Path imbalance after calibration, eight fixed-seed mismatch samples at typical (transistors, whole circuit) | at most 1 | 0.32486 | dB | tt sample 1 | 0.045538 | 0.32486 | met on the schematic |
-| Calibration done, from enable to the done flag (transistors, whole circuit with its controller) | at most 2.5 | 2.3257 | us | ss_cold | 2.3255 | 2.3257 | met on the schematic |
-| IIP3, tones at 2.40 and 2.41 GHz, after calibration (model) | at least -10 | 5.6133 | dBm | ss_hot | 5.6133 | 9.5227 | met on the schematic |
-| Supply power with calibration finished and the detectors powered down (transistors) | at most 20 | 17.292 | mW | tt | 17.292 | 17.292 | met on the schematic |
-| Model gain against the extracted transistors at 2.45 GHz, absolute difference (model and extracted core) | at most 0.5 | 0.11257 | dB | ss_cold | 0.0062146 | 0.11257 | met on the schematic |
-| Whole circuit calibrates and amplifies: differential gain at the 400 MHz tone after done (transistors) | at least 12 | 20.073 | dB | tt | 20.073 | 20.073 | met on the schematic |
-| Whole circuit calibrates and amplifies at every corner: gain at the 400 MHz tone after done (transistors) | at least 12 | 18.128 | dB | ss_hot | 18.128 | 21.739 | met on the schematic |
+| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, after calibration (extracted core) | at least 12 | 14.505 | dB | ss_hot | 14.505 | 17.128 | met on the schematic |
+| S11, greatest over 0.4-2.45 GHz and over trim codes (extracted core) | at most -8 | -9.1483 | dB | ss_hot | -9.5648 | -9.1483 | met on the schematic |
+| Noise figure at 2.45 GHz from .noise, after calibration (extracted core) | at most 5 | 4.658 | dB | ss_hot | 2.8842 | 4.658 | met on the schematic |
+| Path imbalance \|CG/CS amplitude\| at the 400 MHz tone after calibration (transistors, whole circuit) | at most 1 | 0.1376 | dB | ss_hot | 0.016917 | 0.1376 | met on the schematic |
+| Path imbalance after calibration, eight fixed-seed mismatch samples at typical (transistors, whole circuit) | at most 1 | 0.37343 | dB | tt sample 7 | 0.02237 | 0.37343 | met on the schematic |
+| Calibration done, from enable to the done flag (transistors, whole circuit with its controller) | at most 2.5 | 2.4257 | us | ss_cold | 2.4255 | 2.4257 | met on the schematic |
+| IIP3, tones at 2.40 and 2.41 GHz, after calibration (model) | at least -10 | 3.5522 | dBm | ss_cold | 3.5522 | 5.9708 | met on the schematic |
+| Supply power with calibration finished and the detectors powered down (transistors) | at most 20 | 17.469 | mW | tt | 17.469 | 17.469 | met on the schematic |
+| Model gain against the extracted transistors at 2.45 GHz, absolute difference (model and extracted core) | at most 0.5 | 0.11278 | dB | ss_cold | 0.0062532 | 0.11278 | met on the schematic |
+| Whole circuit calibrates and amplifies: differential gain at the 400 MHz tone after done (transistors) | at least 12 | 20.075 | dB | tt | 20.075 | 20.075 | met on the schematic |
+| Whole circuit calibrates and amplifies at every corner: gain at the 400 MHz tone after done (transistors) | at least 12 | 18.108 | dB | ss_hot | 18.108 | 21.741 | met on the schematic |
 | Controller self-checking bench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow: routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller setup slack at the slow corner, 5% derate | at least 0 | 4.961 | ns | tt | 4.961 | 4.961 | met |
-| Controller hold slack at the slow corner, 5% derate | at least 0 | 0.2225 | ns | tt | 0.2225 | 0.2225 | met |
-| Controller setup slack at the fast corner, 5% derate | at least 0 | 4.9657 | ns | tt | 4.9657 | 4.9657 | met |
-| Controller hold slack at the fast corner, 5% derate | at least 0 | 0.1469 | ns | tt | 0.1469 | 0.1469 | met |
-| Noise figure at 2.45 GHz, stretch (extracted core, typical) | at most 4 | 3.6747 | dB | tt | 3.6747 | 3.6747 | met on the schematic (stretch) |
-| IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 | 4.6661 | dB | tt | 4.6661 | 4.6661 | missed on the schematic (stretch) |
-| Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.27632 | dB | tt | 0.011646 | 0.74163 | measured on the schematic (stretch) |
-| Noise figure from the noise-factor budget in Python, beside the .noise result (printed) | no limit | 3.2138 | dB | tt | 2.5953 | 4.0072 | measured on the schematic (stretch) |
+| Controller setup slack at the slow corner, 5% derate | at least 0 | 4.2425 | ns | tt | 4.2425 | 4.2425 | met |
+| Controller hold slack at the slow corner, 5% derate | at least 0 | 0.2324 | ns | tt | 0.2324 | 0.2324 | met |
+| Controller setup slack at the fast corner, 5% derate | at least 0 | 4.7542 | ns | tt | 4.7542 | 4.7542 | met |
+| Controller hold slack at the fast corner, 5% derate | at least 0 | 0.1532 | ns | tt | 0.1532 | 0.1532 | met |
+| Noise figure at 2.45 GHz, stretch (extracted core, typical) | at most 4 | 3.6753 | dB | tt | 3.6753 | 3.6753 | met on the schematic (stretch) |
+| IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 | 0.2166 | dB | tt | 0.2166 | 0.2166 | met on the schematic (stretch) |
+| Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.2778 | dB | tt | 0.0076532 | 0.73943 | measured on the schematic (stretch) |
+| Noise figure from the noise-factor budget in Python, beside the .noise result (printed) | no limit | 3.2114 | dB | tt | 2.5927 | 4.0132 | measured on the schematic (stretch) |
+| Controller from random flop states, en high and por_n low from time zero (Verilator, four seeds, clock running, clock late, en toggled): failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim code found, codes left to either end of the DAC (transistors, whole circuit) | at least 3 | 7 |  | ss_cold | 7 | 14 | met on the schematic |
-| Trim code found, codes left to either end of the DAC, eight fixed-seed mismatch samples at typical | at least 3 | 7 |  | tt sample 4 | 7 | 14 | met on the schematic |
-| Offset trim code found, codes left to either end of the trim (transistors, whole circuit) | at least 1 | 15 |  | tt | 15 | 15 | met on the schematic |
-| Offset trim code found, codes left to either end, eight fixed-seed mismatch samples at typical | at least 1 | 10 |  | tt sample 8 | 10 | 14 | met on the schematic |
-| Path imbalance after calibration with the test tone at 135 degrees against the clock (transistors, whole circuit) | at most 1 | 0.059679 | dB | tt tone_phase=135 | 0.059679 | 0.059679 | met on the schematic |
-| Controller in d_cosim around the Verilog-A model: runs ending more than one code from the model's balance code, over ten path imbalances and detector offsets | at most 0 | 1 |  | tt | 1 | 1 | missed |
-| Noise figure at 0.4 GHz, for the 402 MHz implant links (printed) | at most 5 | 4.5872 | dB | ss_hot | 3.0869 | 4.5872 | met on the schematic (stretch) |
+| Trim code found, codes left to either end of the DAC, eight fixed-seed mismatch samples at typical | at least 3 | 9 |  | tt sample 8 | 9 | 15 | met on the schematic |
+| Offset trim code found, codes left to either end of the trim (transistors, whole circuit) | at least 1 | 31 |  | tt | 31 | 31 | met on the schematic |
+| Offset trim code found, codes left to either end, eight fixed-seed mismatch samples at typical | at least 1 | 23 |  | tt sample 1 | 23 | 31 | met on the schematic |
+| Path imbalance after calibration with the test tone at 135 degrees against the clock (transistors, whole circuit) | at most 1 | 0.062487 | dB | tt tone_phase=135 | 0.062487 | 0.062487 | met on the schematic |
+| Controller in d_cosim around the Verilog-A model: runs ending more than one code from the model's balance code, over ten path imbalances and detector offsets | at most 0 | 2 |  | tt | 2 | 2 | missed |
+| Power-on reset release, supply at por_n = vdd/2 rising, 1 us supply ramp (transistors) | at least 1.1, at most 1.5 | 1.4016 | V | ss_cold | 1.3026 | 1.4016 | met on the schematic |
+| Power-on reset release, supply at por_n = vdd/2 rising, 1 ms supply ramp (transistors) | at least 1.1, at most 1.5 | 1.2093 | V | ff_cold | 1.2093 | 1.3313 | met on the schematic |
+| Power-on reset held: greatest por_n/vdd from 0.6 V to 50 mV below the release, 1 us ramp (transistors) | at most 0.2 | 0.033614 |  | ff_cold | 0.00047346 | 0.033614 | met on the schematic |
+| Power-on reset held: greatest por_n/vdd from 0.6 V to 50 mV below the release, 1 ms ramp (transistors) | at most 0.2 | 5.4988e-06 |  | ss_cold | 7.1565e-07 | 5.4988e-06 | met on the schematic |
+| Power-on reset hysteresis: release on the 1 ms ramp up less the supply at which por_n falls on a 1 ms ramp down (transistors) | at least 0.03 | 0.096584 | V | ff_cold | 0.096584 | 0.10331 | met on the schematic |
+| Power-on reset supply current, released, at the corner's supply (transistors) | at most 5 | 2.3681 | uA | ss_hot | 1.9654 | 2.3681 | met on the schematic |
+| IIP3 from a two-tone transistor run at ss_hot against the model, absolute difference | at most 2 | 0.85597 | dB | ss_hot | 0.85597 | 0.85597 | met on the schematic |
+| Noise figure at 0.4 GHz, for the 402 MHz implant links (printed) | at most 5 | 4.6007 | dB | ss_hot | 3.0914 | 4.6007 | met on the schematic (stretch) |
 | Code steps over which \|outp\|/\|outn\| at 400 MHz rises to within 0.6 dB of balance, over all 32 codes (extracted core, C only) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The .ac balance code at 400 MHz, codes left to either end of the DAC (extracted core, C only) | at least 3 | 7 |  | ss_cold | 7 | 14 | met on the schematic |
 
 | Corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Trim code found | 14 | 7 | 21 | 13 |
-| Offset trim code found | 15 | 15 | 15 | 15 |
+| Trim code found | 14 | 7 | 20 | 13 |
+| Offset trim code found | 31 | 31 | 31 | 31 |
 | .ac balance code, extracted core (C only) | 14 | 7 | 18 | 14 |
-| NF at 0.4 GHz, extracted core (dB) | 3.72 | 3.22 | 4.59 | 3.09 |
-| Capacitance at X, extracted core, worst code (fF) | 854 | 873 | 838 | 875 |
+| NF at 0.4 GHz, extracted core (dB) | 3.72 | 3.22 | 4.60 | 3.09 |
+| Capacitance at X, extracted core, worst code (fF) | 853 | 873 | 837 | 875 |
 | Model's balance code | 15 | 9 | 19 | 15 |
-| Model IIP3 at that code (dBm) | 9.52 | 6.85 | 5.61 | 6.29 |
+| Model IIP3 at that code (dBm) | 5.07 | 3.55 | 3.92 | 5.97 |
 | Model gain error at 2.45 GHz (dB) | 0.024 | 0.113 | 0.006 | 0.024 |
 
 The drawn core alone (`signoff/lna_core.toml`, same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, extracted core at trim code 16 | at least 12 | 14.394 | dB | ss_hot | 14.394 | 17.244 | met |
+| Voltage gain, differential output over antenna-pin voltage, least over 0.4-2.45 GHz, extracted core at trim code 16 | at least 12 | 14.396 | dB | ss_hot | 14.396 | 17.246 | met |
 
 What you should know about these margins:
 
 - With the wiring counted (the RC check below), NF at ss_hot is 4.90 dB at 2.45 GHz and
-  4.77 dB at 0.4 GHz against the 5.0 dB limit; the goal of 4.5 dB is not met, and
+  4.78 dB at 0.4 GHz against the 5.0 dB limit; the goal of 4.5 dB is not met, and
   `signoff/pending` gives the three attempts and the next lever. On the C-only netlist the
-  sign-off reads 4.65 and 4.59 dB there.
-- The trim DAC spans 0.73 to 1.25 of its nominal current, so the whole DAC is about 1.8 dB
-  of path ratio at tt. The calibration ends 7 to 10 codes from either end on the C-only
-  netlist, and the .ac balance on the RC netlist, where the wiring weakens the CS path by
-  0.4 to 0.7 dB, sits 4 to 7 codes higher (codes 14 to 24). Mismatch at ss_cold and ss_hot
-  has not been run on this DAC.
+  sign-off reads 4.66 and 4.60 dB there.
+- The calibration over mismatch: at ss_hot the held level moves only 1.44 mV a dB and a
+  code step is 0.05 dB, so what the offset zeroing cannot remove (the detectors' gain
+  mismatch, the zeroing residue) spreads the code widely. `make mismatch` at fecd492
+  (doc/runs/mismatch.md) keeps every sample within the 1.0 dB row (worst 0.530 dB at tt,
+  0.890 dB at ss_cold, 0.474 dB at ss_hot), but two of 16 samples at ss_hot and two of 8 at
+  ss_cold end at code 31, and at ss_cold that is a zeroing gone wrong on a held difference
+  that still drifts. Both are in `signoff/pending` (mismatch_code_margin, mismatch_ss_cold,
+  cal_accuracy).
 - At ss_cold the CS cascode runs short of headroom at the top codes, and on the C-only
   netlist |outp|/|outn| turns up again from code 26, 0.71 dB below balance, outside the
   calibration's 0.6 dB error budget; the RC netlist stays monotonic.
-- The stretch row iip3_twotone is missed: at tt and code 14 the two-tone transistor run
-  gives IIP3 4.83 dBm and the model 9.50 dBm, 4.7 dB apart (0.74 dB on the previous
-  design). The IIP3 row itself (model, at least -10 dBm) keeps more than 15 dB of margin.
-  The cause was not investigated in this run; the model's cubic terms still come from the
-  short single-tone settle (design review R3-5).
-- At tt the calibration ends on the .ac balance code (14) with 0.06 dB left. The
-  calibration accuracy, tone-phase and offset-step items of `signoff/pending` were not
-  rerun on this design.
+- The model's cubic terms now settle as long as the two-tone bench: the model's IIP3 is
+  0.22 dB from the two-tone transistor run at tt and 0.86 dB at ss_hot (rows iip3_twotone
+  and iip3_twotone_hot). The IIP3 row itself (model, at least -10 dBm) keeps 13.5 dB of
+  margin, at ss_cold.
+- The controller around the model misses its balance code by two codes in 2 of the ctrl
+  bench's 10 cases and in 33 of 1025 cases of `make model-cal` (doc/runs/model_cal.md):
+  the trim search rounds down, and the zeroing residue adds to it (`signoff/pending`,
+  model_cal).
 
-The long runs (tone phases, mismatch, re-enable, crossings) are recorded in `doc/runs/`, and
-`doc/design_review.rst` names the run that covers each review finding. Only the crossings
-were run on this design (at 7cae14d); the others are from earlier designs, at the commits
-their records name.
+The long runs (tone phases, mismatch, model-cal) were run on this design and are recorded
+in `doc/runs/` with their commit; the re-enable and crossings records are from earlier
+designs, at the commits they name. `doc/design_review.rst` names the run that covers each
+review finding.
 
 ## RF path with its wiring
 
@@ -347,8 +362,9 @@ matches this netlist against the schematic, and its capacitance equals Magic's o
   extraction (`lna_core_extract.tcl`, `merge_devices.py`) and the port-resistance solver
   (`port_resistance.py`)
 - `rtl/`: the controller and its d_cosim wrapper; `benches/ctrl/`: its self-checking bench,
-  reset test and the calibration around the model; `flow/`: the controller through the kit's stock OpenROAD flow
-- `benches/`: ngspice decks `cal`, `s11`, `rf`, `core`, the `twotone` bench; `benches/blocks/`: block benches;
+  reset test, random-start case (Verilator) and the calibration around the model; `flow/`: the controller through the kit's stock OpenROAD flow
+- `benches/`: ngspice decks `cal`, `s11`, `rf`, `core`, `por`, the `twotone` bench; `benches/blocks/`: block benches
+  (detector pair, comparator, bias start-up, headroom);
   `benches/long/`: the long runs' configurations and recorder
 - `model/`: the Verilog-A model; `hydrant/model.py` characterises and runs it
 - `hydrant/`: the measurement package (tone phasors, S11, gain, noise figure, noise budget,

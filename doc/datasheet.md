@@ -33,7 +33,7 @@ its clock.
 | `vss` | supply | ground | 0 V |
 | `rfin` | analog input | antenna port, matched to 50 ohm; DC-blocked inside by Cin | RF only, no DC path in the IP |
 | `outp` | analog output | in-phase output (CG path), resistive load R_CG | 1.37 V DC, 366 ohm at tt |
-| `outn` | analog output | inverted output (CS path), resistive load R_CS | 1.09 V DC, 90 ohm at tt |
+| `outn` | analog output | inverted output (CS path), resistive load R_CS | 1.09 V DC, 89 ohm at tt |
 | `iref` | analog input | bias reference, a diode-connected NMOS to `vss` | 10 uA into the pin |
 | `clk` | digital input | calibration clock | 20 MHz, CMOS levels of `vdd` |
 | `en` | digital input | high: bias on and calibration starts; low: bias off and controller cleared | CMOS levels of `vdd` |
@@ -41,7 +41,7 @@ its clock.
 | `done` | digital output | high when calibration has finished | CMOS, sky130_fd_sc_hd__buf_2 drive |
 
 The DC levels and output resistances are at typical (tt) and the code that the calibration
-found there (14), from the rf testbench of the CI run at commit 2008924. Every figure in this datasheet is taken with 200 fF on each
+found there (14), from the rf testbench of the CI run at commit fed9f8a. Every figure in this datasheet is taken with 200 fF on each
 output, as the testbenches load them. The code pins are outputs only, so you can read the
 code that the calibration found but you cannot load one.
 
@@ -154,86 +154,32 @@ comparator, would shift the balance point, so the controller first zeroes it. Wi
 detector gates clamped to their bias, it searches the 6-bit offset trim in the gate bias
 of the `outp` detector from 100000, keeping the largest code that the comparator accepts.
 Each trim unit sinks a copy of the reference current, divided by a local 135-unit diode,
-through the trim resistor, so a step follows the resistor corner alone: 0.45 mV of held
-difference at tt, 0.44 mV at ss_cold, 0.36 mV at ss_hot and 0.56 mV at ff_cold, worth
+through the trim resistor, so a step follows the resistor corner alone: 0.46 mV of held
+difference at tt, 0.45 mV at ss_cold, 0.36 mV at ss_hot and 0.56 mV at ff_cold, worth
 0.17, 0.12, 0.25 and 0.13 dB of path imbalance at the tone level of each corner, and the
-range is +-11.2 mV (ss_hot) to +-17.3 mV (ff_cold) (detector block bench pkdet_tb, at
-commit 2336bad). While the gates are released, half a step is taken off the `outp` side
+range is about +-11.4 mV (ss_hot) to +-17.7 mV (ff_cold) (`make pkdet-corners`, the
+detector block bench at the four corners, at commit 49027d1). While the gates are released, half a step is taken off the `outp` side
 from a tap in the middle of the trim resistor, so the residue of the zeroing is centred.
 The `outn` detector's trim is fixed at mid code. The controller then searches the 5-bit
 trim code from 10000, keeping each trial bit when the `outp` amplitude is the greater,
 because more CS current raises the `outn` amplitude.
 
-## Power-up
+How well it balances the paths, from named runs:
 
-A power-on reset cell (`por`) holds every flop of the controller and its clock gate in
-the reset state while the supply is low, whatever `en` does, so the part never powers up
-with `done` high or in the middle of a sequence. Its output rises when the supply passes
-1.21 to 1.40 V (lower on a slow ramp than on a fast one) and falls again about 0.1 V
-below that; it draws 2.0 to 2.4 uA (por block bench at the four corners, 1 us and 1 ms
-ramps). After it rises, the controller waits 16 more clock cycles (0.8 us at 20 MHz)
-before it takes `en`, so a supply that ramps in 1 us or faster is inside its range before
-the calibration starts. What you must do:
+| Case | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Imbalance after calibration, nominal part (dB) | 0.063 | 0.042 | 0.138 | 0.017 | CI run at fed9f8a |
+| Imbalance before calibration, code 16 (dB) | 0.278 | 0.739 | 0.008 | 0.363 | CI run at fed9f8a |
+| Trim code found, nominal part | 14 | 7 | 20 | 13 | CI run at fed9f8a |
+| Imbalance after calibration, worst of the mismatch samples (dB) | 0.530 | 0.890 | 0.474 | not run | make mismatch at fecd492 (24, 8, 16 samples) |
+| Signed mean over the mismatch samples (dB, outp over outn) | -0.084 | -0.245 | -0.105 | not run | make mismatch at fecd492 |
+| Trim codes over the mismatch samples | 11 to 28 | 5 to 31 | 12 to 31 | not run | make mismatch at fecd492 |
+| Trim codes over eight tone phases | 14 at all eight | not run | 18 to 20 | not run | make phases at fecd492 |
 
-- Keep `en` low until the supply is inside 1.62 to 1.98 V, or raise it again (low for at
-  least one clock cycle) once it is. A calibration that runs while the supply still ramps
-  balances the paths at the wrong supply. The 16-cycle hold covers a supply that rises
-  faster than about 0.5 V/us (0 to 1.8 V in 3.5 us or less, reckoned from the lowest trip
-  point, 1.21 V); on a slower ramp it can end before the supply is in range.
-- Run `clk` while the supply ramps if `en` is already high: the hold counts clock cycles.
-
-The controller was run from random flop states (Verilator, four fixed seeds) with `en`
-high from time zero, with the clock running, starting late and with `en` toggled: `done`
-never rose before a full sequence (row ctrl_random_start).
-
-### Bias start-up and settling
-
-The bias mirror has start-up followers on the CG gate bias and the CS cascode bias, which
-switch off once those nodes reach their level, so the supply current does not overshoot
-at enable. In the cal bench at tt (`signoff sim signoff/hydrant_lna.toml cal --corner tt
---samples 0` at commit 2336bad; currents averaged over one tone period), the supply current
-rises from 25 uA to 10.0 mA within 100 ns of `en` and stays between 10.2 and 10.6 mA
-(detectors on) until the trim search, and outn stays at or above 1.01 V; the first zero
-strobe is taken 376 ns after `en`. On the bias block bench (`make blocks`, startup.sp at
-code 16) the supply current is within 1% of its final value 200 to 233 ns after `en` at
-the four corners.
-
-When `done` rises, the detectors power down: the supply current rises to 11.2 mA for
-about 25 ns and outn dips to 0.95 V, and both outputs are back within 1% of their final
-level 150 ns after `done` (same run). After that the supply current is 9.56 mA at tt.
-
-After `done`, `clk` can be stopped in either state, because the controller gates its own
-clock with `done` and only `en` low releases it again. `clk` must run whenever `en` is high
-and `done` is low.
-
-When `en` falls, the bias mirror and the trim DAC are switched off, and the controller
-clears every flop of the sequence without waiting for `clk`, so `done` falls and the code
-pins return to 10000. With its bias off, the amplifier has no gain while `en` is low. When
-`en` rises again, a full calibration runs; the power-on hold does not repeat. On the
-five-bit design this was simulated at tt with `en` low for 100 ns in the middle of the
-trim search (`make reenable`, started from commit e24ad9c with uncommitted changes): the
-second calibration found the same code as an uninterrupted one. It was not rerun on this
-design.
-
-## Calibration
-
-The channel noise of the CG device appears at `outp` and, through the voltage it makes at
-the input node X and the inverting CS stage, at `outn` with the same sign. The antenna
-signal reaches the two outputs with opposite signs. The CG noise and distortion therefore
-cancel at `outp - outn` only when the gain from X to `outp` equals the gain from X to
-`outn`. The CG path gain is set by the input match and R_CG, whereas the CS path gain
-follows gm_CS x R_CS, and the two drift apart with process, supply, temperature and
-mismatch. The calibration trims the CS bias current until the two outputs have equal
-amplitude at the test tone.
-
-Each output drives a source-follower peak detector, and the StrongARM comparator compares
-the two held voltages at each strobe. An offset between the detectors, or in the
-comparator, would shift the balance point, so the controller first zeroes it. With both
-detector gates clamped to their bias, it searches the 5-bit offset trim in the gate bias
-of the `outp` detector until the comparator sees the two held voltages as equal to within
-one trim step. The `outn` detector's trim is fixed at mid code. The controller then searches the
-5-bit trim code from 10000, keeping each trial bit when the `outp` amplitude is the
-greater, because more CS current raises the `outn` amplitude.
+One step of the offset trim is worth 0.12 to 0.25 dB over the corners, and a step of the trim
+DAC 0.05 to 0.08 dB, so what the zeroing leaves (up to half an offset step) and what it
+cannot see (the detectors' gain mismatch, which it zeroes without a signal) set the
+accuracy more than the DAC's step does.
 
 ## Power
 
@@ -264,46 +210,54 @@ mismatch samples where a row has them). Typ is the value at tt, or the mean over
 samples at tt. A row whose testbench was not part of the run reads "not in this run".
 
 The table below was generated from the CI run of `.ci/run` on a clean clone of commit
-2008924 (2026-12-22, 1531 s on 8 cores), which ran every row at the four corners and the
+fed9f8a (2026-12-23, on 8 cores), which ran every row at the four corners and the
 mismatch rows over eight samples at tt.
 
-<!-- Results table: generated by doc/datasheet_table.py from the CI run of .ci/run on a clean clone of commit 2008924. Regenerate it; do not edit it by hand. -->
+<!-- Results table: generated by doc/datasheet_table.py from the CI run of .ci/run on a clean clone of commit fed9f8a. Regenerate it; do not edit it by hand. -->
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Voltage gain, least over 0.4-2.45 GHz | 14.53 | 15.92 | 17.13 | dB | at least 12 | extracted core |
-| Gain at the 400 MHz tone after calibration | 18.13 | 20.07 | 21.74 | dB | at least 12 | whole circuit |
-| Gain at the 400 MHz tone after calibration, typical row | 20.07 | 20.07 | 20.07 | dB | at least 12 (tt) | whole circuit |
-| S11, greatest over 0.4-2.45 GHz and trim codes 0, 16, 31 | -9.564 | -9.419 | -9.148 | dB | at most -8 | extracted core |
-| Noise figure at 2.45 GHz | 2.884 | 3.675 | 4.645 | dB | at most 5 | extracted core |
+| Voltage gain, least over 0.4-2.45 GHz | 14.51 | 15.93 | 17.13 | dB | at least 12 | extracted core |
+| Gain at the 400 MHz tone after calibration | 18.11 | 20.08 | 21.74 | dB | at least 12 | whole circuit |
+| Gain at the 400 MHz tone after calibration, typical row | 20.08 | 20.08 | 20.08 | dB | at least 12 (tt) | whole circuit |
+| S11, greatest over 0.4-2.45 GHz and trim codes 0, 16, 31 | -9.565 | -9.42 | -9.148 | dB | at most -8 | extracted core |
+| Noise figure at 2.45 GHz | 2.884 | 3.675 | 4.658 | dB | at most 5 | extracted core |
 | Noise figure at 2.45 GHz, stretch goal | 3.675 | 3.675 | 3.675 | dB | at most 4 (tt), stretch | extracted core |
-| Noise figure at 0.4 GHz | 3.087 | 3.719 | 4.587 | dB | at most 5, stretch | extracted core |
-| Noise figure at 2.45 GHz from the noise budget | 2.595 | 3.214 | 4.007 | dB | printed | extracted core |
-| IIP3, tones at 2.40 and 2.41 GHz | 5.613 | 9.523 | 9.523 | dBm | at least -10 | model |
-| IIP3 of a two-tone transistor run against the model | 4.666 | 4.666 | 4.666 | dB | at most 2 (tt), stretch | transistors and model |
-| Model gain against the extracted core at 2.45 GHz | 0.006215 | 0.02405 | 0.1126 | dB | at most 0.5 | model |
-| Supply power after calibration | 17.29 | 17.29 | 17.29 | mW | at most 20 (tt) | whole circuit |
-| Calibration time, en to done | 2.325 | 2.326 | 2.326 | us | at most 2.5 | whole circuit |
-| Path imbalance at 400 MHz after calibration | 0.01362 | 0.06021 | 0.1805 | dB | at most 1 | whole circuit |
-| Path imbalance after calibration, mismatch samples | 0.04554 | 0.1366 | 0.3249 | dB | at most 1 | whole circuit |
-| Path imbalance after calibration, tone at 135 degrees | 0.05968 | 0.05968 | 0.05968 | dB | at most 1 (tt) | whole circuit |
-| Path imbalance before calibration (code 16) | 0.01165 | 0.2763 | 0.7416 | dB | printed | whole circuit |
-| Trim code found | 7 | 14 | 21 |  | printed | whole circuit |
+| Noise figure at 0.4 GHz | 3.091 | 3.723 | 4.601 | dB | at most 5, stretch | extracted core |
+| Noise figure at 2.45 GHz from the noise budget | 2.593 | 3.211 | 4.013 | dB | printed | extracted core |
+| IIP3, tones at 2.40 and 2.41 GHz | 3.552 | 5.074 | 5.971 | dBm | at least -10 | model |
+| IIP3 of a two-tone transistor run against the model | 0.2166 | 0.2166 | 0.2166 | dB | at most 2 (tt), stretch | transistors and model |
+| Model gain against the extracted core at 2.45 GHz | 0.006253 | 0.02412 | 0.1128 | dB | at most 0.5 | model |
+| Supply power after calibration | 17.47 | 17.47 | 17.47 | mW | at most 20 (tt) | whole circuit |
+| Calibration time, en to done | 2.425 | 2.426 | 2.426 | us | at most 2.5 | whole circuit |
+| Path imbalance at 400 MHz after calibration | 0.01692 | 0.06306 | 0.1376 | dB | at most 1 | whole circuit |
+| Path imbalance after calibration, mismatch samples | 0.02237 | 0.1591 | 0.3734 | dB | at most 1 | whole circuit |
+| Path imbalance after calibration, tone at 135 degrees | 0.06249 | 0.06249 | 0.06249 | dB | at most 1 (tt) | whole circuit |
+| Path imbalance before calibration (code 16) | 0.007653 | 0.2778 | 0.7394 | dB | printed | whole circuit |
+| Trim code found | 7 | 14 | 20 |  | printed | whole circuit |
 | Trim code, codes left to either end | 7 | 14 | 14 |  | at least 3 | whole circuit |
-| Trim code, codes left to either end, mismatch samples | 7 | 11.75 | 14 |  | at least 3 | whole circuit |
-| Offset-trim code found | 15 | 15 | 15 |  | printed | whole circuit |
-| Offset-trim code, codes left to either end | 15 | 15 | 15 |  | at least 1 | whole circuit |
-| Offset-trim code, codes left to either end, mismatch samples | 10 | 12.5 | 14 |  | at least 1 | whole circuit |
+| Trim code, codes left to either end, mismatch samples | 9 | 11.88 | 15 |  | at least 3 | whole circuit |
+| Offset-trim code found | 31 | 31 | 31 |  | printed | whole circuit |
+| Offset-trim code, codes left to either end | 31 | 31 | 31 |  | at least 1 | whole circuit |
+| Offset-trim code, codes left to either end, mismatch samples | 23 | 27.88 | 31 |  | at least 1 | whole circuit |
 | Balance code at 400 MHz by .ac, codes left to either end | 7 | 14 | 14 |  | at least 3 | extracted core |
 | Code steps where the path ratio turns up within 0.6 dB of balance | 0 | 0 | 0 |  | at most 0 | extracted core |
 | Controller bench, failed checks | 0 | 0 | 0 |  | at most 0 | controller RTL |
 | Controller reset test, unknown outputs | 0 | 0 | 0 |  | at most 0 | controller RTL |
-| Controller around the model, runs ending more than one code off | 1 | 1 | 1 |  | at most 0 | controller RTL |
+| Controller around the model, runs ending more than one code off | 2 | 2 | 2 |  | at most 0 | controller RTL |
 | Controller layout, routing DRC and antenna violations | 0 | 0 | 0 |  | at most 0 | controller layout |
-| Controller setup slack, slow corner | 4.961 | 4.961 | 4.961 | ns | at least 0 | controller layout |
-| Controller hold slack, slow corner | 0.2225 | 0.2225 | 0.2225 | ns | at least 0 | controller layout |
-| Controller setup slack, fast corner | 4.966 | 4.966 | 4.966 | ns | at least 0 | controller layout |
-| Controller hold slack, fast corner | 0.1469 | 0.1469 | 0.1469 | ns | at least 0 | controller layout |
+| Controller setup slack, slow corner | 4.242 | 4.242 | 4.242 | ns | at least 0 | controller layout |
+| Controller hold slack, slow corner | 0.2324 | 0.2324 | 0.2324 | ns | at least 0 | controller layout |
+| Controller setup slack, fast corner | 4.754 | 4.754 | 4.754 | ns | at least 0 | controller layout |
+| Controller hold slack, fast corner | 0.1532 | 0.1532 | 0.1532 | ns | at least 0 | controller layout |
+| Controller from random flop states, failed checks | 0 | 0 | 0 |  | at most 0 | controller RTL |
+| IIP3 of a two-tone transistor run against the model, ss_hot | 0.856 | no tt value | 0.856 | dB | at most 2 (ss_hot) | transistors and model |
+| Power-on reset release, 1 us supply ramp | 1.303 | 1.342 | 1.402 | V | at least 1.1, at most 1.5 | power-on reset cell |
+| Power-on reset release, 1 ms supply ramp | 1.209 | 1.26 | 1.331 | V | at least 1.1, at most 1.5 | power-on reset cell |
+| Power-on reset held below the release, 1 us ramp (por_n/vdd) | 0.0004735 | 0.004449 | 0.03361 |  | at most 0.2 | power-on reset cell |
+| Power-on reset held below the release, 1 ms ramp (por_n/vdd) | 7.157e-07 | 8.591e-07 | 5.499e-06 |  | at most 0.2 | power-on reset cell |
+| Power-on reset hysteresis | 0.09658 | 0.09792 | 0.1033 | V | at least 0.03 | power-on reset cell |
+| Power-on reset supply current | 1.965 | 2.36 | 2.368 | uA | at most 5 | power-on reset cell |
 
 <!-- End of the generated results table -->
 
@@ -346,7 +300,7 @@ s11 testbench's post script wrote it in the same run; its comment lines define S
 The calibration at tt on the whole circuit: the offset-trim and trim codes, the held
 difference v(holdp) - v(holdn) with its value at each comparator strobe, and `en` and
 `done`, against time from the rise of `en`. `cal.png` is drawn by `doc/plot_cal.py` from
-the tt run folder of the cal testbench in the CI run at commit 2008924.
+the tt run folder of the cal testbench in the CI run at commit fed9f8a.
 
 ![IIP3 of the model against trim code and input level](iip3.png)
 
@@ -367,17 +321,20 @@ that `make layout` writes, at commit f0a09b0.
 
 ## Special cases
 
-- The trim code found depends on the phase of the test tone against `clk`. On the design
-  before the RC revision, at tt over eight phases the code moved from 15 to 19 and the
-  imbalance after calibration stayed between 0.004 and 0.213 dB (`make phases`, started at
-  commit e5feb34); this design moves the DAC's floor, so those codes do not carry over and
-  the run was not repeated.
-- On the same earlier design, over 24 mismatch samples at tt and 8 at ss_cold, the
-  imbalance after calibration was at most 0.373 dB, and in 7 of the 32 samples the
-  calibrated part was worse than the untrimmed one by more than one code step, by up to
-  0.304 dB (`make mismatch`, started from commit e24ad9c with uncommitted changes). One
-  step of the offset trim is worth about 3.5 trim-code steps at tt, so the offset zeroing
-  limits the accuracy. The eight CI samples at tt on this design stay within 0.325 dB.
+- The trim code found depends on the phase of the test tone against `clk`, because the
+  comparator strobes at one phase of a small 400 MHz ripple that the two detectors leave
+  on their held difference (0.14 mV p-p at tt, 0.18 mV at ss_hot). Over eight phases, 0
+  to 315 degrees, the code stayed at 14 at tt and moved between 18 and 20 at ss_hot, with
+  0.042 to 0.138 dB of imbalance left (`make phases` at commit fecd492).
+- Over mismatch (`make mismatch` at commit fecd492: 24 fixed-seed samples at tt, 8 at
+  ss_cold, 16 at ss_hot) the imbalance after calibration stays within 1.0 dB: at most
+  0.530 dB at tt, 0.890 dB at ss_cold and 0.474 dB at ss_hot, with signed means of
+  -0.084, -0.245 and -0.105 dB (outp below outn). The calibrated part ends worse than the
+  untrimmed one by more than one code step in 6 of 24, 2 of 8 and 9 of 16 samples. In two
+  samples at ss_cold and two at ss_hot the code ends at 31, the end of the DAC: at ss_cold
+  the offset zeroing went wrong there on a held difference that still drifted, and at
+  ss_hot the detectors' residual error spans more codes than the DAC has to spare. Plan a
+  link budget at ss_cold and ss_hot for up to 0.9 dB of path imbalance.
 - At ss_hot, with the wiring counted, the noise figure is 4.90 dB at 2.45 GHz and 4.77 dB
   at 0.4 GHz, so a link budget at the slow, hot, low-supply corner keeps only 0.1 to 0.2 dB
   of the 5 dB limit.
@@ -385,4 +342,5 @@ that `make layout` writes, at commit f0a09b0.
   with low R and C, fast with high), S11 was at most -9.02 dB and the imbalance after
   calibration at most 0.12 dB on the C-only core; with the wiring counted the noise figure
   reached 4.43 dB at 2.45 GHz (fast and hot at 1.62 V) and the balance code 27 (slow with
-  low R and C) (`make crossings`, started at commit 7cae14d).
+  low R and C) (`make crossings`, started at commit 7cae14d, on the design before the
+  six-bit offset trim; not rerun on this one).

@@ -205,6 +205,29 @@ One short note each, in the order met. Where a note gives a figure, it names the
 - **The detectors' mirror switches, at the sources, kick iref by about 160 mV when
   det_en rises**, and the reference takes 130-160 ns to recover (bias block bench). Not
   fixed: it settles inside the start phase, before the first zero strobe.
+- **The comparator strobed at one phase of a 400 MHz ripple, so the search erred the same
+  way on most parts** (make mismatch at 2336bad: outp ended below outn in 17 of 24 samples
+  at tt and 11 of 16 at ss_hot; signed mean -0.08 and -0.15 dB; four ss_hot samples ran to
+  code 31). Cause: the two detectors charge at opposite tone peaks, so the difference of
+  the holds carries the tone (0.45 mV p-p at tt, 0.55 mV at ss 85 C, pkdet_tb), and the
+  strobe, coherent with the tone, takes it at one phase: up to 0.19 dB at ss_hot, where the
+  held slope is 1.44 mV/dB. The waveforms at the strobes showed it: the held difference
+  read at the strobe edge differed from the one the comparator acted on by the ripple.
+  Fix: the first filter capacitor from 200 to 800 fF (0.14 and 0.18 mV p-p); the cal bench
+  at ss_hot ends at code 20 with 0.138 dB, against 22 with 0.227 dB. Filter resistors
+  three and two times longer cut the ripple as much but left the no-signal hold drifting
+  after each strobe's kickback, and the zeroing bits lost 0.1-0.2 LSB of weight.
+- **The larger filter capacitor slowed the zeroing trials, and the mismatch tails grew**
+  (make mismatch at fecd492 against 2336bad, same seeds: at tt the worst imbalance rose
+  from 0.313 to 0.530 dB, in samples 9 and 14, whose offset-trim codes came out two steps
+  lower). Cause: a zeroing trial has one clock cycle (50 ns) before its strobe, and with
+  800 fF in the filter the held difference was still 0.3-0.4 mV short of its settled value
+  there (sample 9: -1.78 mV read at code 36 against -1.39 mV before), so a decision near
+  the comparator's threshold went the wrong way and the SAR could not recover. The block
+  bench measures the trim at static codes and did not see it. Not fixed in this release:
+  the nominal corners and the tone phase gain from the smaller ripple, while the tails do
+  not; a capacitor between the two, or a ripple filter that is bypassed while the gates are
+  clamped, is the next step.
 - **With every trim unit an instance of its own, the whole circuit ran twice as slow**
   (about 600 devices in the two detectors; the cal bench at tt took 15 minutes against 8.5
   after). Fix: each bit's units and switches, and the local diode, are one instance each
