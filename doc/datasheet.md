@@ -91,8 +91,8 @@ A power-on reset cell (`por`) holds every flop of the controller and its clock g
 the reset state while the supply is low, whatever `en` does, so the part never powers up
 with `done` high or in the middle of a sequence. Its output rises when the supply passes
 1.21 to 1.40 V (lower on a slow ramp than on a fast one) and falls again about 0.1 V
-below that; it draws 2.0 to 2.4 uA (por block bench at the four corners, 1 us and 1 ms
-ramps). After it rises, the controller waits 16 more clock cycles (0.8 us at 20 MHz)
+below that; it draws 2.0 to 2.4 uA (the por bench at the four corners, 1 us and 1 ms
+ramps, in the CI run at commit fed9f8a). After it rises, the controller waits 16 more clock cycles (0.8 us at 20 MHz)
 before it takes `en`, so a supply that ramps in 1 us or faster is inside its range before
 the calibration starts. What you must do:
 
