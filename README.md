@@ -72,18 +72,18 @@ prints.
 ## Results
 
 These figures come from the CI run of `.ci/run` on a clean clone of commit fed9f8a
-(2026-12-23, 3462 s on 8 cores, with an empty HOME; the long runs below ran on the
-same machine at a lower priority meanwhile, so the time is longer than CI takes alone).
+(2026-12-23, 3462 s on 8 cores, with an empty HOME; the long runs below ran on the same
+machine at a lower priority meanwhile, so the time is longer than CI takes alone).
 `signoff run signoff/hydrant_lna.toml` ended SIGNOFF OPEN: 33 of its 34 spec items are
 met, every row of the specification among them, and the three planted faults are caught
 (cin_multiplier by s11, cs_cascode_bias by model_gain, trim_polarity by the controller
-bench). The one item open is the
-project's own row model_cal, listed in `signoff/pending`. `signoff run
-signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and LVS, meets
-core_gain at every corner, and its planted layout fault is caught; and `signoff run signoff/lna_core_rc.toml` ended
-SIGNOFF OPEN: every row on the RC extraction is met except the four listed in
-`signoff/pending`, with the same figures as at 2008924 (see RF path with its wiring). The
-hydrant_lna spec took 2296 s of the run.
+bench). The one item open is the project's own row model_cal, listed in `signoff/pending`.
+`signoff run signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and
+LVS, meets core_gain at every corner, and its planted layout fault is caught; and `signoff
+run signoff/lna_core_rc.toml` ended SIGNOFF OPEN: every row on the RC extraction is met
+except the four listed in `signoff/pending`, its figures within 0.005 dB of those at
+2008924 and f0a09b0 below (see RF path with its wiring). The hydrant_lna spec took 2296 s
+of the run.
 
 The gain, S11 and noise-figure rows and the model bench run on the extracted core (C only),
 with the rest of the amplifier on its schematics, so signoff marks them "met on the
