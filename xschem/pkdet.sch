@@ -63,7 +63,7 @@ T {RF1 W=0.35 L=5.8: ~6 kohm, first filter pole with CA (~4.8 ns)} 40 1780 0 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CA W=19.7 L=19.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=l32 lab=ha}
 C {lab_pin.sym} 0 2130 0 0 {name=l33 lab=vss}
-T {CA W=19.7 L=19.7: 800 fF. At 200 fF the differential 400 MHz ripple at hold was 0.55 mV p-p at ss 85 C, and the comparator strobes at one tone phase: up to 0.19 dB of error there. 800 fF cuts it three times; RF1 or RF2 longer did as much but slowed the no-signal hold after each strobe's kickback} 40 2080 0 0 0.2 0.2 {}
+T {CA W=19.7 L=19.7: 800 fF. At 200 fF the differential 400 MHz ripple at hold was 0.55 mV p-p at ss 85 C, and the comparator strobes at one tone phase: up to 0.19 dB of error there. 800 fF cuts it three times; RF1 or RF2 longer did as much but slowed the no-signal hold after each strobe's kickback. Its cost: a zeroing trial (50 ns) settles 0.3-0.4 mV short in some mismatch samples (doc/failures.md)} 40 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RF2 W=0.35 L=5.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l34 lab=ha}
 C {lab_pin.sym} 0 2430 0 0 {name=l35 lab=hold}
