@@ -116,7 +116,7 @@ mismatch: all python
 reenable: all python
 	rm -rf $(LONG)/reenable
 	@mkdir -p $(LONG); $(COMMIT) > $(LONG)/reenable.commit
-	-signoff sim benches/long/long.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --at tstop=5e-6 --out $(LONG)/reenable
+	-signoff sim benches/long/long.toml cal --corner tt --samples 0 --at en_drop=1.2e-6 --at t_run=4.9e-6 --out $(LONG)/reenable
 	@mkdir -p doc/runs
 	$(RECORD) reenable "make reenable" --commit "$$(cat $(LONG)/reenable.commit)" $(LONG)/reenable/spec > doc/runs/reenable.md
 

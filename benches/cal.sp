@@ -4,16 +4,23 @@
 
 .param tone_phase=0
 .param en_drop=10u
-* Stop 0.77 us after done: the after-done window holds about 230 tone periods.
-.param tstop=3.2u
+* vdd_ramp 0: the supply is held from time zero and en rises at 100 ns. Otherwise the
+* supply ramps from 0 in vdd_ramp and en rises as it passes 1.62 V, the least held supply.
+.param vdd_ramp=0
+.param t_en={vdd_ramp > 0 ? vdd_ramp*1.62/vdd : 100n}
+.param vdd_start={vdd_ramp > 0 ? 0 : vdd}
+.param t_ramp={vdd_ramp > 0 ? vdd_ramp : 1n}
+* Stop 3.1 us after en, 0.77 us after done: the after-done window holds about 230 tone periods.
+.param t_run=3.1u
+.param tstop={t_en+t_run}
 .csparam tstop={tstop}
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 PWL(0 {vdd_start} {t_ramp} {vdd})
 Iref vdd iref 10u
 Vclk clks 0 PULSE(0 {vdd} 25n 200p 200p 24.8n 50n)
 Rclk clks clk 50
-* en: rises at 100 ns; en_drop inside the run drops it for 100 ns (re-enable)
-Ven ens 0 PWL(0 0 100n 0 100.2n {vdd} {en_drop} {vdd} {en_drop+0.2n} 0 {en_drop+100n} 0
+* en: rises at t_en; en_drop inside the run drops it for 100 ns (re-enable)
+Ven ens 0 PWL(0 0 {t_en} 0 {t_en+0.2n} {vdd} {en_drop} {vdd} {en_drop+0.2n} 0 {en_drop+100n} 0
 + {en_drop+100.2n} {vdd})
 Ren ens en 50
 * tone: -25 dBm available, coherent with the clock

@@ -6,6 +6,13 @@ source /opt/signoff/sdc.tcl
 current_design cal_ctrl
 
 create_clock -name clk -period 50 [get_ports clk]
+# por_n's rise clocks the flop that arms the power-on hold (asynchronous inputs, below).
+# It is defined once the tree is built, so that the tree is clk's alone and por_n is
+# buffered before it as the data net of the clears.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    create_clock -name por_rise -period 1000 [get_ports por_n]
+    set_clock_groups -asynchronous -group clk -group por_rise
+}
 
 # 5% on-chip variation on every cell and net, early and late.
 set_timing_derate -early -cell_delay 0.95
@@ -32,7 +39,11 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # en and por_n are asynchronous to clk: they clear the two-flop synchroniser (por_n
 # also the power-on hold counter) at once and are released through it, so they have no
-# window against clk. The input delay only names their clock; the bound replaces the
+# window against clk. The flop that arms the power-on hold is clocked by por_n's rise
+# and cleared by en: it gets a clock of its own, asynchronous to clk, since it changes
+# with por_n and en as the clears do and reaches clk's flops where they do (the
+# synchroniser's first stage and the hold counter). Its period is nominal: por_n rises
+# once a power-up. The input delay only names their clock; the bound replaces the
 # recovery check, and removal is not checked.
 set_input_delay -clock clk 0.0 [get_ports {en por_n}]
 # en and por_n to the clear pins: bounded, clock latency aside.

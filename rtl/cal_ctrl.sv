@@ -7,7 +7,7 @@ module cal_ctrl #(
     parameter int TRIM_HOLD  = 2,  // per code bit: trial, gates clamped, holds reset
     parameter int TRIM_REL   = 1,  // gates released, holds still reset
     parameter int TRIM_TRACK = 2,  // holds released, detectors track
-    parameter int POR_HOLD   = 16  // after power-on reset, cycles before en is taken
+    parameter int POR_HOLD   = 16  // after power-on reset with en high, cycles before en is taken
 ) (
     input  logic       clk,        // 20 MHz calibration clock
     input  logic       en,         // low clears every flop at once
@@ -61,18 +61,26 @@ module cal_ctrl #(
 
     // Power-on hold
     // por_n holds every flop and the clock gate in reset while the supply ramps,
-    // whatever en does. Once it rises, POR_HOLD more clock cycles pass before en is
-    // taken, so that a supply still ramping after the reset cell's trip point and the
-    // bias that follows it have settled before the first zero strobe. en alone does not
-    // restart the hold. The count runs down to zero, so a simulator that starts every
-    // flop at 0 starts with the hold over, as on a part powered up long before.
+    // whatever en does. If en is high when por_n rises, the hold is armed and POR_HOLD
+    // more clock cycles pass before en is taken, so that a supply still ramping after the
+    // reset cell's trip point and the bias that follows it have settled before the first
+    // zero strobe. en low disarms it at once, so an en that rises after the power-on reset
+    // has released is taken at the next edges. A simulator that starts every flop at 0
+    // starts disarmed, as on a part powered up long before.
     localparam int PW = $clog2(POR_HOLD + 1);
     localparam logic [PW-1:0] POR_LOAD = PW'(POR_HOLD);
 
+    logic          hold_armed;
     logic [PW-1:0] por_left;
     logic          por_ok;
 
-    assign por_ok = (por_left == '0);
+    // Clocked by the release itself: armed where en is high as por_n rises.
+    always_ff @(posedge por_n or negedge en) begin
+        if (!en) hold_armed <= 1'b0;
+        else     hold_armed <= 1'b1;
+    end
+
+    assign por_ok = !hold_armed || (por_left == '0);
 
     always_ff @(posedge gclk or negedge por_n) begin
         if (!por_n)       por_left <= POR_LOAD;

@@ -57,17 +57,12 @@ module tb_cal_ctrl;
     endtask
 
     // k: clk rising edges since en and por_n were last both high (0 while either is low);
-    // k_hold: what is left of the power-on hold (K_HOLD edges after por_n rises) when
-    // they were
+    // k_hold: the power-on hold, K_HOLD edges where por_n rose with en high and en has
+    // stayed high since; none where en rose after por_n
     int k = 0;
     int k_hold = 0;
-    int por_edges = 0;
-    always @(posedge clk or negedge por_n) begin
-        if (!por_n)                   por_edges <= 0;
-        else if (por_edges < K_HOLD) por_edges <= por_edges + 1;
-    end
-    always @(posedge en)    if (por_n === 1'b1) k_hold = K_HOLD - por_edges;
-    always @(posedge por_n) if (en === 1'b1)    k_hold = K_HOLD;
+    always @(posedge en)    if (por_n === 1'b1) k_hold = 0;
+    always @(posedge por_n) k_hold = (en === 1'b1) ? K_HOLD : 0;
     always @(posedge clk or negedge en or negedge por_n) begin
         if (!en || !por_n) k <= 0;
         else               k <= k + 1;
@@ -400,10 +395,17 @@ module tb_cal_ctrl;
             #(widths[i % 5]);
             por_n = 1'b1;
             if (k != 0) fail("k not cleared by por_n");
-            // en rises in the middle of the power-on hold
+            // en rises after por_n, where the hold would still run: no hold
             if (i % 4 == 1) begin
                 repeat (5 + i % 7) @(posedge clk);
                 #(rand_phase()) en = 1'b1;
+            end
+            // en high through the release, dropped in the middle of the hold: the hold ends
+            if (i % 4 == 2) begin
+                repeat (5 + i % 7) @(posedge clk);
+                #(rand_phase()) en = 1'b0;
+                #(widths[(i + 2) % 5]);
+                en = 1'b1;
             end
             wait_done(60 + K_HOLD);
             repeat (3) @(posedge clk);
