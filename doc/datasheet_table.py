@@ -29,6 +29,7 @@ LABELS = {
     "model_gain": "Model gain against the extracted core at 2.45 GHz",
     "power": "Supply power after calibration",
     "cal_time": "Calibration time, en to done",
+    "cal_time_ramp": "Calibration time, en to done, en raised as a 1 us supply ramp passes 1.62 V",
     "imbalance": "Path imbalance at 400 MHz after calibration",
     "imbalance_mismatch": "Path imbalance after calibration, mismatch samples",
     "imbalance_phase": "Path imbalance after calibration, tone at 135 degrees",

@@ -392,7 +392,8 @@ Long runs 2
      - serious
      - A power-on reset cell (por, on transistors) clears every flop and the clock gate
        while vdd is below 1.21-1.40 V, and the controller waits 16 cycles after it before it
-       takes en; the datasheet's start-up section says what the user must do.
+       takes an en that was high as it released (S1); the datasheet's start-up section says
+       what the user must do.
      - Rows por_trip_fast, por_trip_slow, por_low_fast, por_low_slow, por_hysteresis and
        por_iq at the four corners (1 us and 1 ms ramps); row ctrl_random_start (Verilator,
        random flop states, four seeds, clock running, late and with en toggled): 0 failures.
@@ -504,12 +505,13 @@ Long runs 2
      - A supply that ramps slowly releases the power-on reset at 1.2-1.4 V, so a calibration
        with en high from power-up runs at the wrong supply.
      - moderate
-     - The controller waits 16 cycles (0.8 us) after por_n rises, which covers a ramp faster
-       than about 0.5 V/us; the datasheet asks you to raise en, or raise it again, once the
-       supply is in range.
+     - Where en is high as por_n rises, the controller waits 16 cycles (0.8 us), which covers
+       a ramp faster than about 0.5 V/us; en low ends the wait (S1). The datasheet asks you
+       to raise en, or raise it again, once the supply is in range.
      - tb_cal_ctrl_start in Verilator (row ctrl_random_start) and tb_cal_ctrl (the hold's
-       length); the datasheet's start-up section. The whole circuit was not run on a
-       ramping supply.
+       length, and no wait where en rises after the release or falls during the wait); row
+       cal_time_ramp; the datasheet's start-up section. The whole circuit was not run with
+       en high through a ramp.
    * - C4-5
      - The random-start case could pass a controller that clears its synchroniser on the
        clock: the case's clock runs from time zero.
@@ -547,3 +549,9 @@ Long runs 2
        seeds): the signed mean at ss_hot -0.105 dB (was -0.147), at tt -0.084 dB (was
        -0.077), while the worst at tt rose from 0.313 to 0.530 dB: the larger capacitor slows
        the zeroing trials (doc/failures.md). Half fixed; the tails are in signoff/pending.
+   * - S1
+     - 1 us supply ramp, en raised at 1.62 V: done 3.06-3.08 us after en (limit 2.5 us); the
+       power-on hold delayed it.
+     - serious
+     - The hold applies only where en is high as the reset releases.
+     - Row cal_time_ramp at f892ab9, four corners: 2.407-2.426 us.

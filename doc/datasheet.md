@@ -63,10 +63,11 @@ The figures are judged at four sign-off corners:
 ## Start-up
 
 To start the amplifier, run `clk` at 20 MHz, apply the test tone at `rfin`, and raise `en`
-once the supply is inside 1.62 to 1.98 V. The controller then runs a fixed sequence of 49
-clock cycles and raises `done` on the 49th rising edge of `clk` after `en` rises. At 20 MHz
-that is 2.40 to 2.45 us after `en`, depending on where `en` falls within the clock period
-(2.4255 us in the benches, where `en` rises 25 ns before a clock edge).
+once the supply is inside 1.62 to 1.98 V, just after power-up as at any later time. The
+controller then runs a fixed sequence of 49 clock cycles and raises `done` on the 49th
+rising edge of `clk` after `en` rises. At 20 MHz that is 2.40 to 2.45 us after `en`,
+depending on where `en` falls within the clock period (2.4255 us in the benches, where
+`en` rises 25 ns before a clock edge).
 
 | Phase | Clock cycles | What happens |
 |---|---|---|
@@ -92,16 +93,29 @@ the reset state while the supply is low, whatever `en` does, so the part never p
 with `done` high or in the middle of a sequence. Its output rises when the supply passes
 1.21 to 1.40 V (lower on a slow ramp than on a fast one) and falls again about 0.1 V
 below that; it draws 2.0 to 2.4 uA (the por bench at the four corners, 1 us and 1 ms
-ramps, in the CI run at commit fed9f8a). After it rises, the controller waits 16 more clock cycles (0.8 us at 20 MHz)
-before it takes `en`, so a supply that ramps in 1 us or faster is inside its range before
-the calibration starts. What you must do:
+ramps, in the CI run at commit fed9f8a).
 
-- Keep `en` low until the supply is inside 1.62 to 1.98 V, or raise it again (low for at
-  least one clock cycle) once it is. A calibration that runs while the supply still ramps
-  balances the paths at the wrong supply. The 16-cycle hold covers a supply that rises
+What follows the release depends on `en`:
+
+- `en` low as the reset releases, raised once the supply is inside 1.62 to 1.98 V: the
+  controller takes `en` at once, and `done` rises on the 49th clock edge after `en`, as on
+  a part powered up long before. With the supply ramped from 0 to the corner's value in
+  1 us, `clk` running from time zero and `en` raised as the supply passes 1.62 V, `done`
+  rose 2.426 us after `en` at tt, ss_cold and ss_hot and 2.407 us at ff_cold, with a path
+  imbalance of 0.017 to 0.098 dB after calibration (row cal_time_ramp; `signoff sim
+  signoff/hydrant_lna.toml cal --at vdd_ramp=1u` at the four corners, commit f892ab9).
+- `en` already high as the reset releases (tied high, or raised before the release): the
+  controller waits 16 more clock cycles (0.8 us at 20 MHz) before it takes `en`, so `done`
+  rises on the 65th clock edge after the release. The hold covers a supply that rises
   faster than about 0.5 V/us (0 to 1.8 V in 3.5 us or less, reckoned from the lowest trip
-  point, 1.21 V); on a slower ramp it can end before the supply is in range.
-- Run `clk` while the supply ramps if `en` is already high: the hold counts clock cycles.
+  point, 1.21 V); on a slower ramp it can end before the supply is in range, and the
+  calibration then balances the paths at the wrong supply. Run `clk` while the supply
+  ramps: the hold counts clock cycles.
+
+`en` low at any time after the release ends the hold at once. So on a slow ramp, or
+whenever the supply may not yet be in range when the calibration starts, drop `en` (for
+at least one clock cycle) and raise it again once the supply is inside 1.62 to 1.98 V.
+`clk` need not run while `en` is low.
 
 The controller was run from random flop states (Verilator, four fixed seeds) with `en`
 high from time zero, with the clock running, starting late and with `en` toggled: `done`
@@ -131,7 +145,7 @@ and `done` is low.
 When `en` falls, the bias mirror and the trim DAC are switched off, and the controller
 clears every flop of the sequence without waiting for `clk`, so `done` falls and the code
 pins return to 10000. With its bias off, the amplifier has no gain while `en` is low. When
-`en` rises again, a full calibration runs; the power-on hold does not repeat. On the
+`en` rises again, a full calibration runs, with no power-on hold. On the
 five-bit design this was simulated at tt with `en` low for 100 ns in the middle of the
 trim search (`make reenable`, started from commit e24ad9c with uncommitted changes): the
 second calibration found the same code as an uninterrupted one. It was not rerun on this

@@ -128,6 +128,24 @@ One short note each, in the order met. Where a note gives a figure, it names the
   input and output counts, and every cal, rf and model row came back without a value,
   so CI failed. Fix: the controller, the circuit and every bench's pin list change in one
   commit.
+- **Calibration took 3.06-3.08 us from en on a ramping supply** (limit 2.5 us). The whole
+  circuit with the supply ramped from 0 in 1 us, `clk` running and `en` raised as the
+  supply passed 1.62 V (`signoff sim ... cal --at vdd_ramp=1u --at t_run=3.9e-6` at the
+  four corners, the design of c481b6c with the ramp bench of f892ab9): `done` came 3.076
+  us after `en` at tt, ss_cold and ss_hot and 3.057 us at ff_cold. Cause: the 16-cycle
+  power-on hold ran from por_n's release whatever `en` did, so an `en` raised 3 cycles
+  after the release waited out the other 13. The cal bench held its supply from time zero,
+  where the Verilated flops start with the hold over, so no bench had shown it. Fix: a
+  flop clocked by por_n's rise arms the hold only where `en` is high then, and `en` low
+  disarms it; the same runs then gave 2.407-2.426 us (row cal_time_ramp).
+- **slang refused a hold counter with two asynchronous loads** (16 on por_n low, 0 on `en`
+  low: "multiple asynchronous loads unsupported"). Fix: the separate arming flop above,
+  each flop with one asynchronous control.
+- **The flow's timing report stopped on an unclocked pin**, the arming flop's clock
+  (check_setup). Fix: a clock of its own on por_n, asynchronous to clk. Defined from the
+  start, it got a clock tree whose dummy load had no net, and the flow's final report
+  hung on it (GUI-0111, no progress in 15 minutes). Fix: the clock is defined once clk's
+  tree is built.
 
 ## Measurement code
 
