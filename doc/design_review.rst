@@ -555,3 +555,9 @@ Long runs 2
      - serious
      - The hold applies only where en is high as the reset releases.
      - Row cal_time_ramp at f892ab9, four corners: 2.407-2.426 us.
+   * - S2
+     - The datasheet gave 25 uA with en low: a mean over the cal run's first 100 ns, which
+       hold the settling from the operating point.
+     - minor
+     - The mean over the 50 ns before en: 12.8 uA at tt.
+     - The cal bench at tt, f892ab9.

@@ -124,14 +124,14 @@ never rose before a full sequence (row ctrl_random_start).
 ### Bias start-up and settling
 
 The bias mirror has start-up followers on the CG gate bias and the CS cascode bias, which
-switch off once those nodes reach their level, so the supply current does not overshoot
-at enable. In the cal bench at tt (`signoff sim signoff/hydrant_lna.toml cal --corner tt
---samples 0` at commit 503160c; currents averaged over one tone period), the supply current
-rises from 25 uA past 9 mA within 90 ns of `en` and stays between 10.0 and 10.6 mA
-(detectors on) until the trim search, and outn stays at or above 1.01 V; the first zero
-strobe is taken 376 ns after `en`. On the bias block bench (`make blocks`, startup.sp at
-code 16) the supply current is within 1% of its final value 200 to 233 ns after `en` at
-the four corners.
+switch off once those nodes reach their level, so the supply current does not overshoot at
+enable. In the cal bench at tt (`signoff sim signoff/hydrant_lna.toml cal --corner tt
+--samples 0` at commit 503160c; currents averaged over one tone period), the supply
+current rises from its level with `en` low (12.8 uA; see Power) past 9 mA within 90 ns of
+`en` and stays between 10.0 and 10.6 mA (detectors on) until the trim search, and outn
+stays at or above 1.01 V; the first zero strobe is taken 376 ns after `en`. On the bias
+block bench (`make blocks`, startup.sp at code 16) the supply current is within 1% of its
+final value 200 to 233 ns after `en` at the four corners.
 
 When `done` rises, the detectors power down: the supply current rises to 13.4 mA for
 about 25 ns, outn dips to 0.77 V and then overshoots by 40 mV, and both outputs and the
@@ -198,13 +198,19 @@ accuracy more than the DAC's step does.
 ## Power
 
 The supply power after calibration, with the detectors powered down, is given in the
-results table. The supply current in the other states, from the tt cal run named under
-Curves, includes the 10 uA reference:
+results table. The supply current in the other states includes the 10 uA reference:
 
 | State | Supply current at tt |
 |---|---|
-| `en` low | 25 uA |
+| `en` low, `clk` running | 12.8 uA |
 | calibration, mean from `en` to `done` | 9.4 mA |
+
+With `en` low the current is the reference, the power-on reset's 2.36 uA (por bench, in
+the results table) and 0.4 uA more, which that run does not break down. It is the mean
+over the 50 ns before `en` rises in the cal bench at tt (`signoff sim
+signoff/hydrant_lna.toml cal --corner tt --samples 0` at commit f892ab9), once the circuit
+has settled from the simulator's operating point; the calibration's mean is from the tt
+cal run named under Curves.
 
 ## Results
 
