@@ -5,9 +5,12 @@
 .param tone_phase=0
 .param en_drop=10u
 * vdd_ramp 0: the supply is held from time zero and en rises at 100 ns. Otherwise the
-* supply ramps from 0 in vdd_ramp and en rises as it passes 1.62 V, the least held supply.
+* supply ramps from 0 in vdd_ramp and en rises as it passes en_at, by default 1.62 V, the
+* least held supply.
 .param vdd_ramp=0
-.param t_en={vdd_ramp > 0 ? vdd_ramp*1.62/vdd : 100n}
+.param en_at=1.62
+.param en_frac={en_at/vdd}
+.param t_en={vdd_ramp > 0 ? vdd_ramp*en_frac : 100n}
 .param vdd_start={vdd_ramp > 0 ? 0 : vdd}
 .param t_ramp={vdd_ramp > 0 ? vdd_ramp : 1n}
 * Stop 3.1 us after en, 0.77 us after done: the after-done window holds about 230 tone periods.
