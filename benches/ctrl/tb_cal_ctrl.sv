@@ -416,6 +416,22 @@ module tb_cal_ctrl;
             en_low(rand_phase(), 60.0);
         end
 
+        // 7. Power-on reset with en low and the clock stopped; en rises before the clock
+        // starts again: no hold.
+        scen = "por_n released with en low, clock stopped";
+        set_model(2.5, 9);
+        #1 clk_run = 1'b0;
+        por_n = 1'b0;
+        #100 por_n = 1'b1;
+        #100 en = 1'b1;
+        #100 clk_run = 1'b1;
+        wait_done(60);
+        repeat (3) @(posedge clk);
+        #2;
+        if (code !== 5'(code_i) || os !== 6'(os_i))
+            fail($sformatf("after a stopped-clock power-up: code %0d os %0d, ideal %0d %0d",
+                           code, os, code_i, os_i));
+
         $display("checks: %0d output checks, %0d calibrations completed", checks, n_done);
         $display("done after en rise: %0.3f to %0.3f ns (edge %0d after en)", dt_min, dt_max, K_DONE);
         $display("failures = %0d", failures);
