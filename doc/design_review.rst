@@ -509,9 +509,10 @@ Long runs 2
        a ramp faster than about 0.5 V/us; en low ends the wait (S1). The datasheet asks you
        to raise en, or raise it again, once the supply is in range.
      - tb_cal_ctrl_start in Verilator (row ctrl_random_start) and tb_cal_ctrl (the hold's
-       length, and no wait where en rises after the release or falls during the wait); row
-       cal_time_ramp; the datasheet's start-up section. The whole circuit was not run with
-       en high through a ramp.
+       length, and no wait where en rises after the release, also with the clock stopped,
+       or falls during the wait); row cal_time_ramp; the cal bench at tt with en raised at
+       0.05 V of a 1 us ramp (0a1c2db): done on the 65th edge after the release, code 14,
+       0.063 dB.
    * - C4-5
      - The random-start case could pass a controller that clears its synchroniser on the
        clock: the case's clock runs from time zero.

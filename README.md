@@ -71,19 +71,18 @@ prints.
 
 ## Results
 
-These figures come from the CI run of `.ci/run` on a clean clone of commit fed9f8a
-(2026-12-23, 3462 s on 8 cores, with an empty HOME; the long runs below ran on the same
-machine at a lower priority meanwhile, so the time is longer than CI takes alone).
-`signoff run signoff/hydrant_lna.toml` ended SIGNOFF OPEN: 33 of its 34 spec items are
-met, every row of the specification among them, and the three planted faults are caught
-(cin_multiplier by s11, cs_cascode_bias by model_gain, trim_polarity by the controller
-bench). The one item open is the project's own row model_cal, listed in `signoff/pending`.
-`signoff run signoff/lna_core.toml` ended SIGNOFF PASS: the drawn core is clean in DRC and
-LVS, meets core_gain at every corner, and its planted layout fault is caught; and `signoff
-run signoff/lna_core_rc.toml` ended SIGNOFF OPEN: every row on the RC extraction is met
-except the four listed in `signoff/pending`, its figures within 0.005 dB of those at
-2008924 and f0a09b0 below (see RF path with its wiring). The hydrant_lna spec took 2296 s
-of the run.
+These figures come from the CI run of `.ci/run` on a clean clone of commit bbec0cf
+(2026-12-23, 1019 s on 8 cores, with an empty HOME; two whole-circuit runs at a lower
+priority shared the machine for part of it). `signoff run signoff/hydrant_lna.toml` ended
+SIGNOFF OPEN: 34 of its 35 spec items are met, every row of the specification among them,
+and the three planted faults are caught (cin_multiplier by s11, cs_cascode_bias by
+model_gain, trim_polarity by the controller bench). The one item open is the project's
+own row model_cal, listed in `signoff/pending`. `signoff run signoff/lna_core.toml` ended
+SIGNOFF PASS: the drawn core is clean in DRC and LVS, meets core_gain at every corner, and
+its planted layout fault is caught; and `signoff run signoff/lna_core_rc.toml` ended
+SIGNOFF OPEN: every row on the RC extraction is met except the four listed in
+`signoff/pending`, its figures within 0.005 dB of those at 2008924 and f0a09b0 below (see
+RF path with its wiring). The hydrant_lna spec took 708 s of the run.
 
 The gain, S11 and noise-figure rows and the model bench run on the extracted core (C only),
 with the rest of the amplifier on its schematics, so signoff marks them "met on the
@@ -108,15 +107,16 @@ fixed-seed mismatch samples at tt where a row has them. The table is signoff's o
 | Controller self-checking bench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow: routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller setup slack at the slow corner, 5% derate | at least 0 | 4.2425 | ns | tt | 4.2425 | 4.2425 | met |
-| Controller hold slack at the slow corner, 5% derate | at least 0 | 0.2324 | ns | tt | 0.2324 | 0.2324 | met |
-| Controller setup slack at the fast corner, 5% derate | at least 0 | 4.7542 | ns | tt | 4.7542 | 4.7542 | met |
-| Controller hold slack at the fast corner, 5% derate | at least 0 | 0.1532 | ns | tt | 0.1532 | 0.1532 | met |
+| Controller setup slack at the slow corner, 5% derate | at least 0 | 4.2065 | ns | tt | 4.2065 | 4.2065 | met |
+| Controller hold slack at the slow corner, 5% derate | at least 0 | 0.2268 | ns | tt | 0.2268 | 0.2268 | met |
+| Controller setup slack at the fast corner, 5% derate | at least 0 | 4.7431 | ns | tt | 4.7431 | 4.7431 | met |
+| Controller hold slack at the fast corner, 5% derate | at least 0 | 0.1503 | ns | tt | 0.1503 | 0.1503 | met |
 | Noise figure at 2.45 GHz, stretch (extracted core, typical) | at most 4 | 3.6753 | dB | tt | 3.6753 | 3.6753 | met on the schematic (stretch) |
 | IIP3 from a two-tone transistor run at typical against the model, absolute difference | at most 2 | 0.2166 | dB | tt | 0.2166 | 0.2166 | met on the schematic (stretch) |
-| Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.2778 | dB | tt | 0.0076532 | 0.73943 | measured on the schematic (stretch) |
+| Path imbalance before calibration, at the mid-scale reset code (printed) | no limit | 0.2778 | dB | tt | 0.0076419 | 0.73943 | measured on the schematic (stretch) |
 | Noise figure from the noise-factor budget in Python, beside the .noise result (printed) | no limit | 3.2114 | dB | tt | 2.5927 | 4.0132 | measured on the schematic (stretch) |
 | Controller from random flop states, en high and por_n low from time zero (Verilator, four seeds, clock running, clock late, en toggled): failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Calibration done, from enable to the done flag, en raised as a 1 us supply ramp passes 1.62 V (transistors, whole circuit with its controller and power-on reset) | at most 2.5 | 2.4257 | us | ss_cold vdd_ramp=1u | 2.4073 | 2.4257 | met on the schematic |
 | Trim code found, codes left to either end of the DAC (transistors, whole circuit) | at least 3 | 7 |  | ss_cold | 7 | 14 | met on the schematic |
 | Trim code found, codes left to either end of the DAC, eight fixed-seed mismatch samples at typical | at least 3 | 9 |  | tt sample 8 | 9 | 15 | met on the schematic |
 | Offset trim code found, codes left to either end of the trim (transistors, whole circuit) | at least 1 | 31 |  | tt | 31 | 31 | met on the schematic |
