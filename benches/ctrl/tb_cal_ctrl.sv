@@ -224,12 +224,7 @@ module tb_cal_ctrl;
         set_model(off, target);
         at_phase(p);
         en = 1'b1;
-        wait_done(60);
-        repeat (5) @(posedge clk);
-        #2;
-        if (code !== 5'(code_i) || os !== 6'(os_i))
-            fail($sformatf("final code %0d os %0d, ideal code %0d os %0d",
-                           code, os, code_i, os_i));
+        check_result(60, 5, "final");
     endtask
 
     task automatic wait_done(input int edges);
@@ -241,6 +236,16 @@ module tb_cal_ctrl;
             n++;
         end
         if (done !== 1'b1) fail("done did not rise");
+    endtask
+
+    // Wait for done, let "after" more edges pass, then check the result against the model.
+    task automatic check_result(input int edges, input int after, input string what);
+        wait_done(edges);
+        repeat (after) @(posedge clk);
+        #2;
+        if (code !== 5'(code_i) || os !== 6'(os_i))
+            fail($sformatf("%s: code %0d os %0d, ideal code %0d os %0d",
+                           what, code, os, code_i, os_i));
     endtask
 
     task automatic en_low(input real p, input real width);
@@ -307,12 +312,7 @@ module tb_cal_ctrl;
                 #(widths[j]);
                 en = 1'b1;
                 if (k != 0) fail("k not cleared");
-                wait_done(60);
-                repeat (3) @(posedge clk);
-                #2;
-                if (code !== 5'(code_i) || os !== 6'(os_i))
-                    fail($sformatf("after pulse: code %0d os %0d, ideal %0d %0d",
-                                   code, os, code_i, os_i));
+                check_result(60, 3, "after pulse");
                 en_low(rand_phase(), 60.0);
             end
         end
@@ -343,12 +343,7 @@ module tb_cal_ctrl;
             #300;
             check_outs("en high, clock stopped");
             clk_run = 1'b1;
-            wait_done(60);
-            repeat (100) @(posedge clk);            // nothing may toggle
-            #2;
-            if (code !== 5'(code_i) || os !== 6'(os_i))
-                fail($sformatf("after restart: code %0d os %0d, ideal %0d %0d",
-                               code, os, code_i, os_i));
+            check_result(60, 100, "after restart");   // nothing may toggle
             en_low(rand_phase(), 60.0);
         end
 
@@ -366,11 +361,7 @@ module tb_cal_ctrl;
         #20 check_outs("en low, clock stopped");
         en = 1'b1;
         #80 clk_run = 1'b1;
-        wait_done(60);
-        repeat (3) @(posedge clk);
-        #2;
-        if (code !== 5'(code_i) || os !== 6'(os_i))
-            fail("after mid-calibration stop: wrong result");
+        check_result(60, 3, "after mid-calibration stop");
 
         // 6. Power-on reset low with en high: mid-calibration, after done, and with the
         // clock stopped; each release is followed by a full calibration.
@@ -407,12 +398,7 @@ module tb_cal_ctrl;
                 #(widths[(i + 2) % 5]);
                 en = 1'b1;
             end
-            wait_done(60 + K_HOLD);
-            repeat (3) @(posedge clk);
-            #2;
-            if (code !== 5'(code_i) || os !== 6'(os_i))
-                fail($sformatf("after por_n: code %0d os %0d, ideal %0d %0d",
-                               code, os, code_i, os_i));
+            check_result(60 + K_HOLD, 3, "after por_n");
             en_low(rand_phase(), 60.0);
         end
 
@@ -425,12 +411,7 @@ module tb_cal_ctrl;
         #100 por_n = 1'b1;
         #100 en = 1'b1;
         #100 clk_run = 1'b1;
-        wait_done(60);
-        repeat (3) @(posedge clk);
-        #2;
-        if (code !== 5'(code_i) || os !== 6'(os_i))
-            fail($sformatf("after a stopped-clock power-up: code %0d os %0d, ideal %0d %0d",
-                           code, os, code_i, os_i));
+        check_result(60, 3, "after a stopped-clock power-up");
 
         $display("checks: %0d output checks, %0d calibrations completed", checks, n_done);
         $display("done after en rise: %0.3f to %0.3f ns (edge %0d after en)", dt_min, dt_max, K_DONE);
